@@ -1,0 +1,47 @@
+* board, pads, tester and lane loads around megmira
+
+.param r_ref=2.92k
+.param c_pad=2p
+.param m1_w=40 m1_l=2 m1_nf=2
+
+* off-chip reference resistor behind the rref pad
+.subckt rref_board RREF VDD VSS
+rref RREF VSS {r_ref}
+cpad RREF VSS {c_pad}
+xesdn VSS RREF sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80
+xesdp RREF VDD sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80
+.ends rref_board
+
+* sink lane: diode-connected pmos, vsg near 0.6 v at typical
+.subckt lane_snk PIN VDD
+rlane PIN L 1k
+clane L 0 2p
+xload L L VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4
++ ad=3.19 as=4.06 pd=26.2 ps=32.8
+.ends lane_snk
+
+* source lane: diode-connected replica of the core's m1
+.subckt lane_src PIN VSS
+rlane PIN L 1k
+clane L VSS 2p
+xload L L VSS VSS sky130_fd_pr__nfet_01v8_lvt W={m1_w} L={m1_l} nf={m1_nf}
++ ad={0.29*m1_w/2} as={0.29*m1_w} pd={m1_w+2*0.58} ps={m1_w+4*0.58}
+.ends lane_src
+
+* tester or lane-logic drive: source impedance and a kit buffer
+.subckt drive SRC PIN VDD VSS
+rsrc SRC A 50
+xbuf A VSS VSS VDD VDD PIN sky130_fd_sc_hd__buf_2
+.ends drive
+
+* tester threshold source with its output resistance
+.subckt vth_src SRC PIN
+rsrc SRC PIN 1k
+cpin PIN 0 2p
+.ends vth_src
+
+* tester pin on test_pad, open: pad capacitance and leakage
+.subckt pad_open PIN
+cpad PIN 0 2p
+rleak PIN 0 100meg
+.ends pad_open

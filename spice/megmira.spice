@@ -1,0 +1,56 @@
+* megmira top level
+
+.include megmira_logic.spice
+
+.subckt megmira_analog VDD VSS RREF EN
++ ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 TEST_PAD
++ VTH_SRC_LO VTH_SRC_HI VTH_SNK_LO VTH_SNK_HI
++ LANE0 LANE1 LANE2 LANE3 LANE4 LANE5 LANE6 LANE7
++ PADG0 PADG1 PADG2 PADG3 PADG4 PADG5 PADG6 PADG7
++ SENSEG0 SENSEG1 SENSEG2 SENSEG3 SENSEG4 SENSEG5 SENSEG6 SENSEG7
++ SNSPAD_SNK SNSPAD_SRC CMP_SRC_LO CMP_SRC_HI CMP_SNK_LO CMP_SNK_HI
+
+* reference and feeds
+xcore VDD VSS EN RREF NA PA ENB bias_core
+
+* steering tree
+xmn VDD VSS ENB NA NB SNK0 SNK1 SNK2 SNK3 TAILN0 TAILN1 mirror_n
+xmp VDD VSS EN PA PB SRC0 SRC1 SRC2 SRC3 TAILP0 TAILP1 mirror_p
+xdn VSS NA NB decap_n
+xdp VDD PA PB decap_p
+
+* test path
+xmux VDD VSS SNK0 SNK1 SNK2 SNK3 SRC0 SRC1 SRC2 SRC3
++ ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3
++ SENSE_SNK SENSE_SRC TEST_PAD
++ LANE0 LANE1 LANE2 LANE3 LANE4 LANE5 LANE6 LANE7
++ PADG0 PADG1 PADG2 PADG3 PADG4 PADG5 PADG6 PADG7
++ SENSEG0 SENSEG1 SENSEG2 SENSEG3 SENSEG4 SENSEG5 SENSEG6 SENSEG7
++ SNSPAD_SNK SNSPAD_SRC test_mux
+xsense VDD VSS SENSE_SNK SENSE_SRC sense_res
+
+* windows
+xcsrclo VDD VSS SENSE_SRC VTH_SRC_LO TAILP0 CMP_SRC_LO comparator_p
+xcsrchi VDD VSS SENSE_SRC VTH_SRC_HI TAILP1 CMP_SRC_HI comparator_p
+xcsnklo VDD VSS SENSE_SNK VTH_SNK_LO TAILN0 CMP_SNK_LO comparator_n
+xcsnkhi VDD VSS SENSE_SNK VTH_SNK_HI TAILN1 CMP_SNK_HI comparator_n
+.ends megmira_analog
+
+.subckt megmira VDD VSS RREF ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 TEST_PAD
++ VTH_SRC_LO VTH_SRC_HI VTH_SNK_LO VTH_SNK_HI EN CLK RST_N BIST_EN
++ TEST_EN TEST_SEL0 TEST_SEL1 TEST_SEL2 TEST_ROUTE BIST_DONE BIST_SO
+
+xana VDD VSS RREF EN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 TEST_PAD
++ VTH_SRC_LO VTH_SRC_HI VTH_SNK_LO VTH_SNK_HI
++ LANE0 LANE1 LANE2 LANE3 LANE4 LANE5 LANE6 LANE7
++ PADG0 PADG1 PADG2 PADG3 PADG4 PADG5 PADG6 PADG7
++ SENSEG0 SENSEG1 SENSEG2 SENSEG3 SENSEG4 SENSEG5 SENSEG6 SENSEG7
++ SNSPAD_SNK SNSPAD_SRC CMP_SRC_LO CMP_SRC_HI CMP_SNK_LO CMP_SNK_HI megmira_analog
+
+xlogic VDD VSS CLK RST_N BIST_EN TEST_EN TEST_SEL0 TEST_SEL1 TEST_SEL2 TEST_ROUTE
++ CMP_SRC_LO CMP_SRC_HI CMP_SNK_LO CMP_SNK_HI
++ LANE0 LANE1 LANE2 LANE3 LANE4 LANE5 LANE6 LANE7
++ PADG0 PADG1 PADG2 PADG3 PADG4 PADG5 PADG6 PADG7
++ SENSEG0 SENSEG1 SENSEG2 SENSEG3 SENSEG4 SENSEG5 SENSEG6 SENSEG7
++ SNSPAD_SNK SNSPAD_SRC BIST_DONE BIST_SO megmira_logic
+.ends megmira
