@@ -1,6 +1,6 @@
 * board, pads, tester and lane loads around megmira
 
-.param r_ref=2.92k
+.param r_ref=2.91k
 .param c_pad=2p
 .param m1_w=40 m1_l=2 m1_nf=2
 
@@ -8,8 +8,10 @@
 .subckt rref_board RREF VDD VSS
 rref RREF VSS {r_ref}
 cpad RREF VSS {c_pad}
-xesdn VSS RREF sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80
-xesdp RREF VDD sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80
+* the esd variants carry the series resistance outside the junction, so the
+* operating point keeps its current balance (the plain diodes lose microamps here)
+xesdn VSS RREF sky130_fd_pr__diode_pw2nd_05v5_esd area=260 perim=66
+xesdp RREF VDD sky130_fd_pr__diode_pd2nw_05v5_esd area=260 perim=66
 .ends rref_board
 
 * sink lane: diode-connected pmos, vsg near 0.6 v at typical

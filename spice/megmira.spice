@@ -11,11 +11,11 @@
 + SNSPAD_SNK SNSPAD_SRC CMP_SRC_LO CMP_SRC_HI CMP_SNK_LO CMP_SNK_HI
 
 * reference and feeds
-xcore VDD VSS EN RREF NA PA ENB bias_core
+xcore VDD VSS EN RREF NA PA ENB PG PG bias_core
 
 * steering tree
-xmn VDD VSS ENB NA NB SNK0 SNK1 SNK2 SNK3 TAILN0 TAILN1 mirror_n
-xmp VDD VSS EN PA PB SRC0 SRC1 SRC2 SRC3 TAILP0 TAILP1 mirror_p
+xmn VDD VSS ENB NA NB NB SNK0 SNK1 SNK2 SNK3 TAILN0 TAILN1 mirror_n
+xmp VDD VSS EN PA PB PB SRC0 SRC1 SRC2 SRC3 TAILP0 TAILP1 mirror_p
 xdn VSS NA NB decap_n
 xdp VDD PA PB decap_p
 

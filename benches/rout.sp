@@ -1,0 +1,86 @@
+megmira rout: output resistance 1.1 v from each output's rail
+
+.include fixture.inc
+.include ../spice/megmira.spice
+.include normal_inputs.inc
+
+vsup vsup 0 pwl(0 0 2u {vdd})
+rsup vsup vdd 1
+
+xdut vdd 0 rref isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 test_pad
++ vth_src_lo vth_src_hi vth_snk_lo vth_snk_hi en clk rst_n bist_en
++ test_en test_sel0 test_sel1 test_sel2 test_route bist_done bist_so megmira
+
+xrref rref vdd 0 rref_board
+xpad test_pad pad_open
+
+* outputs forced 25 mv below the operating point, then 25 mv above
+.param vstep = 0.05
+vforce_snk force_snk 0 pwl(0 1.075 14u 1.075 14.1u 1.125)
+vforce_src force_src 0 pwl(0 {vdd - 1.125} 14u {vdd - 1.125} 14.1u {vdd - 1.075})
+vs0 force_snk fs0 0
+vs1 force_snk fs1 0
+vs2 force_snk fs2 0
+vs3 force_snk fs3 0
+vr0 force_src fr0 0
+vr1 force_src fr1 0
+vr2 force_src fr2 0
+vr3 force_src fr3 0
+rs0 fs0 isnk0 10
+rs1 fs1 isnk1 10
+rs2 fs2 isnk2 10
+rs3 fs3 isnk3 10
+rr0 fr0 isrc0 10
+rr1 fr1 isrc1 10
+rr2 fr2 isrc2 10
+rr3 fr3 isrc3 10
+
+* thresholds parked mid-rail
+vvth vth_mid 0 0.9
+xvsl vth_mid vth_src_lo vth_src
+xvsh vth_mid vth_src_hi vth_src
+xvnl vth_mid vth_snk_lo vth_src
+xvnh vth_mid vth_snk_hi vth_src
+
+* digital inputs through kit buffers
+xden en_s en vdd 0 drive
+xdclk clk_s clk vdd 0 drive
+xdrst rst_s rst_n vdd 0 drive
+xdbist bist_s bist_en vdd 0 drive
+xdten ten_s test_en vdd 0 drive
+xdts0 ts0_s test_sel0 vdd 0 drive
+xdts1 ts1_s test_sel1 vdd 0 drive
+xdts2 ts2_s test_sel2 vdd 0 drive
+xdtr tr_s test_route vdd 0 drive
+cbd bist_done 0 1f
+cbs bist_so 0 1f
+
+.control
+set num_threads=1
+save i(vs0) i(vs1) i(vs2) i(vs3) i(vr0) i(vr1) i(vr2) i(vr3)
+tran 5n 24u
+
+* current into each sink pin and out of each source pin
+let is0 = i(vs0)
+let is1 = i(vs1)
+let is2 = i(vs2)
+let is3 = i(vs3)
+let ir0 = -i(vr0)
+let ir1 = -i(vr1)
+let ir2 = -i(vr2)
+let ir3 = -i(vr3)
+
+foreach out is0 is1 is2 is3
+  meas tran below avg $out from=13u to=14u
+  meas tran above avg $out from=23u to=24u
+  let rout = 0.05 / (above - below) / 1e6
+  echo "rout_mohm = $&rout"
+end
+foreach out ir0 ir1 ir2 ir3
+  meas tran below avg $out from=13u to=14u
+  meas tran above avg $out from=23u to=24u
+  let rout = 0.05 / (below - above) / 1e6
+  echo "rout_mohm = $&rout"
+end
+.endc
+.end

@@ -1,0 +1,103 @@
+megmira startup: settling after the supply ramp and after an enable pulse
+
+.param ramp=10u
+.include normal.inc
+
+* trapezoidal steps left a slow 1 % drift in the lane currents after the enable
+* pulse, so this deck integrates with gear
+.options method=gear
+
+.param t_low={ramp + 20u}
+.param t_high={ramp + 25u}
+.param t_stop={ramp + 40u}
+.csparam ramp_s={ramp}
+.csparam vdd_v={vdd}
+.csparam t_low_s={t_low}
+.csparam t_high_s={t_high}
+.csparam t_stop_s={t_stop}
+
+vsup vsup 0 pwl(0 0 {ramp} {vdd})
+
+* enable follows the supply, then drops for 5 us at a steady supply
+ven en_s 0 pwl(0 0 {ramp} {vdd} {t_low} {vdd} {t_low + 10n} 0 {t_high} 0 {t_high + 10n} {vdd})
+vclk clk_s 0 0
+vrst rst_s 0 0
+vbist bist_s 0 0
+vten ten_s 0 0
+vts0 ts0_s 0 0
+vts1 ts1_s 0 0
+vts2 ts2_s 0 0
+vtr tr_s 0 0
+
+.control
+set num_threads=1
+save v(vdd) v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isrc0) v(isrc1) v(isrc2) v(isrc3)
++ v(xls0.l) v(xls1.l) v(xls2.l) v(xls3.l) v(xlr0.l) v(xlr1.l) v(xlr2.l) v(xlr3.l)
+
+* the 1 ms ramp needs a bounded step near the 1.62 v crossing
+let step_max = ramp_s / 20000
+if step_max < 5n
+  let step_max = 5n
+end
+tran 5n $&t_stop_s 0 $&step_max
+
+let is0 = (v(xls0.l) - v(isnk0)) * 1e3
+let is1 = (v(xls1.l) - v(isnk1)) * 1e3
+let is2 = (v(xls2.l) - v(isnk2)) * 1e3
+let is3 = (v(xls3.l) - v(isnk3)) * 1e3
+let ir0 = (v(isrc0) - v(xlr0.l)) * 1e3
+let ir1 = (v(isrc1) - v(xlr1.l)) * 1e3
+let ir2 = (v(isrc2) - v(xlr2.l)) * 1e3
+let ir3 = (v(isrc3) - v(xlr3.l)) * 1e3
+
+* final values at the ramp's end voltage, before the enable pulse
+let t_cross = ramp_s * 1.62 / vdd_v
+if vdd_v < 1.62
+  let t_cross = ramp_s
+end
+let t_final = t_low_s - 5u
+let err = 0 * time
+let dead = 0
+foreach out is0 is1 is2 is3 ir0 ir1 ir2 ir3
+  let final = 0
+  meas tran final avg $out from=$&t_final to=$&t_low_s
+  if abs(final) < 1
+    let dead = 1
+    let final = 1
+  end
+  let e = abs($out / final - 1)
+  let err = (err + e + abs(err - e)) / 2
+end
+
+* last time the worst output leaves its 1 % band, counted from the crossing
+let err_end = 1
+meas tran err_end avg err from=$&t_final to=$&t_low_s
+let t_last = -1
+meas tran t_last when err=0.01 cross=last from=$&t_cross to=$&t_low_s
+if dead > 0 | err_end > 0.01
+  let settle = 1000
+else
+  let settle = 0
+  if t_last > 0
+    let settle = (t_last - t_cross) * 1e6
+  end
+end
+echo "settle_us = $&settle"
+
+* the same after enable rises, against the values before the pulse
+let t_end = t_stop_s - 2u
+let err_end = 1
+meas tran err_end avg err from=$&t_end to=$&t_stop_s
+let t_last = -1
+meas tran t_last when err=0.01 cross=last from=$&t_high_s to=$&t_stop_s
+if dead > 0 | err_end > 0.01
+  let enable_settle = 1000
+else
+  let enable_settle = 0
+  if t_last > 0
+    let enable_settle = (t_last - t_high_s) * 1e6
+  end
+end
+echo "enable_settle_us = $&enable_settle"
+.endc
+.end
