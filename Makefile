@@ -22,8 +22,8 @@ build/cosim/megmira_seq.vvp: rtl/megmira_seq.sv
 main: all
 	signoff sim signoff/megmira.toml main --corner tt
 
-unit:
-	python3 -m pytest -q tests
+unit: all
+	bash tests/run
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -1,18 +1,9 @@
 megmira rout: output resistance 1.1 v from each output's rail
 
-.include fixture.inc
-.include ../spice/megmira.spice
+.include tester.inc
 .include normal_inputs.inc
 
 vsup vsup 0 pwl(0 0 2u {vdd})
-rsup vsup vdd 1
-
-xdut vdd 0 rref isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 test_pad
-+ vth_src_lo vth_src_hi vth_snk_lo vth_snk_hi en clk rst_n bist_en
-+ test_en test_sel0 test_sel1 test_sel2 test_route bist_done bist_so megmira
-
-xrref rref vdd 0 rref_board
-xpad test_pad pad_open
 
 * outputs forced 25 mv below the operating point, then 25 mv above
 .param vstep = 0.05
@@ -34,26 +25,6 @@ rr0 fr0 isrc0 10
 rr1 fr1 isrc1 10
 rr2 fr2 isrc2 10
 rr3 fr3 isrc3 10
-
-* thresholds parked mid-rail
-vvth vth_mid 0 0.9
-xvsl vth_mid vth_src_lo vth_src
-xvsh vth_mid vth_src_hi vth_src
-xvnl vth_mid vth_snk_lo vth_src
-xvnh vth_mid vth_snk_hi vth_src
-
-* digital inputs through kit buffers
-xden en_s en vdd 0 drive
-xdclk clk_s clk vdd 0 drive
-xdrst rst_s rst_n vdd 0 drive
-xdbist bist_s bist_en vdd 0 drive
-xdten ten_s test_en vdd 0 drive
-xdts0 ts0_s test_sel0 vdd 0 drive
-xdts1 ts1_s test_sel1 vdd 0 drive
-xdts2 ts2_s test_sel2 vdd 0 drive
-xdtr tr_s test_route vdd 0 drive
-cbd bist_done 0 1f
-cbs bist_so 0 1f
 
 .control
 set num_threads=1

@@ -24,15 +24,11 @@ vrst rst_s 0 pwl(0 0 5.075u 0 5.076u {vdd}
 + 72u {vdd} 72.001u 0 72.575u 0 72.576u {vdd}
 + 86u {vdd} 86.001u 0 86.575u 0 86.576u {vdd})
 
-* tester thresholds, with the parked mid-rail source of normal.inc cut off in .control
+* tester thresholds, set in .control from the readings
 vsl vsl_s 0 0.9
 vsh vsh_s 0 0.9
 vnl vnl_s 0 0.9
 vnh vnh_s 0 0.9
-xtsl vsl_s vth_src_lo vth_src
-xtsh vsh_s vth_src_hi vth_src
-xtnl vnl_s vth_snk_lo vth_src
-xtnh vnh_s vth_snk_hi vth_src
 
 * fault currents, which keep 15 uA of output 1 of each polarity away from its sense resistor in the last run
 ifsnk vdd xdut.xana.snk1 0
@@ -41,10 +37,6 @@ ifsrc xdut.xana.src1 0 0
 .control
 set num_threads=1
 save v(vdd) v(test_pad) v(rst_n) v(bist_so) v(bist_done)
-alter r.xvsl.rsrc = 1e12
-alter r.xvsh.rsrc = 1e12
-alter r.xvnl.rsrc = 1e12
-alter r.xvnh.rsrc = 1e12
 
 stop when time = 15.5u
 stop when time = 29.5u

@@ -28,6 +28,10 @@ vts0 ts0_s 0 0
 vts1 ts1_s 0 0
 vts2 ts2_s 0 0
 vtr tr_s 0 0
+vsl vsl_s 0 0.9
+vsh vsh_s 0 0.9
+vnl vnl_s 0 0.9
+vnh vnh_s 0 0.9
 
 .control
 set num_threads=1
