@@ -22,29 +22,30 @@ names the run or the printed figure that shows it handled now.
      - Every PMOS top device sits in its own n-well tied to its source, is wide and in weak
        inversion, and uses the 2 to 4 um length bin. Bottom overdrive near 0.08 V (PMOS) and
        0.1 V (NMOS), feeds at about 0.1 V VDSAT per device.
-     - main bench prints each feed's VDS - VDSAT (feed_margin_p_v, feed_margin_n_v) at every
-       corner
+     - main bench prints each feed's VDS - VDSAT at every corner: 0.072 V (P feed) and
+       0.086 V (N feed) at ss, 0 C, 1.62 V; sources at 18.5 uA there
    * - 2
      - Source mismatch budgeted with the NMOS Pelgrom coefficient: 48 um2 PMOS devices spread
        1.8 % each, so the 4 % row fails over 200 draws.
      - high
      - PMOS output bottom devices of at least 400 um2, NMOS of at least 100 um2. The larger
        gate capacitance is counted in C(PB) and in the PA decoupling.
-     - mismatch row, 50 samples at tt
+     - mismatch row, 50 samples at tt: worst output 1.55 % from its group's mean
    * - 3
      - gm row fails on a square-law basis with M2's bulk at VSS (gm R_REF = 0.83), and the hot
        current approaches 30 uA in strong inversion.
      - high
      - M1 in moderate inversion (IC 1 to 3, L of at least 2 um), K chosen from a DC sweep at
        typical for gm R_REF = 1.00, R_REF chosen afterwards for 20 uA.
-     - gm row at every corner, main row at ff
+     - gm row: 1.001, 1.001 and 0.999 at tt, ss and ff; main row at ff: 23.9 uA
    * - 4
      - The pad capacitance shorts R_REF above about 20 MHz, where the core's positive-feedback
        loop gain rises toward sqrt(K) and passes 0.9.
      - high
      - A MIM of at least 3 pF from the core's PMOS gate line to VDD sets a dominant pole below
        the pad zero at every corner.
-     - stability_core row at every corner, with the ESD diodes and the pad capacitance
+     - stability_core row with the ESD diodes and the pad capacitance: 0.614, 0.613 and
+       0.623 at tt, ss and ff
    * - 5
      - Ripple terms add up to 1.85 to 1.94 % at ss, 0 C: the sink output node (40 fF) follows
        the lane's slew, and wrong-rail coupling on NB adds 0.7 to 0.8 %.
@@ -52,42 +53,45 @@ names the run or the printed figure that shows it handled now.
      - Sink output node inside the macro at most 25 fF (lane gate at the pin, minimum pad and
        sense gates) and wrong-rail coupling at most 0.3 % of each line's decoupling, NB and
        PB shielded by their own rail.
-     - ripple row at every corner (on the schematic until the mirrors are drawn)
+     - ripple row, schematic until the mirrors are drawn: sinks 0.93 %, 0.74 % and 0.78 % at
+       tt, ss and ff, with a 10 fF wire-load estimate on each output node
    * - 6
      - At ss the supply sits on its lower limit, so a start-up crossing measured at the pin
        never fires, and a ripple wave centred there leaves the specified range.
      - medium
      - Start-up time counts from the source ramp passing 1.62 V (its end at 1.62 V). The
        ripple wave stays inside 1.62 to 1.98 V.
-     - startup and ripple benches
+     - startup and ripple benches, as defined
    * - 7
      - The ss start-up runs end at 1.62 V, so the hard case (slow, ramped to 1.98 V, current
        within 1 % while VDD is still near 1.63 V) is never run.
      - medium
      - The start-up row ramps to 1.62 V and to 1.98 V at every corner, and the supply budget
        is 0.5 %.
-     - startup row, 12 runs
+     - startup row, 12 runs: every output within 1 % as the ramp passes 1.62 V, also at ss
+       ramped to 1.98 V
    * - 8
      - A cascoded PMOS comparator tail has no headroom under a common source near 1.34 V at
        ss, 0 C, 1.62 V.
      - low
      - Each tail is a single long device gated from PB or NB, and the PMOS pair's n-well is
        tied to its common source.
-     - selftest rows at ss
+     - selftest rows at ss: 8 pass bits in 107 cycles
    * - 9
      - Mismatch samples seemed to be missing at ss and ff.
      - none
      - Not a fault. The row names no corners, so its samples run at tt.
-     - slow-and-cold mismatch crossing, run outside CI
+     - mismatch at ss, 50 samples, run outside CI (design notes)
    * - 10
      - Source stacks: the n-well of each PMOS top device, tied to the node between the two
        devices, adds well-to-substrate and drain-junction charge that a 50 mV supply step
        must move through that node. Estimated at 3.6 to 5 % of the output 2 ns after an edge,
        and invisible on a schematic.
      - high
-     - The well and junction capacitance is an estimated load on the schematic, and the top
-       devices are sized with it in the ripple row.
-     - ripple row at every corner, with the estimate in mirror_p
+     - The output stacks' top devices have their n-well on VDD, so no well charge reaches an
+       output. The two master top devices keep source-tied wells for headroom, with their
+       well capacitance as an estimated load on the schematic.
+     - ripple row at every corner: sources 0.47 %, 0.72 % and 0.23 % at tt, ss and ff
    * - 11
      - The self-test only ever expects all-pass, so a comparator stuck at its pass level is
        invisible. At ff, 1.98 V an NMOS-input five-transistor stage cannot pull its output
@@ -96,14 +100,16 @@ names the run or the printed figure that shows it handled now.
      - The comparator_n output stage is designed for the full sense range. The selftest
        bench also runs with both windows above and below the sense voltage and reports zero
        pass bits unless exactly the expected bits fail.
-     - selftest_pass row at every corner
+     - selftest_pass row at every corner: the words with windows above and below are 240
+       (sinks) and 15 (sources), and with 15 uA diverted from output 1 of each polarity 221,
+       exactly the expected failing bits
    * - 12
      - No run restarts the core by EN at a steady supply. A start-up branch that only fires
        on a supply ramp leaves every output at zero after the first disable.
      - high
      - The start-up branch works at a constant supply. After each ramp has settled the
        startup bench pulses EN low and high.
-     - startup_enable row (enable_settle_us) at every corner and ramp
+     - startup_enable row at every corner and ramp: 0.91 to 1.45 us
    * - 13
      - Manual mode and self-test can both be selected, and the plan gave no priority. Only if
        the self-test wins is the word correct.
@@ -111,3 +117,28 @@ names the run or the printed figure that shows it handled now.
      - A running self-test overrides TEST_EN, TEST_SEL and TEST_ROUTE until BIST_DONE.
      - selftest bench runs the self-test with TEST_EN held high; the logic bench check is not
        built yet and stands in the pending list
+
+Changes after the review
+------------------------
+
+The first circuit departs from the reviewed plan in the points below. They have not been
+through a separate review by readers outside the design; each stands with the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Reason and coverage
+   * - The output stacks' PMOS top devices have their n-well on VDD; only the master's two
+       top devices keep wells tied to their sources.
+     - Case 10. ripple at every corner, feed margins and source currents in main at ss.
+   * - bias_core brings its PMOS gate line out as PG and PG1, mirror_n and mirror_p bring the
+       gate of Q1 out as NB1 and PB1, and the top level joins each pair.
+     - The stability bench opens each loop on the real cells instead of a copy.
+   * - Each comparator has a gain stage that copies its load before the output inverter.
+     - Case 11. selftest rows at every corner.
+   * - The self-test takes 107 cycles, one more than planned, for a start cycle after reset
+       release.
+     - selftest_cycles at every corner, against 128.

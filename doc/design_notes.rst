@@ -1,0 +1,156 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was built, with the bench and corner
+that showed it, its cause and the fix. Figures come from schematic simulations. Runs named
+"scratch" used a stand-alone ngspice deck around one block outside the project; the others
+are project benches run through ``signoff sim``.
+
+Reference and feeds (bias_core)
+-------------------------------
+
+No restart after an EN pulse
+   Scratch bench, tt. After EN went low and high at a steady supply the core stayed at zero
+   current. The start-up pull-down acted only on the PMOS gate line, while the PMOS cascode
+   bias stayed at VDD and the NMOS cascode bias at VSS, and each cascode bias needs the other
+   branch to run. A second start-up device now pulls the PMOS cascode line down as well. The
+   startup bench pulses EN after every ramp and prints ``enable_settle_us`` (0.91 to 1.45 us).
+
+Start-up pull-up outside the kit's model range
+   ss. A pfet_01v8 of 0.42 um by 20 um stopped ngspice with a negative Pclm. It is now
+   0.5 um by 10 um, which still limits the pull-up to about 1 uA.
+
+PMOS mirror in triode
+   Scratch bench. The P feed margin was -0.054 V at tt and -0.050 V at ss, because the PMOS
+   cascode bias sat too high with 40 um devices. The cascodes were widened to 80 um and the
+   bias diode narrowed to 1.6 um, giving +0.088 V and +0.076 V.
+
+Supply sensitivity of the core
+   Startup bench, ss, ramp of 1 ms to 1.98 V: ``settle_us`` was 7.86 us, because the outputs
+   moved 1.07 % between 1.63 V and 1.98 V. With cascodes of 1 um, each cascode's VDS follows
+   VDD on one side only. Lengths of 2 um (NMOS cascodes, PMOS mirror) and 4 um (PMOS cascodes)
+   brought the core to 0.17 % and the supply row to 0.36 % at ss.
+
+Drift after the EN pulse
+   Scratch bench, tt. Trapezoidal integration left a slow drift of about 1 % in the lane
+   currents after the enable pulse, so ``enable_settle_us`` never settled. The startup deck
+   integrates with Gear. A tighter reltol also removed it but cost 3 to 10 times the run time.
+
+Bench fixture
+-------------
+
+Plain ESD diodes break the operating point at RREF
+   gm bench, every corner: 1.19 at tt and 1.19 at ff, with the output current at 25.6 uA
+   instead of 20 uA, and 1 ms start-up runs over 20 minutes. The kit's plain
+   sky130_fd_pr__diode_pd2nw_05v5 puts a series resistance of about 1e-12 Ohm inside the
+   junction, a branch that double precision cannot balance against a 20 uA node. The answer
+   also changed with the solver (25.6, 22.3 and 18.6 uA). The fixture now uses the kit's ESD
+   variants (sky130_fd_pr__diode_pd2nw_05v5_esd and _pw2nd_05v5_esd), which carry a
+   1.1 Ohm resistor outside a junction without internal series resistance. A two-node
+   check gives 20.000 uA through the resistor with them, 18.77 uA with the plain diodes.
+   gm is now 1.001 at tt.
+
+One Icarus run per ngspice process
+   main bench, tt. A second ``tran`` in the same deck (to read the feed margins) stopped
+   d_cosim with "This VVP simulation has already run" and voided the run. Every deck that
+   contains the sequencer now runs one transient. The main bench saves the feed devices'
+   VDSAT with the lane nodes, and the selftest bench moves between its phases with
+   ``stop``, ``alter`` and ``resume``.
+
+Cosimulation stood still
+   selftest bench, tt. Without a timescale, Icarus counted in seconds, so the sequencer
+   never advanced. rtl/megmira_seq.sv sets ``timescale 1ns / 1ps``.
+
+Start-up measurement with nothing to find
+   startup bench, every corner. When every output is already inside its 1 % band as the
+   ramp passes 1.62 V, the measure of the last band crossing finds nothing, and signoff voided
+   the run. The deck starts that measure from a value that it tests, and the bench lists it
+   in ``may_fail``. A dead output or one that never settles still prints 1000 us.
+
+Steering tree (mirror_n, mirror_p, decaps)
+------------------------------------------
+
+Source ripple from the source-tied n-wells
+   Ripple bench with ideal feeds, tt: the sources moved 4.8 % 2 ns after an edge. Each PMOS
+   top device sat in an n-well tied to its source, the node between the two devices of the
+   stack. When VDD steps, that node must follow, and its well-to-substrate and drain-junction
+   charge (about 0.26 pF times 50 mV) comes out of the output current with a time constant
+   near 7 ns. Resizing the top device (W of 100 to 400 um, L of 1 or 2 um) gave 3.7 to 7.5 %,
+   and more MIM on PA made it worse. An RC filter on the output gates reached 0.95 %. The
+   output stacks' top devices now have their n-well on VDD. Their body effect lowers the
+   bottom device's VSD to about 0.4 V at ss, 0 C, which is still well above VDSAT; the two
+   master top devices keep their wells on their sources, because the master's headroom
+   needs their lower threshold. The sources now move 0.47 % at tt on the whole macro. The
+   well of each master top device is kept as an estimated junction load.
+
+Sink ripple from the top device's drain junction
+   Ripple bench with ideal feeds, tt: 0.64 % on the sinks. Narrowing the NMOS top unit from
+   100 um to 50 um halves the junction on the sink output node: 0.32 %.
+
+Whole-macro ripple
+   Ripple bench, whole macro, before the fixture's ESD diodes were replaced and with the
+   RC filter on the source gates: 2.2 % (tt), 9.6 % (ss) and 8.1 % (ff) on the sinks, and
+   1.5 %, 4.4 % and 3.4 % on the sources. Scratch copies of those runs showed both feed
+   currents moving by 14 to 21 % within 40 ns of the wave starting at ss and ff, with
+   ringing near 15 MHz at ff. The cause was not isolated further: after the ESD variants
+   went into the fixture and the source wells moved to VDD, the same bench gives 0.47 to
+   0.81 % (tt), 0.68 to 0.72 % (ss) and 0.21 to 0.65 % (ff). With wire-load estimates on
+   the output and sense nodes of test_mux (10 fF on each output node) it gives 0.47 to
+   0.93 %, 0.72 to 0.74 % and 0.23 to 0.78 %, the sinks being the worse group at tt and ff.
+
+Too little decoupling on NA
+   Ripple bench, whole macro: two MIM units on NA let the feed's disturbance through
+   (11.5 % at ss, 10.6 % at ff, when the fixture's ESD diodes still disturbed the core). Three
+   units are kept.
+
+Wrong-rail coupling of PB
+   The master's top device Q3 keeps its well on PB, which puts about 2 % of C(PB) on VSS
+   against the 0.3 % that the ripple budget allows. Its effect is about 0.5 mV on PB, or
+   0.7 % of the output, and the ripple row holds with it at every corner.
+
+Test path (test_mux, sense_res, comparators)
+--------------------------------------------
+
+Sink lane gate against ripple
+   Scratch bench, ss: a sink lane gate of 32 um (PMOS) and 16 um (NMOS) gave 3.1 % ripple,
+   from channel charge that follows VDD. The gate is now 4 um by 0.5 um (PMOS) and 8 um
+   (NMOS), for 0.62 %. Its on-resistance is 2.5 kOhm at ss, about 50 mV of drop at 20 uA,
+   which the sink's output resistance absorbs.
+
+Leakage of short PMOS gates
+   Scratch bench, ff, 100 C: a pfet_01v8_lvt of L 0.35 um leaked 0.37 uA with W of 2 um.
+   At L 0.5 um it leaks 54 to 60 nA.
+
+Slow sense gates
+   Scratch bench, ss: regular-threshold minimum sense gates reached 31 kOhm on the sink
+   side. They use low-threshold devices now (10.6 kOhm at ss).
+
+Comparator output stuck near its common source
+   Scratch bench, tt: the comparator_n output reached only 1.34 V with a ratioed stage, and
+   at ff, 1.98 V the NMOS pair's common source sits near 1.0 V, above an ordinary inverter's
+   threshold. A gain device that copies the load, against a weak pull-down, now follows the
+   mirror's balance point, and a minimum inverter restores full levels. At ff with the sink
+   node near 1.48 V the offset is about 1 mV and the output swings rail to rail.
+
+Pull-down outside the kit's model range
+   ss: an nfet_01v8 of 0.42 um by 20 um failed the model check with a negative Pclm. The
+   pull-down is two devices of L 8 um in series.
+
+PMOS pair in triode
+   Scratch bench, ff: comparator_p's offset was 27 mV with a 0.4 V input, because the pair's
+   VSD was only 0.1 V with a regular-threshold load. A low-threshold load fixed it.
+
+Comparator offset
+   Scratch bench, 30 mismatch draws at tt: comparator_p had a sigma of 4.1 mV with an 8 um by
+   2 um pair. A 16 um pair gives 3.0 mV, and comparator_n gives 3.0 mV, about 9 mV at 3 sigma
+   against the 15 mV budget.
+
+Stability benches
+-----------------
+
+Loops that could not be opened from outside
+   The first stability decks drew a copy of the core and of both Wilson masters, because
+   every node of each loop was inside its cell, and such copies drift from the schematic.
+   bias_core now brings its PMOS gate line out twice (PG, the diode side, and PG1, the gates
+   that copy it) and mirror_n and mirror_p bring out the gate of Q1 (NB1, PB1). The top level
+   joins each pair, and the stability bench opens the loops there on the real cells.
