@@ -154,3 +154,26 @@ Loops that could not be opened from outside
    bias_core now brings its PMOS gate line out twice (PG, the diode side, and PG1, the gates
    that copy it) and mirror_n and mirror_p bring out the gate of Q1 (NB1, PB1). The top level
    joins each pair, and the stability bench opens the loops there on the real cells.
+
+Crossings run outside CI
+------------------------
+
+CI runs each bench at the corners its row names. These runs cross a corner with the other
+end of the supply, or take the mismatch samples at a second corner, to see that no figure
+rests on the corner's own supply. Each was one ``signoff sim signoff/megmira.toml BENCH``
+run on the schematic view; none of them gates CI.
+
+=====================================================  =======================================
+Run                                                    Figure
+=====================================================  =======================================
+``main --corner ff --at vdd=1.62``                     outputs 23.69 to 23.87 uA
+``main --corner ss --at vdd=1.98``                     outputs 18.54 to 18.71 uA
+``selftest --corner ff --at vdd=1.62``                 8 pass bits, 107 cycles
+``selftest --corner ss --at vdd=1.98``                 8 pass bits, 107 cycles; words 255,
+                                                       240, 240, 15, 15, 221 as at the
+                                                       corners of the row
+``mismatch --corner ss --samples 50``                  worst 1.70 % from the group mean
+                                                       (limit 4 %); sigma 0.48 to 0.51 uA
+                                                       on the sinks, 0.80 to 0.82 uA on
+                                                       the sources
+=====================================================  =======================================
