@@ -19,7 +19,7 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 
 ## Results
 
-Every figure below comes from the schematic view (xschem leaves with estimated wire loads, the top level in SPICE, the sequencer cosimulated in Icarus), simulated through `signoff sim signoff/megmira.toml BENCH --corner C` on the revision that adds this table. The runs printed each of the eight outputs; the range gives the least and the greatest. No block is drawn yet, so no figure comes from an extracted layout, and ripple and output resistance, which the specification wants extracted, are judged on the schematic until the mirrors are drawn. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
+Every figure below comes from the schematic view (xschem leaves with estimated wire loads, the top level in SPICE, the sequencer cosimulated in Icarus) and from one run: the `signoff run signoff/megmira.toml` that `make test` made inside `.ci/run` on a clean clone of commit e655bf6 (SIGNOFF OPEN, 14 of 23 spec items met, the other 9 listed in signoff/pending). The benches printed each of the eight outputs; the range gives the least and the greatest. No block is drawn yet, so no figure comes from an extracted layout, and ripple and output resistance, which the specification wants extracted, are judged on the schematic until the mirrors are drawn. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
 
 | Row | Limit | tt | ss | ff | View | Status |
 |---|---|---|---|---|---|---|
@@ -46,6 +46,8 @@ Every figure below comes from the schematic view (xschem leaves with estimated w
 A startup figure of 0 means that every output was already within 1 % of its final value when the supply ramp passed 1.62 V. The main bench also prints the headroom of each feed (VDS - VDSAT of its worst device): 0.073 V and 0.126 V at tt, 0.072 V and 0.086 V at ss, 0.086 V and 0.150 V at ff, for the P and N feed. The self-test reads sense voltages of 0.50 V (both polarities) at tt, 0.52 V and 0.51 V at ss and 0.54 V at ff.
 
 Mismatch moves every output together as well as apart. Over the 50 samples at tt the sinks spread with a sigma of 0.48 uA and the sources with 0.80 uA around 20 uA, mostly from the core and the Wilson masters, so an untrimmed part can leave the 19 to 21 uA window that the specification sets for the nominal device.
+
+Runs outside CI that cross a corner with the other end of the supply, and the mismatch samples taken at ss, are listed with their figures in the design notes, section "Crossings run outside CI".
 
 signoff/pending lists every row and part that is not met or not built yet, with its reason. CI prints it after each run.
 
