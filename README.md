@@ -75,7 +75,7 @@ The project needs these tools, all part of the machine image it runs on: `signof
 | EN | digital in | macro enable, active high |
 | CLK, RST_N | digital in | 10 MHz sequencer clock; reset, asynchronous assert and synchronous release |
 | BIST_EN | digital in | runs the self-test once after reset release |
-| TEST_EN, TEST_SEL[2:0], TEST_ROUTE | digital in | manual test mode; TEST_SEL 0 to 3 are the sinks, 4 to 7 the sources |
+| TEST_EN, TEST_SEL[2:0], TEST_ROUTE | digital in | manual test mode; TEST_SEL 0 to 3 are the sinks, 4 to 7 the sources; a running self-test overrides all three until BIST_DONE |
 | BIST_DONE, BIST_SO | digital out | self-test finished; pass/fail word, output 0 first |
 
 ## Repository
