@@ -1,9 +1,11 @@
 CELLS := bias_core mirror_n mirror_p decap_n decap_p test_mux sense_res comparator_p comparator_n
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim main test unit signoff clean
-all: netlists cosim
+.PHONY: all netlists cosim layout main crossings test unit signoff clean
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -13,6 +15,14 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../build/xschem $*.sch
 	@test -s $@
 
+# each script runs in its own folder, so kit cells of two scripts never race
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >../$*.log 2>&1 || { tail -20 ../$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
 cosim: build/cosim/megmira_seq.vvp
 
 build/cosim/megmira_seq.vvp: rtl/megmira_seq.sv
@@ -21,6 +31,9 @@ build/cosim/megmira_seq.vvp: rtl/megmira_seq.sv
 
 main: all
 	signoff sim signoff/megmira.toml main --corner tt
+
+crossings: all
+	bash benches/crossings.sh
 
 unit: all
 	bash tests/run
