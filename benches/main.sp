@@ -44,12 +44,16 @@ echo "iout_ua = $&src3"
 
 * feed headroom: vds - vdsat of the worst device of each feed stack
 let last = length(time) - 1
-let p_bottom = v(vdd)[last] - v(xdut.xana.xcore.pf)[last] - abs(@m.xdut.xana.xcore.xmfp.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
-let p_top = v(xdut.xana.xcore.pf)[last] - v(xdut.xana.na)[last] - abs(@m.xdut.xana.xcore.xmfpc.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
-let n_bottom = v(xdut.xana.xcore.nf)[last] - abs(@m.xdut.xana.xcore.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat][last])
-let n_top = v(xdut.xana.pa)[last] - v(xdut.xana.xcore.nf)[last] - abs(@m.xdut.xana.xcore.xmfnc.msky130_fd_pr__nfet_01v8_lvt[vdsat][last])
-let p_margin = (p_bottom + p_top - abs(p_bottom - p_top)) / 2
-let n_margin = (n_bottom + n_top - abs(n_bottom - n_top)) / 2
+let vdd_end = v(vdd)[last]
+let pf_end = v(xdut.xana.xcore.pf)[last]
+let na_end = v(xdut.xana.na)[last]
+let nf_end = v(xdut.xana.xcore.nf)[last]
+let pa_end = v(xdut.xana.pa)[last]
+let vdsat_pf = @m.xdut.xana.xcore.xmfp.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
+let vdsat_pfc = @m.xdut.xana.xcore.xmfpc.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
+let vdsat_nf = @m.xdut.xana.xcore.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]
+let vdsat_nfc = @m.xdut.xana.xcore.xmfnc.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]
+source benches/measure/feed_margin.ngs
 echo "feed_margin_p_v = $&p_margin"
 echo "feed_margin_n_v = $&n_margin"
 .endc

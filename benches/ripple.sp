@@ -29,21 +29,8 @@ let ir2 = (v(isrc2) - v(xlr2.l)) * 1e3
 let ir3 = (v(isrc3) - v(xlr3.l)) * 1e3
 
 * quiet value at the mean, then 16 edges sampled 2 ns after mid-edge
-foreach out is0 is1 is2 is3 ir0 ir1 ir2 ir3
-  meas tran quiet avg $out from=11.9u to=12u
-  let worst = 0
-  let edge = 0
-  while edge < 16
-    let tsample = 12u + edge * 5n + 2.05n
-    let sample = -1e9
-    meas tran sample find $out at=$&tsample
-    let deviation = abs(sample - quiet) / quiet * 100
-    if deviation > worst
-      let worst = deviation
-    end
-    let edge = edge + 1
-  end
-  echo "deviation_pct = $&worst"
-end
+let wave_start = 12u
+let half_period = 5n
+source benches/measure/ripple.ngs
 .endc
 .end

@@ -6,7 +6,6 @@ megmira rout: output resistance 1.1 v from each output's rail
 vsup vsup 0 pwl(0 0 2u {vdd})
 
 * outputs forced 25 mv below the operating point, then 25 mv above
-.param vstep = 0.05
 vforce_snk force_snk 0 pwl(0 1.075 14u 1.075 14.1u 1.125)
 vforce_src force_src 0 pwl(0 {vdd - 1.125} 14u {vdd - 1.125} 14.1u {vdd - 1.075})
 vs0 force_snk fs0 0
@@ -31,27 +30,20 @@ set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vr0) i(vr1) i(vr2) i(vr3)
 tran 5n 24u
 
-* current into each sink pin and out of each source pin
+* current into each output pin
 let is0 = i(vs0)
 let is1 = i(vs1)
 let is2 = i(vs2)
 let is3 = i(vs3)
-let ir0 = -i(vr0)
-let ir1 = -i(vr1)
-let ir2 = -i(vr2)
-let ir3 = -i(vr3)
-
-foreach out is0 is1 is2 is3
-  meas tran below avg $out from=13u to=14u
-  meas tran above avg $out from=23u to=24u
-  let rout = 0.05 / (above - below) / 1e6
-  echo "rout_mohm = $&rout"
-end
-foreach out ir0 ir1 ir2 ir3
-  meas tran below avg $out from=13u to=14u
-  meas tran above avg $out from=23u to=24u
-  let rout = 0.05 / (below - above) / 1e6
-  echo "rout_mohm = $&rout"
-end
+let ir0 = i(vr0)
+let ir1 = i(vr1)
+let ir2 = i(vr2)
+let ir3 = i(vr3)
+let below_from = 13u
+let below_to = 14u
+let above_from = 23u
+let above_to = 24u
+let step = 0.05
+source benches/measure/rout.ngs
 .endc
 .end

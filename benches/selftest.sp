@@ -82,9 +82,8 @@ let expected[3] = 15
 let expected[4] = 15
 let expected[5] = 221
 
-let word = vector(6) * 0
-let half = supply / 2
-let period = 100n
+* sourcing a script stops a paused transient from resuming, so every run is
+* simulated first and the words are decoded afterwards
 let run = 0
 while run < 6
   let n = snk_window[run]
@@ -101,35 +100,19 @@ while run < 6
   alter ifsnk dc = $&ifault
   alter ifsrc dc = $&ifault
   resume
-  let tstart = 16.2u + 14u * run
+  let run = run + 1
+end
 
-  * a failed measure keeps its old value, so clear each one first
-  let release = 0
-  let done = 0
-  meas tran release when v(rst_n)=$&half rise=1 from=$&tstart
-  meas tran done when v(bist_done)=$&half rise=1 from=$&tstart
-  let bits = -1
-  if done > release
-    if release > tstart
-      let bits = 0
-      let k = 0
-      while k < 8
-        let t = done - (7.5 - k) * period
-        let level = 0
-        meas tran level find v(bist_so) at=$&t
-        if level > half
-          let bits = bits + 2^k
-        end
-        let k = k + 1
-      end
-    end
-  end
+let word = vector(6) * 0
+let half = supply / 2
+let period = 100n
+let run = 0
+while run < 6
+  let tstart = 16.2u + 14u * run
+  source benches/measure/word.ngs
   let word[run] = bits
   if run = 0
-    let cycles = 999
-    if bits >= 0
-      let cycles = floor((done - release) / period) + 1
-    end
+    let cycles_nominal = cycles
   end
   let run = run + 1
 end
@@ -149,26 +132,8 @@ echo "word_src_below = $&word_src_below"
 echo "word_fault = $&word_fault"
 
 * pass count of the nominal word, zero unless every failing run fails exactly as planned
-let ones = 0
-let k = 0
-while k < 8
-  if floor(word[0] / 2^k) - 2 * floor(word[0] / 2^(k + 1)) = 1 & word[0] >= 0
-    let ones = ones + 1
-  end
-  let k = k + 1
-end
-let mismatches = 0
-let run = 1
-while run < 6
-  if word[run] <> expected[run]
-    let mismatches = mismatches + 1
-  end
-  let run = run + 1
-end
-if mismatches > 0
-  let ones = 0
-end
+source benches/measure/pass.ngs
 echo "pass_bits = $&ones"
-echo "done_cycles = $&cycles"
+echo "done_cycles = $&cycles_nominal"
 .endc
 .end

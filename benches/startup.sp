@@ -59,49 +59,19 @@ let t_cross = ramp_s * 1.62 / vdd_v
 if vdd_v < 1.62
   let t_cross = ramp_s
 end
-let t_final = t_low_s - 5u
-let err = 0 * time
-let dead = 0
-foreach out is0 is1 is2 is3 ir0 ir1 ir2 ir3
-  let final = 0
-  meas tran final avg $out from=$&t_final to=$&t_low_s
-  if abs(final) < 1
-    let dead = 1
-    let final = 1
-  end
-  let e = abs($out / final - 1)
-  let err = (err + e + abs(err - e)) / 2
-end
-
-* last time the worst output leaves its 1 % band, counted from the crossing
-let err_end = 1
-meas tran err_end avg err from=$&t_final to=$&t_low_s
-let t_last = -1
-meas tran t_last when err=0.01 cross=last from=$&t_cross to=$&t_low_s
-if dead > 0 | err_end > 0.01
-  let settle = 1000
-else
-  let settle = 0
-  if t_last > 0
-    let settle = (t_last - t_cross) * 1e6
-  end
-end
+let final_from = t_low_s - 5u
+let final_to = t_low_s
+let band_from = t_cross
+let tail_from = final_from
+let band_to = t_low_s
+source benches/measure/settle.ngs
 echo "settle_us = $&settle"
 
 * the same after enable rises, against the values before the pulse
-let t_end = t_stop_s - 2u
-let err_end = 1
-meas tran err_end avg err from=$&t_end to=$&t_stop_s
-let t_last = -1
-meas tran t_last when err=0.01 cross=last from=$&t_high_s to=$&t_stop_s
-if dead > 0 | err_end > 0.01
-  let enable_settle = 1000
-else
-  let enable_settle = 0
-  if t_last > 0
-    let enable_settle = (t_last - t_high_s) * 1e6
-  end
-end
-echo "enable_settle_us = $&enable_settle"
+let band_from = t_high_s
+let tail_from = t_stop_s - 2u
+let band_to = t_stop_s
+source benches/measure/settle.ngs
+echo "enable_settle_us = $&settle"
 .endc
 .end

@@ -155,6 +155,34 @@ Loops that could not be opened from outside
    that copy it) and mirror_n and mirror_p bring out the gate of Q1 (NB1, PB1). The top level
    joins each pair, and the stability bench opens the loops there on the real cells.
 
+Bench measurements
+------------------
+
+Each measurement that a bench makes on its waveforms is an ngspice script in
+``benches/measure``, sourced by the bench after its transient and by the cases in
+``tests/cases/measure``, which feed it signals with a known answer. tests/run runs every case.
+
+Pass count with no list of expected words
+   pass_count case, written for the selftest bench's decoding. With the list of expected
+   words missing, ngspice only warned, every comparison came out false, and the nominal
+   word still counted 8 pass bits. The script now compares the lengths of the two lists
+   first, which stops ngspice with an error when the list is missing and gives 0 pass bits
+   when it is one run short.
+
+Start-up time with no band crossing
+   startup bench, every corner. The measure of the last crossing of the 1 % band failed
+   whenever the outputs were already inside it, and the bench listed it as allowed to fail.
+   An output that left the band just before the end of the window also gave the time it
+   left rather than a failure. The script now takes the largest error over the window first
+   and looks for a crossing only when there is one, and it requires the error to stay inside
+   the band over the last 100 ns. No measure of the bench is allowed to fail any more.
+
+Self-test runs rerun from the start
+   selftest bench, tt: every word after the second was 240 and pass_bits was 0. Sourcing
+   the decoding script between two ``resume`` commands ended the paused transient, so each
+   later ``resume`` started a whole new run. The bench now simulates all six runs first and
+   decodes the six words afterwards, which gives 255, 240, 240, 15, 15 and 221 again.
+
 Crossings run outside CI
 ------------------------
 
