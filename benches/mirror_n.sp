@@ -34,9 +34,6 @@ meas tran out0 avg i(vs0) from=18u to=20u
 meas tran out1 avg i(vs1) from=18u to=20u
 meas tran out2 avg i(vs2) from=18u to=20u
 meas tran out3 avg i(vs3) from=18u to=20u
-foreach output out0 out1 out2 out3
-  let error = abs($output / input - 1) * 100
-  echo "error_pct = $&error"
-end
+source benches/measure/copy_error.ngs
 .endc
 .end

@@ -33,11 +33,11 @@ def run(path):
     printed, errors = {}, []
     for line in (result.stdout + result.stderr).splitlines():
         line = line.strip()
-        if line.lower().startswith("error"):
-            errors.append(line)
         match = FIGURE.match(line)
         if match:
             printed.setdefault(match.group(1), []).append(match.group(2))
+        elif line.lower().startswith("error"):
+            errors.append(line)
     return printed, errors
 
 
