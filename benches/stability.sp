@@ -11,7 +11,7 @@ xrref rref vdd 0 rref_board
 xmn vdd 0 enb na nb nb1 snk0 snk1 snk2 snk3 tailn0 tailn1 mirror_n
 xmp vdd 0 vdd pa pb pb1 src0 src1 src2 src3 tailp0 tailp1 mirror_p
 xdn 0 na nb decap_n
-xdp vdd pa pb decap_p
+xdp vdd 0 pa pb decap_p
 
 * core loop opened between its pmos diode and the gates that copy it
 lbreakc pg pg1 1k

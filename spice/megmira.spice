@@ -17,7 +17,7 @@ xcore VDD VSS EN RREF NA PA ENB PG PG bias_core
 xmn VDD VSS ENB NA NB NB SNK0 SNK1 SNK2 SNK3 TAILN0 TAILN1 mirror_n
 xmp VDD VSS EN PA PB PB SRC0 SRC1 SRC2 SRC3 TAILP0 TAILP1 mirror_p
 xdn VSS NA NB decap_n
-xdp VDD PA PB decap_p
+xdp VDD VSS PA PB decap_p
 
 * test path
 xmux VDD VSS SNK0 SNK1 SNK2 SNK3 SRC0 SRC1 SRC2 SRC3
