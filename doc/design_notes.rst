@@ -108,6 +108,82 @@ Wrong-rail coupling of PB
    against the 0.3 % that the ripple budget allows. Its effect is about 0.5 mV on PB, or
    0.7 % of the output, and the ripple row holds with it at every corner.
 
+Drawn steering tree (mirror_n, mirror_p)
+----------------------------------------
+
+mirror_n and mirror_p are drawn by layout/mirror_n.tcl and layout/mirror_p.tcl with the
+kit's device generator. The bottom devices of each polarity form one common-centroid row of
+two-finger units (drain in the middle, every unit in the same orientation), with dummies at
+both ends whose four terminals sit on the off rail. The top devices form a second row,
+placed the same way, each unit on its own diffusion. A p+ ring on VSS surrounds mirror_n
+and an n+ ring on VDD surrounds mirror_p. Tails and enable switches sit outside the rows.
+mirror_n is 139.2 um by 40.6 um (5656 um2) and mirror_p 233.4 um by 90.5 um (21123 um2).
+
+Latch-up distance in mirror_n
+   Magic's full rules, 48 errors of LU.2: the lower part of the top row lay more than 15 um
+   from a tap of the ring. A p+ tap bar now runs between the two rows.
+
+Local interconnect at the ring corners
+   Magic's full rules, 8 errors of li.5 on mirror_n's ring: the local interconnect covered
+   the corner tap contacts by less than 0.08 um. It is 0.33 um wide now.
+
+Sink output node near its budget
+   Extraction of mirror_n: the first drawing put 12.35 fF of wire on SNK0, 24.3 fF with the
+   drain junction at ss against the 25 fF that the ripple budget allows. Metal1 now covers
+   only the top quarter of each top unit's drain column, and the output tracks are 0.3 um
+   wide on a 1.5 um pitch. The wire is 6.6 to 9.0 fF, and NA and NB see 2.2 fF and 1.7 fF
+   of VDD instead of 3.0 fF each.
+
+Source straps cut off with the drain metal
+   LVS of mirror_n, 29 drawn devices against 14: the generator calls the two outer columns
+   of a two-finger unit drains, so shortening the drain metal cut the source straps off.
+   The shortening now applies to the middle column (``viasrc -25``).
+
+Source outputs 1 % low against the input
+   mirror_p bench, 1.10 % at ss and 1.15 % at ff on the schematic and on the extraction
+   alike (0.90 % at tt), against the 1 % of the block's row. Q4 (MT1) sat in an n-well on its
+   own source, without body effect, while every output top device has its well on VDD. The
+   outputs' bottom devices therefore ran at less VSD than Q1 (0.434 V against 0.535 V at
+   tt), and the loop sets Q1's current, not theirs. Q4's well is on VDD now, as in the
+   output tops: 0.005 %, 0.012 % and 0.088 % at tt, ss and ff. Q3 (MT2) keeps its own
+   well on PB, since PA and the N feed's headroom depend on Q3 alone (PA stays at 0.335 V
+   at ss). The source outputs of the whole macro moved from 19.86 uA to 20.04 uA at tt.
+
+Bottom-plate estimate left floating
+   stability bench, every corner: the operating point failed on a singular matrix at the
+   decap_p sheet's VSS, and no loop was measured. The MIM bottom-plate estimate CBP had
+   moved into decap_p, whose ports had no VSS, so it hung on a local node. decap_p now has
+   a VSS port, and the top level and the stability bench join it to VSS.
+
+Extracted line and output capacitance
+   From the extraction that signoff runs (capacitance only), against the estimates that the
+   mirror sheets held before they were drawn. The output estimates of test_mux (10 fF, the
+   route from the stack to the lane gate at the pin) stay, because test_mux is not drawn.
+
+   ==========  ===============  ==========================  ==================================
+   Net         Total            To the other rail           Estimate before drawing
+   ==========  ===============  ==========================  ==================================
+   NA          55.9 fF          2.2 fF (VDD)                5 fF to VDD
+   NB          110.5 fF         1.7 fF (VDD)                2 fF to VDD
+   NB1         28.9 fF          0                           none
+   SNK0..3     6.6 to 9.0 fF    0.1 to 0.2 fF (VDD)         none in mirror_n
+   PA          445 fF           46.6 fF (VSS)               5 fF to VSS
+   PB          516 fF           178 fF (VSS)                2 fF to VSS and a well diode of
+                                                            1389 um2 (Q3's well)
+   PB1         65.7 fF          2.3 fF (VSS)                none
+   PM          160 fF           3.7 fF (VSS)                a well diode of 1389 um2, gone
+                                                            with Q4's well on VDD
+   SRC0..3     68.4 to 71.3 fF  2.0 to 3.9 fF (VSS)         none in mirror_p
+   ==========  ===============  ==========================  ==================================
+
+   Most of PB's share on VSS is Q3's own well (about 156 fF, 1296 um2 at 0.12 fF/um2 in
+   Magic's rules). Each source output carries about 36 fF to PA and 13 fF to its PMID node
+   inside its four top units, from the drain columns beside the gate.
+
+Feed into an unpowered block
+   mirror_n bench: a constant 20 uA feed into a supply still at 0 V put the input node at
+   117 V in the first operating point. The feed ramps with the supply now.
+
 Test path (test_mux, sense_res, comparators)
 --------------------------------------------
 
