@@ -265,7 +265,7 @@ Crossings run outside CI
 CI runs each bench at the corners its row names. These runs cross a corner with the other
 end of the supply, or take the mismatch samples at a second corner, to see that no figure
 rests on the corner's own supply. Each was one ``signoff sim signoff/megmira.toml BENCH``
-run on the schematic view; none of them gates CI.
+run on the schematic view, before the mirrors were drawn; none of them gates CI.
 
 =====================================================  =======================================
 Run                                                    Figure
@@ -281,3 +281,43 @@ Run                                                    Figure
                                                        on the sinks, 0.80 to 0.82 uA on
                                                        the sources
 =====================================================  =======================================
+
+Passives against transistors
+   ``make crossings`` runs main, gm, stability and selftest once each at two corners of
+   benches/crossings.toml, each at 1.62 V and at 1.98 V: ss_passives_low (MOS ss, 0 C,
+   resistors and capacitors low, RREF pad 1.5 pF) and ff_passives_high (MOS ff, 100 C,
+   resistors and capacitors high, RREF pad 2.5 pF). The figures below come from one such
+   run on the tree of commit ba82898, with mirror_n and mirror_p extracted and every other
+   block as schematic. All 16 runs printed every figure, and every figure meets its row's
+   limit. The row main_typical, which the specification sets at tt alone, is printed there
+   too and misses by design (the currents are those of the ss and ff corners).
+
+   ============================  ===============================  ===============================
+   Figure                        ss_passives_low, 1.62 / 1.98 V   ff_passives_high, 1.62 / 1.98 V
+   ============================  ===============================  ===============================
+   sinks (uA)                    18.658 / 18.714                  23.870 / 23.915
+   sources (uA)                  18.679 / 18.746                  23.975 / 24.034
+   P feed margin (V)             0.0722 / 0.0740                  0.0842 / 0.0857
+   N feed margin (V)             0.0842 / 0.1194                  0.1477 / 0.1502
+   gm ratio                      1.0099 / 1.0126                  1.0063 / 1.0080
+   core loop gain                0.621 / 0.627                    0.590 / 0.590
+   phase margin, N and P         77.8, 81.3 / 77.6, 81.2 deg      79.5, 82.6 / 79.4, 82.6 deg
+   sense voltage, sink, source   0.387, 0.387 / 0.389, 0.389 V    0.720, 0.725 / 0.722, 0.727 V
+   self-test words               255, 240, 240, 15, 15, 221       255, 240, 240, 15, 15, 221
+   pass bits, cycles             8, 107                           8, 107
+   ============================  ===============================  ===============================
+
+   The RREF resistor is on the board, so the kit's resistor and capacitor corners move only
+   the sense resistors, the MIMs and the pad. The currents and feed margins equal those of
+   the ss and ff corners of CI. The sense voltage follows the sense resistor from 0.39 V to
+   0.73 V, and the window, set at 0.85 and 1.15 times the voltage read at the test pad,
+   follows it, so the self-test passes at both ends. The P feed's margin of 0.072 V at
+   ss, 0 C is below the 0.1 V that the plan budgets for each feed, with or without the
+   crossing. No row of the specification covers it, and every output current still meets
+   its rows there.
+
+   The first run of the crossings was made while the selftest bench was being changed and
+   gave 0 pass bits at ss_passives_low, and the stability bench gave no figure at any
+   crossing while the bottom-plate estimate of decap_p floated (see Drawn steering tree).
+   Both were mended before the run above.
+

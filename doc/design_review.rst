@@ -118,6 +118,80 @@ names the run or the printed figure that shows it handled now.
      - selftest bench runs the self-test with TEST_EN held high; the logic bench check is not
        built yet and stands in the pending list
 
+Review of the drawing work
+--------------------------
+
+Before the mirrors were drawn, the plan for the drawing and closing work was read again by a
+reviewer outside the design, who worked cases by hand, and the netlists and benches were
+read for the same purpose. Cases 14 to 21 came from that reading. Cases 17 and 18 belong to
+the model and are still open in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The mirror_p sheet held an ideal capacitor, the 252 fF bottom-plate estimate of the
+       PA and PB decoupling, so its LVS could not pass. Deleting it would drop that load
+       from every whole-macro bench while decap_p stays schematic.
+     - high
+     - The estimate sits in decap_p beside its MIMs, and decap_p has a VSS port for it. The
+       mirror sheets hold no ideal element.
+     - LVS of mirror_p (match); stability and ripple benches on the extracted mirrors
+   * - 15
+     - A top-row end dummy sharing an output's drain diffusion with its gate on the rail is
+       not a shorted dummy: LVS keeps it and fails, and its junction lands on the output.
+     - medium
+     - Every dummy has drain, gate, source and body on the off rail, and top-row dummies
+       have their own diffusion.
+     - LVS of mirror_n and mirror_p (match, shorted dummies dropped)
+   * - 16
+     - The benches' own measurements had no tests, so a swapped sign or a measure that keeps
+       its old value would pass unseen.
+     - medium
+     - Each measurement is an ngspice script in benches/measure, sourced by its bench and
+       by cases in tests/cases/measure with a known answer, both orders of a worst, and a
+       missing input that must stop ngspice. The cases found that the pass count passed with
+       no list of expected words, now mended (design notes).
+     - tests/run, 14 measurement cases
+   * - 17
+     - A model bench that lists only the cells it fits cannot run the whole macro in the
+       same command.
+     - medium
+     - The model bench will list all nine leaf cells and no parent.
+     - open: the model is not built yet (pending list)
+   * - 18
+     - One fault entry cannot show both gm and a model figure moving.
+     - low
+     - The M2 slip gets two named entries with one patch.
+     - open: the model is not built yet (pending list)
+   * - 19
+     - The passives were never crossed with the transistors: the sense resistor, the RREF
+       pad capacitance and the MIMs at one end and the MOS at the other move the window,
+       the core loop and the ripple terms apart.
+     - medium
+     - ``make crossings`` runs main, gm, stability and selftest at ss with the passives
+       low and at ff with them high, each at 1.62 V and 1.98 V.
+     - the crossings run, recorded in the design notes
+   * - 20
+     - bias_core's sheet placed its devices in list order on a grid, so the core loop could
+       only be followed through its labels.
+     - low
+     - The sheet places each branch as a column, and one sheet writer serves the three
+       generators.
+     - reading the sheet; tests/run checks each sheet against its generator
+   * - 21
+     - The README gave no view-by-view state, so a reader could not tell which figures rest
+       on a drawn and extracted block.
+     - low
+     - The README keeps a status table of the views beside the table of rows.
+     - the README
+
 Changes after the review
 ------------------------
 
@@ -142,3 +216,10 @@ covers it.
    * - The self-test takes 107 cycles, one more than planned, for a start cycle after reset
        release.
      - selftest_cycles at every corner, against 128.
+   * - Q4 (MT1) of mirror_p has its n-well on VDD, as in the output tops. Only Q3 (MT2)
+       keeps a well tied to its source.
+     - The copy error of the sources, 1.10 % at ss and 1.15 % at ff with Q4 on its own
+       well, against the 1 % of the mirror_p row. The mirror_p row at every corner, and the
+       feed margins and source currents of the main bench.
+   * - decap_p has a VSS port, for the bottom-plate estimate of its MIMs.
+     - Case 14. stability at every corner.
