@@ -321,3 +321,142 @@ Passives against transistors
    crossing while the bottom-plate estimate of decap_p floated (see Drawn steering tree).
    Both were mended before the run above.
 
+
+Sequencer (megmira_seq)
+-----------------------
+
+Logic bench
+   The logic bench (``bash tb/run.sh``, the command bench ``logic``) runs megmira_seq in
+   Icarus around the real-number model megmira_model. Three copies of the sequencer and
+   the model share one 10 MHz clock: every output at its nominal gain, outputs 2 and 5 at
+   0.7 and 1.3 times the core current, and output 6 at 0.7. Each copy's tester reads the
+   sense voltage of outputs 0 and 4 at TEST_PAD in manual mode (TEST_ROUTE = 0) and sets
+   each window at 0.85 and 1.15 times it, as the selftest bench does. A word is the eight
+   BIST_SO bits ahead of BIST_DONE, output 0 first, and its cycles are counted from reset
+   release to BIST_DONE. Make before break is judged at every falling clock edge from the
+   first reset on, while the gate registers stand still.
+
+   ===============================================  ==========================================
+   Check                                            Passes when
+   ===============================================  ==========================================
+   manual route to TEST_PAD                         each output in turn has its pad gate alone
+                                                    closed, 18 to 22 uA at the pad and no lane
+                                                    current
+   manual route to the sense node                   each output in turn has its sense gate and
+                                                    its polarity's pad gate closed, and the pad
+                                                    reads a sense voltage of 0.4 to 0.6 V
+   all-pass word                                    word 255
+   BIST_DONE, all pass                              at most 128 cycles
+   EN low                                           word 0 with EN low through the self-test
+   no self-test without BIST_EN                     200 cycles after reset: BIST_DONE and
+                                                    BIST_SO low, every lane gate closed, no
+                                                    pad or sense gate
+   failing word                                     word 219, bits 2 and 5 clear
+   BIST_DONE, two failing                           at most 128 cycles
+   self-test over TEST_EN                           with TEST_EN high, TEST_SEL 3 and
+                                                    TEST_ROUTE 1 from before reset, word 191
+                                                    (output 6 alone failing)
+   self-test gates over TEST_EN                     every sense gate closed once, no pad gate
+                                                    and no sense-to-pad gate during the test
+   manual request after BIST_DONE                   output 3 alone on TEST_PAD 10 cycles later
+   no output with every gate open                   no sample, in all three copies
+   no two outputs on one shared node                no sample with two outputs on TEST_PAD or
+                                                    on one polarity's sense node, or both
+                                                    sense nodes on the pad
+   ===============================================  ==========================================
+
+   Between the two walks through the outputs, the requests change every one to three
+   cycles for 200 steps from a fixed-seed shift register, TEST_EN included. Each check adds
+   one to ``checks`` and, when it fails or its condition is unknown, one to ``failures``.
+   The figures are printed only after the last check, with a failure added when fewer than
+   the 13 planned checks were made, so a bench that stops early (its watchdog stops it at
+   20 ms of simulated time) prints no figure and the command exits non-zero. The counters
+   run on small benches with a known count in tests/cases/logic.
+
+   The figures below come from ``signoff sim signoff/megmira.toml logic`` in a copy of the
+   project in which a stand-in with megmira_model's ports took the model's place (ideal
+   currents set by the gain parameters, 25 kOhm sense resistors, a 2 us start-up delay).
+   The bench has not been run on megmira_model itself yet.
+
+   ================================  =============================
+   Figure                            Stand-in model
+   ================================  =============================
+   checks, failures                  13, 0
+   sense voltages                    0.500 V (sinks and sources)
+   words                             255, 0 (EN low), 219, 191
+   cycles to BIST_DONE               107 in every run
+   ================================  =============================
+
+   With the planted fault logic_counter (the output counter stops at 6) the same bench on
+   the stand-in gives 4 failures: each self-test word reads 0 and BIST_DONE comes after
+   88 cycles.
+
+Reset test
+   The reset test (``megmira_reset_tb``, run by the same command) starts with the clock
+   stopped and RST_N and every input unknown, floating or toggling, so that every
+   register is still unknown when reset arrives. Reset is then asserted while the clock
+   runs and the inputs keep moving through 0, 1, x and z, and released in the low half of
+   a cycle with known inputs, which then change every cycle for 150 cycles. The four
+   passes alternate between BIST_EN high and low. Each of the 28 output bits that is
+   unknown at any falling clock edge after a release counts once in ``unknown_outputs``.
+
+   The run above gives 0, and megmira_seq needed no change. A scratch copy of the RTL
+   without the reset value of BIST_SO gave 1.
+
+Unknown reset filled by the simulator
+   Reset test, first version: a copy of the RTL without the reset value of BIST_SO still
+   gave 0 unknown outputs. The clock ran while RST_N was unknown, and Icarus takes the
+   else branch of ``if (!rst_n)`` for an unknown condition, which filled every register
+   before reset came. The clock now stays stopped until reset is asserted.
+
+Flow
+   The flow bench (``bash flow/run.sh``, the command bench ``flow``) runs the stock OpenROAD
+   flow scripts under ``$FLOW_HOME`` on megmira_seq into build/flow/ and reads its reports
+   with flow/reports.py. That reader takes the violation count of the last iteration of
+   detailed routing, which must have completed, and the worst setup and hold slack of each
+   corner from a report that the flow's last step writes (flow/corners.tcl). It fails on
+   a missing or truncated report, a section without paths or a path of the wrong corner.
+   Its cases are in tests/cases/flow.
+
+   ========================  ===================================================================
+   Setting                   Value
+   ========================  ===================================================================
+   Platform                  sky130hd, synthesis by Yosys with read_slang
+   Corners                   slow: sky130_fd_sc_hd__ss_100C_1v60, fast:
+                             sky130_fd_sc_hd__ff_n40C_1v95, both beyond the macro's range
+   Clock                     clk, 100 ns, uncertainty 0.1 ns
+   Port budgets              20 ns late, 0 ns early, in and out, from the mean clock arrival
+                             at the registers; inputs driven by sky130_fd_sc_hd__buf_2,
+                             outputs loaded with 20 fF
+   Derate                    5 % early and late, on cells and nets
+   Floorplan                 CORE_UTILIZATION 40 %, CORE_MARGIN 4 um, PLACE_DENSITY 0.6
+   Timing repair             after clock tree synthesis, with the SDC read again once the
+                             tree is built; HOLD_SLACK_MARGIN 0.1 ns
+   ========================  ===================================================================
+
+   The figures come from ``signoff sim signoff/megmira.toml flow`` (2.0 minutes) on the
+   routed layout, timed with the parasitics that OpenRCX extracts in the flow's last step
+   (one set of rules for both corners).
+
+   ===============================  ==============================================
+   Figure                           Routed layout
+   ===============================  ==============================================
+   die                              99.68 um by 99.68 um, core 8217 um2
+   cell area                        4318 um2 (53 % of the core)
+   cells, without fill and taps     388: 70 flip-flops, 228 gates, 20 inverters,
+                                    61 timing repair buffers, 9 clock buffers
+   route violations                 0
+   setup slack, slow and fast       77.973 ns and 79.284 ns
+   hold slack, slow and fast        0.480 ns and 0.097 ns
+   ===============================  ==============================================
+
+   The worst hold path is the second stage of the TEST_EN synchroniser at the fast
+   corner. The 61 timing repair buffers are the flow's port buffers (11 inputs and 28
+   outputs, which hold repair turned into delay cells), 14 hold delays and 8 buffers of
+   design repair.
+
+Detailed routing stuck at the die edge
+   Flow bench, first run with the default core margin of 1 um: two metal 2 spacing
+   violations between VDD and the senseg[4] pin at the die edge took detailed routing
+   to its 19th iteration (2.6 of 3.8 minutes). A core margin of 4 um clears routing in
+   4 iterations, and the flow takes 2.0 minutes.

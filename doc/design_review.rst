@@ -115,8 +115,9 @@ names the run or the printed figure that shows it handled now.
        the self-test wins is the word correct.
      - medium
      - A running self-test overrides TEST_EN, TEST_SEL and TEST_ROUTE until BIST_DONE.
-     - selftest bench runs the self-test with TEST_EN held high; the logic bench check is not
-       built yet and stands in the pending list
+     - selftest bench runs the self-test with TEST_EN held high; logic bench: with TEST_EN,
+       TEST_SEL and TEST_ROUTE held at a pad request and output 6 failing, the word has bit
+       6 alone clear, every output is sensed and TEST_PAD stays open until BIST_DONE
 
 Review of the drawing work
 --------------------------

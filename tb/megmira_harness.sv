@@ -1,0 +1,211 @@
+`timescale 1ns / 1ps
+
+module megmira_harness #(
+    parameter real GAIN0 = 1.0, GAIN1 = 1.0, GAIN2 = 1.0, GAIN3 = 1.0,
+    parameter real GAIN4 = 1.0, GAIN5 = 1.0, GAIN6 = 1.0, GAIN7 = 1.0
+) (
+    input logic clk
+);
+
+  // tester drives
+  real        vdd, temp;
+  real        vth_src_lo, vth_src_hi, vth_snk_lo, vth_snk_hi;
+  logic       en, rst_n, bist_en, test_en, test_route;
+  logic [2:0] test_sel;
+
+  logic [7:0] lane, padg, senseg;
+  logic       snspad_snk, snspad_src, bist_done, bist_so;
+  logic       cmp_src_lo, cmp_src_hi, cmp_snk_lo, cmp_snk_hi;
+  real        i_lane0, i_lane1, i_lane2, i_lane3, i_lane4, i_lane5, i_lane6, i_lane7;
+  real        i_pad, v_pad, v_sense_snk, v_sense_src;
+
+  megmira_seq sequencer (
+      .clk(clk),
+      .rst_n(rst_n),
+      .bist_en(bist_en),
+      .test_en(test_en),
+      .test_sel(test_sel),
+      .test_route(test_route),
+      .cmp_src_lo(cmp_src_lo),
+      .cmp_src_hi(cmp_src_hi),
+      .cmp_snk_lo(cmp_snk_lo),
+      .cmp_snk_hi(cmp_snk_hi),
+      .lane(lane),
+      .padg(padg),
+      .senseg(senseg),
+      .snspad_snk(snspad_snk),
+      .snspad_src(snspad_src),
+      .bist_done(bist_done),
+      .bist_so(bist_so)
+  );
+
+  megmira_model #(
+      .GAIN0(GAIN0), .GAIN1(GAIN1), .GAIN2(GAIN2), .GAIN3(GAIN3),
+      .GAIN4(GAIN4), .GAIN5(GAIN5), .GAIN6(GAIN6), .GAIN7(GAIN7)
+  ) model (
+      .vdd(vdd),
+      .temp(temp),
+      .en(en),
+      .lane(lane),
+      .padg(padg),
+      .senseg(senseg),
+      .snspad_snk(snspad_snk),
+      .snspad_src(snspad_src),
+      .vth_src_lo(vth_src_lo),
+      .vth_src_hi(vth_src_hi),
+      .vth_snk_lo(vth_snk_lo),
+      .vth_snk_hi(vth_snk_hi),
+      .i_lane0(i_lane0), .i_lane1(i_lane1), .i_lane2(i_lane2), .i_lane3(i_lane3),
+      .i_lane4(i_lane4), .i_lane5(i_lane5), .i_lane6(i_lane6), .i_lane7(i_lane7),
+      .i_pad(i_pad),
+      .v_pad(v_pad),
+      .v_sense_snk(v_sense_snk),
+      .v_sense_src(v_sense_src),
+      .cmp_src_lo(cmp_src_lo),
+      .cmp_src_hi(cmp_src_hi),
+      .cmp_snk_lo(cmp_snk_lo),
+      .cmp_snk_hi(cmp_snk_hi)
+  );
+
+  initial begin
+    vdd = 0.0;
+    temp = 27.0;
+    vth_src_lo = 0.0;
+    vth_src_hi = 0.0;
+    vth_snk_lo = 0.0;
+    vth_snk_hi = 0.0;
+    en = 1'b0;
+    rst_n = 1'b0;
+    bist_en = 1'b0;
+    test_en = 1'b0;
+    test_route = 1'b0;
+    test_sel = 3'd0;
+  end
+
+  function automatic real lane_current(int k);
+    case (k)
+      0: return i_lane0;
+      1: return i_lane1;
+      2: return i_lane2;
+      3: return i_lane3;
+      4: return i_lane4;
+      5: return i_lane5;
+      6: return i_lane6;
+      default: return i_lane7;
+    endcase
+  endfunction
+
+  // make before break, judged while the gate registers stand still
+  logic watching = 1'b0;
+  int   samples = 0;
+  int   floating = 0;
+  int   shared = 0;
+
+  always @(negedge clk) begin
+    if (watching) begin
+      int on_pad, on_sink, on_source;
+      samples++;
+      for (int k = 0; k < 8; k++) begin
+        if ((lane[k] | padg[k] | senseg[k]) !== 1'b1) begin
+          floating++;
+          $display("  %m: output %0d has every gate open at %0t", k, $time);
+        end
+      end
+      on_pad = $countones(padg);
+      on_sink = $countones(senseg[3:0]);
+      on_source = $countones(senseg[7:4]);
+      if (snspad_snk === 1'b1) on_pad += on_sink;
+      if (snspad_src === 1'b1) on_pad += on_source;
+      if (on_pad > 1 || on_sink > 1 || on_source > 1 || (snspad_snk & snspad_src) !== 1'b0
+          || $isunknown({padg, senseg, snspad_snk, snspad_src})) begin
+        shared++;
+        $display("  %m: shared node with two outputs at %0t (padg %b senseg %b snspad %b%b)",
+                 $time, padg, senseg, snspad_snk, snspad_src);
+      end
+    end
+  end
+
+  // gates seen while a self-test runs
+  logic       testing = 1'b0;
+  logic [7:0] sensed = '0;
+  logic       pad_used = 1'b0;
+
+  always @(negedge clk) begin
+    if (testing) begin
+      sensed |= senseg;
+      if (padg !== 8'd0 || snspad_snk !== 1'b0 || snspad_src !== 1'b0) pad_used = 1'b1;
+    end
+  end
+
+  task automatic wait_cycles(int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  // the model holds its outputs at zero for a start-up delay after VDD and EN
+  task automatic power_up();
+    vdd = 1.8;
+    en = 1'b1;
+    #20us;
+  endtask
+
+  // reset released in the low half of a cycle
+  task automatic reset(logic run_bist);
+    @(negedge clk);
+    rst_n = 1'b0;
+    bist_en = run_bist;
+    wait_cycles(3);
+    rst_n = 1'b1;
+    watching = 1'b1;
+  endtask
+
+  // each polarity's sense voltage read at the pad in manual mode, output 0 and 4
+  real sense_sink, sense_source;
+
+  task automatic read_windows();
+    test_en = 1'b1;
+    test_route = 1'b0;
+    test_sel = 3'd0;
+    reset(1'b0);
+    wait_cycles(20);
+    #2us;
+    sense_sink = vdd - v_pad;
+    test_sel = 3'd4;
+    wait_cycles(20);
+    #2us;
+    sense_source = v_pad;
+    vth_src_lo = 0.85 * sense_source;
+    vth_src_hi = 1.15 * sense_source;
+    vth_snk_lo = vdd - 1.15 * sense_sink;
+    vth_snk_hi = vdd - 0.85 * sense_sink;
+    test_en = 1'b0;
+    $display("  %m: sense voltages %.3f V (sinks) and %.3f V (sources)", sense_sink, sense_source);
+  endtask
+
+  // word with output 0 as bit 0, from the eight BIST_SO bits ahead of BIST_DONE
+  task automatic selftest(int limit, output logic [7:0] word, output int cycles, output logic done);
+    logic [7:0] history;
+    history = 'x;
+    word = 'x;
+    done = 1'b0;
+    cycles = 0;
+    sensed = '0;
+    pad_used = 1'b0;
+    reset(1'b1);
+    testing = 1'b1;
+    while (!done && cycles < limit) begin
+      @(posedge clk);
+      cycles++;
+      @(negedge clk);
+      if (bist_done === 1'b1) begin
+        done = 1'b1;
+        word = history;
+      end else begin
+        history = {bist_so, history[7:1]};
+      end
+    end
+    testing = 1'b0;
+    if (done) $display("  %m: word %b after %0d cycles", word, cycles);
+    else $display("  %m: no BIST_DONE after %0d cycles", cycles);
+  endtask
+
+endmodule

@@ -1,0 +1,142 @@
+`timescale 1ns / 1ps
+
+module megmira_tb;
+  import checks::*;
+
+  localparam int PLANNED = 13;
+  localparam int DONE_LIMIT = 128;
+  localparam real I_NOMINAL = 20e-6;
+
+  logic clk = 1'b0;
+  always #50 clk = ~clk;
+
+  megmira_harness nominal (.clk(clk));
+  megmira_harness #(.GAIN2(0.7), .GAIN5(1.3)) failing (.clk(clk));
+  megmira_harness #(.GAIN6(0.7)) override (.clk(clk));
+
+  logic [7:0] word;
+  int         cycles;
+  logic       done;
+  int         pad_errors, sense_errors;
+  logic [31:0] lfsr;
+
+  // stops before the figures are printed, so a hung bench gives no figure
+  initial begin
+    #20ms;
+    $display("FAIL  watchdog at %0t", $time);
+    $finish;
+  end
+
+  // manual mode: each output in turn to the pad, then to its sense node
+  task automatic walk(logic route, inout int errors);
+    for (int k = 0; k < 8; k++) begin
+      logic [7:0] one;
+      one = 8'd1 << k;
+      nominal.test_route = route;
+      nominal.test_sel = 3'(k);
+      nominal.wait_cycles(8);
+      #2us;
+      if (route) begin
+        if (nominal.padg !== one || nominal.senseg !== 8'd0 || nominal.lane !== ~one
+            || {nominal.snspad_snk, nominal.snspad_src} !== 2'b00
+            || nominal.i_pad < 0.9 * I_NOMINAL || nominal.i_pad > 1.1 * I_NOMINAL
+            || nominal.lane_current(k) > 0.01 * I_NOMINAL) begin
+          errors++;
+          $display("  output %0d to the pad: lane %b padg %b senseg %b, %.2f uA at the pad",
+                   k, nominal.lane, nominal.padg, nominal.senseg, nominal.i_pad * 1e6);
+        end
+      end else begin
+        real sense;
+        sense = k < 4 ? nominal.vdd - nominal.v_pad : nominal.v_pad;
+        if (nominal.senseg !== one || nominal.padg !== 8'd0 || nominal.lane !== ~one
+            || nominal.snspad_snk !== (k < 4) || nominal.snspad_src !== (k >= 4)
+            || sense < 0.4 || sense > 0.6) begin
+          errors++;
+          $display("  output %0d to its sense node: lane %b senseg %b snspad %b%b, %.3f V",
+                   k, nominal.lane, nominal.senseg, nominal.snspad_snk, nominal.snspad_src, sense);
+        end
+      end
+    end
+  endtask
+
+  // requests changed every one to three cycles, fixed seed
+  task automatic shuffle(int steps);
+    lfsr = 32'hace1_2b07;
+    repeat (steps) begin
+      lfsr = {lfsr[30:0], lfsr[31] ^ lfsr[21] ^ lfsr[1] ^ lfsr[0]};
+      nominal.test_sel = lfsr[2:0];
+      nominal.test_route = lfsr[3];
+      nominal.test_en = lfsr[6:4] != 3'd0;
+      nominal.wait_cycles(1 + lfsr[8:7] % 3);
+    end
+  endtask
+
+  initial begin
+    // nominal part: windows, manual mode, self-test
+    nominal.power_up();
+    nominal.read_windows();
+
+    nominal.test_en = 1'b1;
+    pad_errors = 0;
+    sense_errors = 0;
+    walk(1'b1, pad_errors);
+    walk(1'b0, sense_errors);
+    walk(1'b1, pad_errors);
+    check("manual mode puts each output alone on TEST_PAD", pad_errors == 0);
+    check("manual mode puts each output alone on its sense node, read at TEST_PAD", sense_errors == 0);
+    shuffle(200);
+    nominal.test_en = 1'b0;
+
+    nominal.selftest(200, word, cycles, done);
+    check("all-pass word", done && word === 8'hff);
+    check("BIST_DONE within 128 cycles, all pass", done && cycles <= DONE_LIMIT);
+
+    // EN low: every output at zero, so every window fails
+    nominal.en = 1'b0;
+    #20us;
+    nominal.selftest(200, word, cycles, done);
+    check("EN low gives a failing word", done && word === 8'h00);
+    nominal.en = 1'b1;
+    #20us;
+
+    // no self-test without BIST_EN: normal mode, every output on its lane
+    nominal.reset(1'b0);
+    nominal.wait_cycles(200);
+    check("no self-test without BIST_EN, every output on its lane",
+          nominal.bist_done === 1'b0 && nominal.lane === 8'hff && nominal.padg === 8'd0
+          && nominal.senseg === 8'd0 && nominal.bist_so === 1'b0);
+
+    // outputs 2 (low) and 5 (high) off their windows
+    failing.power_up();
+    failing.read_windows();
+    failing.selftest(200, word, cycles, done);
+    check("failing word has exactly bits 2 and 5 clear", done && word === 8'b1101_1011);
+    check("BIST_DONE within 128 cycles, two failing", done && cycles <= DONE_LIMIT);
+
+    // self-test with TEST_EN held high, output 3 requested on the pad and
+    // output 6 failing: manual mode must wait for BIST_DONE
+    override.power_up();
+    override.read_windows();
+    override.test_en = 1'b1;
+    override.test_sel = 3'd3;
+    override.test_route = 1'b1;
+    override.selftest(200, word, cycles, done);
+    check("self-test over TEST_EN finds output 6 alone failing", done && word === 8'b1011_1111);
+    check("self-test over TEST_EN senses every output and leaves TEST_PAD open",
+          done && override.sensed === 8'hff && !override.pad_used);
+    override.wait_cycles(10);
+    check("manual request served after BIST_DONE",
+          override.padg === 8'b0000_1000 && override.lane === 8'b1111_0111);
+
+    check("make before break: no output with every gate open",
+          nominal.floating + failing.floating + override.floating == 0
+          && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100);
+    check("make before break: no two outputs on one shared node",
+          nominal.shared + failing.shared + override.shared == 0
+          && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100);
+
+    report(PLANNED);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,5 @@
+// figures: unknown_outputs
+// expect: error
+module bench;
+  initial $display("unknown_outputs = 1x");
+endmodule

@@ -27,7 +27,7 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 | LVS | mirror_n and mirror_p match their schematics; a missing drain strap planted in mirror_n is caught | the same runs |
 | Extraction | mirror_n and mirror_p, capacitance only, simulated in their own benches and in every whole-macro bench | the same runs, and `signoff run signoff/megmira.toml` |
 | Model | not built | signoff/pending |
-| Flow | megmira_seq not yet through the stock OpenROAD flow | signoff/pending |
+| Flow | megmira_seq through the stock OpenROAD flow on sky130hd, routed and timed at a slow and a fast corner | the flow bench (`bash flow/run.sh`) |
 
 ## Results
 
@@ -54,8 +54,8 @@ The figures below come from one run: `.ci/run` on a clean clone of commit ba8289
 | mirror_n error, each sink against the input, 1.1 V from VSS | at most 1 % | 0.0012 | 0.0064 | 0.0060 | extracted (mirror_n alone) | met |
 | mirror_p error, each source against the input, 1.1 V from VDD | at most 1 % | 0.0055 | 0.0123 | 0.0880 | extracted (mirror_p alone) | met |
 | model, against the transistors | at most 2 % | | | | | pending (not built) |
-| logic_bench, logic_checks, logic_reset | 0 failures, 8 checks, 0 unknown | | | | | pending (not built) |
-| flow_routed, flow setup and hold slack | 0 violations, no negative slack | | | | | pending (not built) |
+| logic_bench, logic_checks, logic_reset | 0 failures, 8 checks, 0 unknown | | | | model | built after this run; figures in the design notes |
+| flow_routed, flow setup and hold slack | 0 violations, no negative slack | | | | routed layout | built after this run; figures in the design notes |
 
 A startup figure of 0 means that every output was already within 1 % of its final value when the supply ramp passed 1.62 V. The main bench also prints the headroom of each feed (VDS - VDSAT of its worst device): 0.073 V and 0.126 V at tt, 0.072 V and 0.084 V at ss, 0.086 V and 0.150 V at ff, for the P and N feed. The self-test reads sense voltages of 0.50 V (both polarities) at tt, 0.52 V at ss and 0.54 V and 0.55 V at ff. mirror_n measures 139.2 um by 40.6 um (5656 um2) and mirror_p 233.4 um by 90.5 um (21123 um2).
 
@@ -76,7 +76,7 @@ Two commands cover the normal work:
 | `make layout` | draws mirror_n and mirror_p in Magic into build/layout/ |
 | `make crossings` | runs main, gm, stability and selftest once each with the passives at the other end from the transistors, at both ends of the supply, outside CI |
 
-The project needs these tools, all part of the machine image it runs on: `signoff` (the sign-off command), ngspice with XSPICE and its Icarus bridge, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with read_slang, and the sky130A kit under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs these tools, all part of the machine image it runs on: `signoff` (the sign-off command), ngspice with XSPICE and its Icarus bridge, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Ports
 
@@ -101,10 +101,12 @@ The project needs these tools, all part of the machine image it runs on: `signof
 | xschem/ | leaf schematics, the scripts that type them out (gen_*.py), xschemrc |
 | spice/ | megmira.spice, the hand-written top level, and megmira_logic.spice, the sequencer's cosimulation wrapper |
 | rtl/ | megmira_seq.sv, the sequencer, and its cosimulation wrapper module |
+| tb/ | the self-checking sequencer testbench around the model, the reset test, their shared check counters and the script that runs both (the logic bench) |
+| flow/ | the OpenROAD flow configuration, SDC and hooks of megmira_seq, the script that runs it into build/flow/ (the flow bench) and its report reader |
 | layout/ | the Magic scripts that draw mirror_n and mirror_p |
 | benches/ | ngspice decks, one per bench, the shared board, tester and lane fixture, the measurement scripts that the decks source (benches/measure), and the crossings run |
 | signoff/ | megmira.toml, the locked megmira.limits.toml, mirror_n.toml and mirror_p.toml for the drawn blocks, pending |
-| tests/ | the project's own checks (tests/run), measurement cases on known signals (tests/cases/measure), planted faults (tests/faults) |
+| tests/ | the project's own checks (tests/run), measurement cases on known signals (tests/cases/measure), counter cases of the logic bench (tests/cases/logic), written flow reports (tests/cases/flow), planted faults (tests/faults) |
 | doc/ | design review, design notes |
 
 The schematics are generated: each .sch file carries the name of the script in xschem/ that wrote it, and tests/run checks that the committed files equal the scripts' output. Edit the script, then run it with `python3 xschem/gen_NAME.py xschem`.
