@@ -389,7 +389,9 @@ Logic bench
 
    With the planted fault logic_counter (the output counter stops at 6) the same bench on
    the stand-in gives 4 failures: each self-test word reads 0 and BIST_DONE comes after
-   88 cycles.
+   88 cycles. ``signoff run signoff/megmira.toml --only faults -j 2`` in that copy, with
+   this fault as its only entry, found it caught. The run took 35.5 minutes, nearly all of
+   it the clean run of every bench that the faults check makes first.
 
 Reset test
    The reset test (``megmira_reset_tb``, run by the same command) starts with the clock
@@ -434,8 +436,8 @@ Flow
                              tree is built; HOLD_SLACK_MARGIN 0.1 ns
    ========================  ===================================================================
 
-   The figures come from ``signoff sim signoff/megmira.toml flow`` (2.0 minutes) on the
-   routed layout, timed with the parasitics that OpenRCX extracts in the flow's last step
+   The figures come from ``signoff sim signoff/megmira.toml flow`` (2.0 minutes, flow files
+   as in commit b7ea961, two runs with equal figures) on the routed layout, timed with the parasitics that OpenRCX extracts in the flow's last step
    (one set of rules for both corners).
 
    ===============================  ==============================================
