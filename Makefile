@@ -35,6 +35,12 @@ main: all
 crossings: all
 	bash benches/crossings.sh
 
+# datasheet plots, outside ci; they need python3 -m pip install matplotlib
+.PHONY: plots
+plots: all
+	python3 doc/plots/plots.py run
+	python3 doc/plots/plots.py draw
+
 unit: all
 	bash tests/run
 
