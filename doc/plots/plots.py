@@ -224,7 +224,7 @@ def draw_ripple(plt):
             for axis in axes[1][column], axes[2][column]:
                 axis.plot(nanoseconds, [wave[output][i] for i in keep], color=colour, linewidth=0.8, label=label)
 
-        # the zoom is 3 % either side of each group's level 20 ns before the wave
+        # zoom to 3 % either side of the levels before the wave
         levels = [wave["is0"][keep[0]], wave["ir0"][keep[0]]]
         for level, colour in zip(levels, [SINK, SOURCE]):
             for bound in (0.98, 1.02):

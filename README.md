@@ -75,7 +75,7 @@ Two commands cover the normal work:
 | `make test` | builds everything, runs the project's own checks (tests/run), then `signoff run` on each configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL |
 | `make layout` | draws mirror_n and mirror_p in Magic into build/layout/ |
 | `make crossings` | runs main, gm, stability and selftest once each with the passives at the other end from the transistors, at both ends of the supply, outside CI |
-| `make plots` | simulates the datasheet curves through `signoff sim` and draws them into doc/plots/, outside CI (about 30 minutes on 2 cores) |
+| `make plots` | simulates the datasheet curves through `signoff sim` and draws them into doc/plots/, outside CI (20 minutes on 2 cores) |
 
 The project needs these tools, all part of the machine image it runs on: `signoff` (the sign-off command), ngspice with XSPICE and its Icarus bridge, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with read_slang, and the sky130A kit under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
