@@ -259,6 +259,83 @@ Self-test runs rerun from the start
    later ``resume`` started a whole new run. The bench now simulates all six runs first and
    decodes the six words afterwards, which gives 255, 240, 240, 15, 15 and 221 again.
 
+Real-number model
+-----------------
+
+model/megmira_model.sv gives each output current as the core current times that
+output's gain:
+
+.. math::
+
+   I_k = G_k \, I_{core} \left(1 + s\,\Delta V + a\,\Delta T + b\,\Delta T^2 + c\,\Delta V \Delta T\right)
+
+with :math:`\Delta V = V_{DD} - 1.8` V and :math:`\Delta T = T - 27` C. Every output is zero
+until both start-up delays have passed, one counted from VDD reaching 1.62 V and one from EN
+rising, and falls to zero at once when VDD drops below 1.62 V or EN falls. An output sends
+its current through whichever of its lane, pad and sense gates conduct, shared equally when
+more than one does. The source sense node is the sum of the routed source currents times
+R_SENSE_SRC, the sink sense node is VDD less the routed sink currents times R_SENSE_SNK, each
+resistor with its own quadratic temperature coefficient, and with both pad gates closed the
+two nodes become one node between the two resistors. The comparators are ideal and do not
+depend on their tail bias.
+
+The model bench (``python3 model/extract.py``, bench model) takes every parameter from block
+simulations at the corner it runs in, then runs the model in Icarus and the whole macro on
+transistors (the main deck, as it is) at the corner's supply and temperature.
+
+================================  ===========================================================
+Parameter                         Source
+================================  ===========================================================
+I_CORE, SUPPLY_COEF, TEMP_COEF,   bias_core with the RREF board and its feeds held at the
+TEMP_COEF2, SUPPLY_TEMP_COEF      mirrors' input voltages: the current in R_REF on a grid of
+                                  1.62 to 1.98 V by 0.09 V and 0, 27, 50, 75 and 100 C, fitted
+                                  by least squares (model/core.sp)
+GAIN0 to GAIN7                    feed current over the core current at the corner, times each
+                                  output's lane current over its feed in mirror_n and mirror_p
+                                  fed at the core's own feed currents (model/mirrors.sp)
+R_SENSE_SRC, R_SENSE_SNK and      sense_res at 20 uA over the same five temperatures
+their coefficients                (model/sense.sp)
+T_START_SUPPLY, T_START_EN        bias_core, both mirrors and both decaps into the lane loads,
+                                  a 10 us ramp and a 5 us EN pulse, measured by the startup
+                                  bench's settle script (model/startup.sp)
+================================  ===========================================================
+
+The bench prints the model's core current (``core_current_ua``), the fitted gains and delays,
+both sets of currents, and ``iout_error_pct`` for each output. Its runs, one each with
+``signoff sim signoff/megmira.toml model --corner CORNER``, gave the figures below. The whole
+macro had mirror_n and mirror_p extracted and every other block as schematic, and the block
+decks use the same netlists.
+
+======================  ===============  ===============  ===============
+Figure                  tt               ss               ff
+======================  ===============  ===============  ===============
+core_current_ua         19.990           20.021           19.959
+model error, sinks      0.023 %          0.012 %          0.182 %
+model error, sources    0.028 %          0.016 %          0.022 %
+core fit residual       0.033 %          0.078 %          0.078 %
+startup_enable_us       1.13             1.63             1.04
+startup_supply_us       0                0                0
+sense resistors         25.02 kOhm       28.03 kOhm       21.68 kOhm
+run time                43 s             about 45 s       about 45 s
+======================  ===============  ===============  ===============
+
+The core current is that of the corner's process at 1.8 V and 27 C, so it stays near 20 uA
+while the outputs move to 18.7 uA at ss and 24.0 uA at ff with the corner's own supply and
+temperature. At ff the sinks run 0.18 % below the model on transistors because the off pad
+and sense gates of test_mux leak at 100 C, which the model leaves out. With M2 of the core
+drawn with two units (the planted fault), the same bench at tt gave a core current of
+9.25 uA and still agreed with the transistors within 0.048 %.
+
+Unknown start-up state in Icarus
+   Scratch runs of the model: the delayed nets that hold the outputs at zero stayed unknown
+   after time zero when their input did not move, so ``running`` was unknown until EN first
+   rose. The model now counts only a 1 on those nets as ready.
+
+Node names taken for control variables
+   Model bench, tt: ``v(xls$k.l)`` in a ``foreach`` loop stopped ngspice with "k.l: no such
+   variable", because ngspice reads the dot as part of the variable's name. The mirror deck
+   names each lane node in full.
+
 Crossings run outside CI
 ------------------------
 

@@ -124,7 +124,7 @@ Review of the drawing work
 Before the mirrors were drawn, the plan for the drawing and closing work was read again by a
 reviewer outside the design, who worked cases by hand, and the netlists and benches were
 read for the same purpose. Cases 14 to 21 came from that reading. Cases 17 and 18 belong to
-the model and are still open in the pending list.
+the model.
 
 .. list-table::
    :header-rows: 1
@@ -158,18 +158,21 @@ the model and are still open in the pending list.
        by cases in tests/cases/measure with a known answer, both orders of a worst, and a
        missing input that must stop ngspice. The cases found that the pass count passed with
        no list of expected words, now mended (design notes).
-     - tests/run, 14 measurement cases
+     - tests/run, 14 measurement cases, and 24 cases of the model bench's parameter fits
+       and model error (tests/cases/model)
    * - 17
      - A model bench that lists only the cells it fits cannot run the whole macro in the
        same command.
      - medium
-     - The model bench will list all nine leaf cells and no parent.
-     - open: the model is not built yet (pending list)
+     - The model bench lists all nine leaf cells and no parent, and includes the top
+       level in its own whole-macro deck.
+     - model row at tt and the stretch row model_corners: each output within 0.03 % at tt
+       and ss and 0.19 % at ff (design notes)
    * - 18
      - One fault entry cannot show both gm and a model figure moving.
      - low
      - The M2 slip gets two named entries with one patch.
-     - open: the model is not built yet (pending list)
+     - faults core_m2_half_gm (row gm) and core_m2_half_model (row model_core_current)
    * - 19
      - The passives were never crossed with the transistors: the sense resistor, the RREF
        pad capacitance and the MIMs at one end and the MOS at the other move the window,

@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+FIGURE = re.compile(r"^(\w+) = (.*)$")
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+VDD_NOM = 1.8
+TEMP_NOM = 27.0
+OUTPUTS = 8
+
+# the core must have started: a beta multiplier also has a state with no current
+LEAST_CORE_CURRENT = 1e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+def figures(text, names):
+    """numbers printed as 'name = n1 n2 ...', one list per line, for each name asked"""
+    found = {name: [] for name in names}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in found:
+            continue
+        values = []
+        for word in match.group(2).split():
+            try:
+                value = float(word)
+            except ValueError:
+                raise BenchError("unreadable value in '%s'" % line.strip())
+            if not math.isfinite(value):
+                raise BenchError("value out of range in '%s'" % line.strip())
+            values.append(value)
+        if not values:
+            raise BenchError("no value in '%s'" % line.strip())
+        found[match.group(1)].append(values)
+    for name, lines in found.items():
+        if not lines:
+            raise BenchError("%s not printed" % name)
+    return found
+
+
+def lines_of(found, name, count, width):
+    lines = found[name]
+    if len(lines) != count or any(len(line) != width for line in lines):
+        raise BenchError("%s: expected %d lines of %d values, got %s" % (name, count, width, [len(line) for line in lines]))
+    return lines
+
+
+def solve(matrix, vector):
+    """gaussian elimination with partial pivoting"""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise BenchError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for r in range(column + 1, size):
+            factor = rows[r][column] / rows[column][column]
+            for c in range(column, size + 1):
+                rows[r][c] -= factor * rows[column][c]
+    result = [0.0] * size
+    for r in range(size - 1, -1, -1):
+        total = rows[r][size] - sum(rows[r][c] * result[c] for c in range(r + 1, size))
+        result[r] = total / rows[r][r]
+    return result
+
+
+def least_squares(basis_rows, values):
+    width = len(basis_rows[0])
+    normal = [[sum(row[i] * row[j] for row in basis_rows) for j in range(width)] for i in range(width)]
+    right = [sum(row[i] * value for row, value in zip(basis_rows, values)) for i in range(width)]
+    return solve(normal, right)
+
+
+def grid(points):
+    """points (celsius, supply, value) on a full grid, each pair once"""
+    temperatures = sorted({p[0] for p in points})
+    supplies = sorted({p[1] for p in points})
+    pairs = {(p[0], p[1]) for p in points}
+    if len(pairs) != len(points) or len(pairs) != len(temperatures) * len(supplies):
+        raise BenchError("the sweep is not a full grid of supply and temperature")
+    return temperatures, supplies
+
+
+def fit_core(text):
+    """I = I_CORE (1 + SUPPLY_COEF dV + TEMP_COEF dT + TEMP_COEF2 dT^2 + SUPPLY_TEMP_COEF dV dT)"""
+    found = figures(text, ["core_point"])
+    points = [tuple(line) for line in found["core_point"]]
+    if any(len(p) != 3 for p in points):
+        raise BenchError("core_point: expected celsius, supply and current on each line")
+    temperatures, supplies = grid(points)
+    if len(temperatures) < 3 or len(supplies) < 2:
+        raise BenchError("core sweep needs three temperatures and two supplies")
+    for celsius, supply, current in points:
+        if current < LEAST_CORE_CURRENT:
+            raise BenchError("core off at %g C, %g V: %g A" % (celsius, supply, current))
+
+    basis = []
+    for celsius, supply, _ in points:
+        dv, dt = supply - VDD_NOM, celsius - TEMP_NOM
+        basis.append([1.0, dv, dt, dt * dt, dv * dt])
+    c = least_squares(basis, [p[2] for p in points])
+    parameters = {
+        "I_CORE": c[0],
+        "SUPPLY_COEF": c[1] / c[0],
+        "TEMP_COEF": c[2] / c[0],
+        "TEMP_COEF2": c[3] / c[0],
+        "SUPPLY_TEMP_COEF": c[4] / c[0],
+    }
+    residual = max(abs(core_current(parameters, p[1], p[0]) / p[2] - 1) for p in points) * 100
+    return parameters, residual
+
+
+def core_current(parameters, supply, celsius):
+    dv, dt = supply - VDD_NOM, celsius - TEMP_NOM
+    return parameters["I_CORE"] * (1 + parameters["SUPPLY_COEF"] * dv + parameters["TEMP_COEF"] * dt
+                                   + parameters["TEMP_COEF2"] * dt * dt + parameters["SUPPLY_TEMP_COEF"] * dv * dt)
+
+
+def fit_sense(text):
+    """R = R_SENSE (1 + R_SENSE_TC dT + R_SENSE_TC2 dT^2) for each resistor"""
+    found = figures(text, ["sense_point"])
+    points = found["sense_point"]
+    if any(len(p) != 3 for p in points):
+        raise BenchError("sense_point: expected celsius and two resistances on each line")
+    temperatures = [p[0] for p in points]
+    if len(set(temperatures)) != len(points) or len(points) < 3:
+        raise BenchError("sense sweep needs three distinct temperatures")
+    if any(p[1] <= 0 or p[2] <= 0 for p in points):
+        raise BenchError("sense resistance not positive")
+
+    basis = [[1.0, t - TEMP_NOM, (t - TEMP_NOM) ** 2] for t in temperatures]
+    parameters = {}
+    for column, name in ((1, "SRC"), (2, "SNK")):
+        c = least_squares(basis, [p[column] for p in points])
+        parameters["R_SENSE_" + name] = c[0]
+        parameters["R_SENSE_%s_TC" % name] = c[1] / c[0]
+        parameters["R_SENSE_%s_TC2" % name] = c[2] / c[0]
+    return parameters
+
+
+def fit_gains(core_text, mirror_text):
+    """each output over the core current: feed over core, times the mirror's copy ratio"""
+    corner = lines_of(figures(core_text, ["corner_current_a"]), "corner_current_a", 1, 3)[0]
+    core, feed_p, feed_n = corner
+    if core < LEAST_CORE_CURRENT or feed_p <= 0 or feed_n <= 0:
+        raise BenchError("core or feeds off at the corner: %s" % corner)
+    found = figures(mirror_text, ["sink_gain", "source_gain"])
+    sinks = [line[0] for line in lines_of(found, "sink_gain", 4, 1)]
+    sources = [line[0] for line in lines_of(found, "source_gain", 4, 1)]
+    gains = [feed_p / core * g for g in sinks] + [feed_n / core * g for g in sources]
+    return {"GAIN%d" % k: gain for k, gain in enumerate(gains)}
+
+
+def fit_startup(text):
+    found = figures(text, ["supply_settle_us", "enable_settle_us"])
+    supply = lines_of(found, "supply_settle_us", 1, 1)[0][0]
+    enable = lines_of(found, "enable_settle_us", 1, 1)[0][0]
+    # the settle script prints 1000 us for an output that is dead or never settles
+    for name, value in (("supply", supply), ("enable", enable)):
+        if value < 0 or value >= 1000:
+            raise BenchError("outputs never settled after the %s step (%g us)" % (name, value))
+    return {"T_START_SUPPLY": supply * 1e-6, "T_START_EN": enable * 1e-6}
+
+
+def currents(text):
+    lines = lines_of(figures(text, ["iout_ua"]), "iout_ua", OUTPUTS, 1)
+    return [line[0] for line in lines]
+
+
+def errors(model_text, transistor_text):
+    """magnitude of model against transistors, in % of the transistor current, output 0 first"""
+    model = currents(model_text)
+    transistors = currents(transistor_text)
+    result = []
+    for k, (m, t) in enumerate(zip(model, transistors)):
+        if t <= 0:
+            raise BenchError("output %d: transistor current %g uA, no reference" % (k, t))
+        result.append(abs(m - t) / t * 100)
+    return result
+
+
+def flatten(path, seen=()):
+    """the deck with every .include written out in place, paths taken from each file's folder"""
+    path = Path(path).resolve()
+    if path in seen:
+        raise BenchError("%s includes itself" % path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line.strip())
+        if match:
+            lines.extend(flatten(path.parent / match.group(1), seen + (path,)))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def kit_cell(name):
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    match = re.search(r"^\.subckt %s .*?^\.ends" % re.escape(name), text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError("%s not in %s" % (name, library))
+    return match.group(0)
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError) as problem:
+            raise BenchError("signoff environment incomplete: %s" % problem)
+        self.kit = self.folder / "kit_cells.spice"
+        self.kit.write_text(kit_cell("sky130_fd_sc_hd__buf_2") + "\n")
+
+    def spice(self, name, deck, parameters=None):
+        run = self.folder / name
+        run.mkdir(exist_ok=True)
+        (run / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+            "setcs sourcepath = ( $sourcepath '%s' )\n" % ROOT)
+        body = flatten(deck)
+        lines = [body[0], ".include %s" % self.header, ".include %s" % self.netlist, ".include %s" % self.kit]
+        lines += [".param %s=%.10g" % item for item in (parameters or {}).items()]
+        lines += body[1:]
+        (run / "run.sp").write_text("\n".join(lines) + "\n")
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        (run / "run.log").write_text(text)
+        failures = [line for line in text.splitlines() if line.strip().lower().startswith("error")]
+        if result.returncode != 0 or failures:
+            raise BenchError("%s: ngspice failed (%s)" % (name, failures[0] if failures else "exit %d" % result.returncode))
+        return text
+
+    def model(self, parameters):
+        run = self.folder / "model"
+        run.mkdir(exist_ok=True)
+        (run / "megmira_model.params").write_text("".join("%s = %.10g\n" % item for item in parameters.items()))
+        settings = dict(parameters, VDD=self.vdd, TEMP=self.temp)
+        command = ["iverilog", "-g2012", "-s", "megmira_model_run", "-o", "model.vvp"]
+        command += ["-Pmegmira_model_run.%s=%.10g" % item for item in settings.items()]
+        command += [str(MODEL / "megmira_model_run.sv"), str(MODEL / "megmira_model.sv")]
+        compiled = subprocess.run(command, cwd=run, capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise BenchError("icarus compile failed: %s" % (compiled.stdout + compiled.stderr).strip())
+        result = subprocess.run(["vvp", "-n", "model.vvp"], cwd=run, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        (run / "run.log").write_text(text)
+        if result.returncode != 0:
+            raise BenchError("icarus run failed: %s" % text.strip())
+        return text
+
+
+def run_bench():
+    bench = Bench()
+
+    # input nodes of the mirrors at the nominal feed, for the core's feed terminations
+    first = figures(bench.spice("mirrors_nominal", MODEL / "mirrors.sp", {"feed_p": 20e-6, "feed_n": 20e-6}), ["input_v"])
+    na_v, pa_v = lines_of(first, "input_v", 1, 2)[0]
+
+    core_text = bench.spice("core", MODEL / "core.sp", {"na_v": na_v, "pa_v": pa_v})
+    core_parameters, residual = fit_core(core_text)
+    corner = lines_of(figures(core_text, ["corner_current_a"]), "corner_current_a", 1, 3)[0]
+    mirror_text = bench.spice("mirrors", MODEL / "mirrors.sp", {"feed_p": corner[1], "feed_n": corner[2]})
+    gains = fit_gains(core_text, mirror_text)
+    sense = fit_sense(bench.spice("sense", MODEL / "sense.sp"))
+    startup = fit_startup(bench.spice("startup", MODEL / "startup.sp"))
+
+    parameters = dict(core_parameters, **gains, **startup, **sense)
+    model_text = bench.model(parameters)
+    transistor_text = bench.spice("macro", ROOT / "benches/main.sp")
+    differences = errors(model_text, transistor_text)
+
+    print("core_current_ua = %.6g" % (parameters["I_CORE"] * 1e6))
+    print("core_fit_residual_pct = %.4g" % residual)
+    for k in range(OUTPUTS):
+        print("output_gain = %.6g" % parameters["GAIN%d" % k])
+    print("startup_supply_us = %.4g" % (startup["T_START_SUPPLY"] * 1e6))
+    print("startup_enable_us = %.4g" % (startup["T_START_EN"] * 1e6))
+    print("sense_src_kohm = %.5g" % (sense["R_SENSE_SRC"] / 1e3))
+    print("sense_snk_kohm = %.5g" % (sense["R_SENSE_SNK"] / 1e3))
+    for value in currents(model_text):
+        print("model_iout_ua = %.6g" % value)
+    for value in currents(transistor_text):
+        print("transistor_iout_ua = %.6g" % value)
+    for value in differences:
+        print("iout_error_pct = %.4g" % value)
+
+
+if __name__ == "__main__":
+    try:
+        run_bench()
+    except (BenchError, OSError) as problem:
+        print("model bench failed: %s" % problem, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,124 @@
+`timescale 1ns / 1ps
+module model_behaviour;
+
+  real        vdd = 0.0, temp = 27.0;
+  logic       en = 1'b0;
+  logic [7:0] lane = '1, padg = '0, senseg = '0;
+  logic       snspad_snk = 1'b0, snspad_src = 1'b0;
+  real        vsl = 0.0, vsh = 0.0, vnl = 0.0, vnh = 0.0;
+  real        i0, i1, i2, i3, i4, i5, i6, i7, i_pad, v_pad, v_snk, v_src;
+  logic       src_lo, src_hi, snk_lo, snk_hi;
+  int         failures = 0, checks = 0;
+
+  // gains that differ per output, so that a swapped index shows
+  megmira_model #(
+      .I_CORE(20e-6), .GAIN0(1.01), .GAIN3(0.98), .GAIN4(1.02), .GAIN7(0.97),
+      .SUPPLY_COEF(0.01), .TEMP_COEF(0.002), .TEMP_COEF2(0.0), .SUPPLY_TEMP_COEF(0.0),
+      .T_START_SUPPLY(0.5e-6), .T_START_EN(1.0e-6),
+      .R_SENSE_SRC(25e3), .R_SENSE_SNK(24e3)
+  ) model (
+      vdd, temp, en, lane, padg, senseg, snspad_snk, snspad_src, vsl, vsh, vnl, vnh,
+      i0, i1, i2, i3, i4, i5, i6, i7, i_pad, v_pad, v_snk, v_src, src_lo, src_hi, snk_lo, snk_hi
+  );
+
+  task automatic compare(input string what, input real got, input real want);
+    checks++;
+    if (got > want + 1e-9 * (want < 0 ? -want : want) + 1e-15 || got < want - 1e-9 * (want < 0 ? -want : want) - 1e-15) begin
+      failures++;
+      $display("FAIL %s: %g, expected %g", what, got, want);
+    end
+  endtask
+
+  task automatic compare_bits(input string what, input logic [3:0] got, input logic [3:0] want);
+    checks++;
+    if (got !== want) begin
+      failures++;
+      $display("FAIL %s: %b, expected %b", what, got, want);
+    end
+  endtask
+
+  initial begin
+    // enable at 0 and the supply at 100 ns: the supply delay ends at 600 ns, the enable delay at 1000 ns
+    en = 1'b1;
+    #100 vdd = 1.8;
+    #490 compare("before the supply delay", i0, 0.0);
+    #20 compare("before the enable delay", i0, 0.0);
+    #380 compare("before the enable delay", i0, 0.0);
+    #20 compare("after both delays", i0, 20.2e-6);
+    compare("output 3", i3, 19.6e-6);
+    compare("output 4", i4, 20.4e-6);
+    compare("output 7", i7, 19.4e-6);
+    compare("no pad current", i_pad, 0.0);
+    compare("source sense node at VSS", v_src, 0.0);
+    compare("sink sense node at VDD", v_snk, 1.8);
+
+    // supply and temperature
+    vdd = 1.9;
+    #1 compare("supply slope", i1, 20e-6 * 1.001);
+    temp = 77.0;
+    #1 compare("temperature slope", i1, 20e-6 * (1.001 + 0.1));
+    temp = 27.0;
+    vdd = 1.6;
+    #1 compare("below the supply minimum", i1, 0.0);
+    vdd = 1.8;
+    #400 compare("before the supply delay", i1, 0.0);
+    #200 compare("after the supply delay", i1, 20e-6);
+
+    // disable, a short enable pulse, a full one
+    en = 1'b0;
+    #1 compare("disabled", i5, 0.0);
+    en = 1'b1;
+    #500 en = 1'b0;
+    #10 en = 1'b1;
+    #900 compare("short pulse filtered", i5, 0.0);
+    #200 compare("enabled again", i5, 20e-6);
+
+    // self-test routes: source 4 and sink 0 to their sense resistors
+    vsl = 0.85 * 0.51;
+    vsh = 1.15 * 0.51;
+    vnl = 1.8 - 1.15 * 0.4848;
+    vnh = 1.8 - 0.85 * 0.4848;
+    lane[4] = 1'b0;
+    senseg[4] = 1'b1;
+    lane[0] = 1'b0;
+    senseg[0] = 1'b1;
+    #1 compare("source lane off", i4, 0.0);
+    compare("source sense voltage", v_src, 20.4e-6 * 25e3);
+    compare("sink sense voltage", 1.8 - v_snk, 20.2e-6 * 24e3);
+    compare_bits("both windows pass", {snk_hi, snk_lo, src_hi, src_lo}, 4'b0101);
+    vsh = 0.5;
+    vnl = 1.35;
+    #1 compare_bits("source above its window, sink below", {snk_hi, snk_lo, src_hi, src_lo}, 4'b0011);
+
+    // make before break: lane and sense share the output for a cycle
+    lane[4] = 1'b1;
+    #1 compare("shared lane", i4, 10.2e-6);
+    compare("shared sense", v_src, 10.2e-6 * 25e3);
+
+    // sense nodes on the test pad
+    snspad_src = 1'b1;
+    #1 compare("source node on the pad", v_pad, 10.2e-6 * 25e3);
+    snspad_src = 1'b0;
+    snspad_snk = 1'b1;
+    #1 compare("sink node on the pad", v_pad, 1.8 - 20.2e-6 * 24e3);
+    snspad_snk = 1'b0;
+    #1 compare("pad open", v_pad, 0.0);
+
+    // output 7 forced through the pad
+    senseg = '0;
+    lane = '1;
+    lane[7] = 1'b0;
+    padg[7] = 1'b1;
+    #1 compare("pad current", i_pad, 19.4e-6);
+    compare("lane 7 off", i7, 0.0);
+
+    // unknown gate controls count as open
+    lane[2] = 1'bx;
+    #1 compare("unknown lane gate", i2, 0.0);
+
+    $display("model_checks = %0d", checks);
+    $display("model_failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

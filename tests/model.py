@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""python3 tests/model.py CASE.txt ..."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import extract  # noqa: E402
+
+TOLERANCE = 1e-3
+
+
+# a case names its stage ('* stage: core'), says what comes out ('* expect: NAME = V1 V2')
+# or that the stage must refuse its input ('* expect: error'), and holds its inputs in
+# sections that start with '== NAME'
+def read_case(path):
+    stage, expected, error, sections, current = None, {}, False, {}, None
+    for line in open(path):
+        if line.startswith("* stage:"):
+            stage = line[len("* stage:"):].strip()
+        elif line.startswith("* expect:"):
+            body = line[len("* expect:"):].strip()
+            if body == "error":
+                error = True
+                continue
+            name, _, values = body.partition("=")
+            if not values.split():
+                raise ValueError("%s: expectation without values: %s" % (path, line.strip()))
+            expected[name.strip()] = [float(v) for v in values.split()]
+        elif line.startswith("== "):
+            current = line[3:].strip()
+            sections[current] = ""
+        elif current is not None:
+            sections[current] += line
+    if stage is None or (not expected and not error):
+        raise ValueError("%s: no stage or no expectation" % path)
+    return stage, expected, error, sections
+
+
+def results(stage, sections):
+    if stage == "core":
+        parameters, residual = extract.fit_core(sections["core"])
+        return dict({k: [v] for k, v in parameters.items()}, residual_pct=[residual])
+    if stage == "sense":
+        return {k: [v] for k, v in extract.fit_sense(sections["sense"]).items()}
+    if stage == "gains":
+        return {k: [v] for k, v in extract.fit_gains(sections["core"], sections["mirrors"]).items()}
+    if stage == "startup":
+        return {k: [v] for k, v in extract.fit_startup(sections["startup"]).items()}
+    if stage == "error":
+        return {"iout_error_pct": extract.errors(sections["model"], sections["transistors"])}
+    raise ValueError("unknown stage %s" % stage)
+
+
+def close(got, want):
+    return abs(got - want) <= TOLERANCE * abs(want) + 1e-12
+
+
+def check(path):
+    stage, expected, error, sections = read_case(path)
+    try:
+        got = results(stage, sections)
+    except extract.BenchError as problem:
+        return (True, "refused: %s" % problem) if error else (False, "refused: %s" % problem)
+    if error:
+        return False, "accepted an input that it must refuse"
+    for name, want in expected.items():
+        values = got.get(name, [])
+        if len(values) != len(want) or not all(close(g, w) for g, w in zip(values, want)):
+            return False, "%s gave %s, expected %s" % (
+                name, " ".join("%.6g" % v for v in values) or "nothing", " ".join("%g" % w for w in want))
+    return True, "as expected"
+
+
+if __name__ == "__main__":
+    failed = 0
+    for path in sys.argv[1:]:
+        try:
+            ok, why = check(path)
+        except (OSError, ValueError, KeyError) as problem:
+            ok, why = False, "%s: %s" % (type(problem).__name__, problem)
+        failed += not ok
+        print("%s  %s: %s" % ("PASS" if ok else "FAIL", path, why))
+    sys.exit(1 if failed else 0)

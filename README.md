@@ -26,7 +26,7 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 | DRC | mirror_n and mirror_p: no error in Magic's full rules or in KLayout's deck; antenna and density rules not run | `signoff run` on signoff/mirror_n.toml and signoff/mirror_p.toml in CI |
 | LVS | mirror_n and mirror_p match their schematics; a missing drain strap planted in mirror_n is caught | the same runs |
 | Extraction | mirror_n and mirror_p, capacitance only, simulated in their own benches and in every whole-macro bench | the same runs, and `signoff run signoff/megmira.toml` |
-| Model | not built | signoff/pending |
+| Model | megmira_model.sv in model/, with its parameters fitted from block simulations at each corner by model/extract.py | the model bench; tests/run (fit and error cases, the model's own checks in Icarus) |
 | Flow | megmira_seq not yet through the stock OpenROAD flow | signoff/pending |
 
 ## Results
@@ -53,7 +53,8 @@ The figures below come from one run: `.ci/run` on a clean clone of commit ba8289
 | stability_core, loop gain | at most 0.9 | 0.618 | 0.621 | 0.623 | extracted | met |
 | mirror_n error, each sink against the input, 1.1 V from VSS | at most 1 % | 0.0012 | 0.0064 | 0.0060 | extracted (mirror_n alone) | met |
 | mirror_p error, each source against the input, 1.1 V from VDD | at most 1 % | 0.0055 | 0.0123 | 0.0880 | extracted (mirror_p alone) | met |
-| model, against the transistors | at most 2 % | | | | | pending (not built) |
+| model, against the transistors | at most 2 % | 0.023 to 0.028 | 0.012 to 0.016 | 0.022 to 0.182 | extracted | met in `signoff sim` runs of the model bench, not yet in a CI run (design notes) |
+| model_core_current, the model's core current | 19 to 21 uA | 19.99 | | | schematic (bias_core) | the same runs |
 | logic_bench, logic_checks, logic_reset | 0 failures, 8 checks, 0 unknown | | | | | pending (not built) |
 | flow_routed, flow setup and hold slack | 0 violations, no negative slack | | | | | pending (not built) |
 
@@ -101,10 +102,11 @@ The project needs these tools, all part of the machine image it runs on: `signof
 | xschem/ | leaf schematics, the scripts that type them out (gen_*.py), xschemrc |
 | spice/ | megmira.spice, the hand-written top level, and megmira_logic.spice, the sequencer's cosimulation wrapper |
 | rtl/ | megmira_seq.sv, the sequencer, and its cosimulation wrapper module |
+| model/ | megmira_model.sv, the real-number model; extract.py, the model bench, with the block decks it fits from and the Icarus runner |
 | layout/ | the Magic scripts that draw mirror_n and mirror_p |
 | benches/ | ngspice decks, one per bench, the shared board, tester and lane fixture, the measurement scripts that the decks source (benches/measure), and the crossings run |
 | signoff/ | megmira.toml, the locked megmira.limits.toml, mirror_n.toml and mirror_p.toml for the drawn blocks, pending |
-| tests/ | the project's own checks (tests/run), measurement cases on known signals (tests/cases/measure), planted faults (tests/faults) |
+| tests/ | the project's own checks (tests/run), measurement cases on known signals (tests/cases/measure), model fit and error cases and the model's own checks (tests/cases/model), planted faults (tests/faults) |
 | doc/ | design review, design notes |
 
 The schematics are generated: each .sch file carries the name of the script in xschem/ that wrote it, and tests/run checks that the committed files equal the scripts' output. Edit the script, then run it with `python3 xschem/gen_NAME.py xschem`.
