@@ -300,11 +300,15 @@ T_START_SUPPLY, T_START_EN        bias_core, both mirrors and both decaps into t
                                   bench's settle script (model/startup.sp)
 ================================  ===========================================================
 
+The bench writes the fitted parameters to model/megmira_model.params in its run folder. The
+model's own defaults are the tt fit, rounded, with every gain at 1.
+
 The bench prints the model's core current (``core_current_ua``), the fitted gains and delays,
 both sets of currents, and ``iout_error_pct`` for each output. Its runs, one each with
-``signoff sim signoff/megmira.toml model --corner CORNER``, gave the figures below. The whole
-macro had mirror_n and mirror_p extracted and every other block as schematic, and the block
-decks use the same netlists.
+``signoff sim signoff/megmira.toml model --corner CORNER`` on the tree of commit 48c05e4,
+gave the figures below (run time is that of the whole command, extraction of the mirrors
+included). The whole macro had mirror_n and mirror_p extracted and every other block as
+schematic, and the block decks use the same netlists.
 
 ======================  ===============  ===============  ===============
 Figure                  tt               ss               ff
@@ -316,13 +320,16 @@ core fit residual       0.033 %          0.078 %          0.078 %
 startup_enable_us       1.13             1.63             1.04
 startup_supply_us       0                0                0
 sense resistors         25.02 kOhm       28.03 kOhm       21.68 kOhm
-run time                43 s             about 45 s       about 45 s
+run time                38 s             41 s             40 s
 ======================  ===============  ===============  ===============
 
 The core current is that of the corner's process at 1.8 V and 27 C, so it stays near 20 uA
 while the outputs move to 18.7 uA at ss and 24.0 uA at ff with the corner's own supply and
-temperature. At ff the sinks run 0.18 % below the model on transistors because the off pad
-and sense gates of test_mux leak at 100 C, which the model leaves out. With M2 of the core
+temperature. At ff the sinks run 0.18 % (about 44 nA) below the model on transistors. In the
+same whole-macro deck at ff, run once more with the sense node saved, the sink sense resistor
+carried 285 nA and TEST_PAD sat at 0.81 V, a current that can only reach the outputs through
+the off sense, pad and pad-to-sense gates of test_mux. The gain decks drive the lane loads
+straight from the mirrors, so the model leaves this leakage out. With M2 of the core
 drawn with two units (the planted fault), the same bench at tt gave a core current of
 9.25 uA and still agreed with the transistors within 0.048 %.
 

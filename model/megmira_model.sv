@@ -13,11 +13,11 @@ module megmira_model #(
     parameter real T_START_SUPPLY = 0.0,            // s, after VDD reaches VDD_MIN
     parameter real T_START_EN = 1.1e-6,             // s, after EN rises
     parameter real R_SENSE_SRC = 25e3,              // Ohm at TEMP_NOM, to VSS
-    parameter real R_SENSE_SRC_TC = 0.0,            // 1/C
-    parameter real R_SENSE_SRC_TC2 = 0.0,           // 1/C^2
+    parameter real R_SENSE_SRC_TC = 5.0e-4,         // 1/C
+    parameter real R_SENSE_SRC_TC2 = 1.2e-6,        // 1/C^2
     parameter real R_SENSE_SNK = 25e3,              // Ohm at TEMP_NOM, to VDD
-    parameter real R_SENSE_SNK_TC = 0.0,            // 1/C
-    parameter real R_SENSE_SNK_TC2 = 0.0            // 1/C^2
+    parameter real R_SENSE_SNK_TC = 5.0e-4,         // 1/C
+    parameter real R_SENSE_SNK_TC2 = 1.2e-6         // 1/C^2
 ) (
     input  real        vdd,            // V
     input  real        temp,           // C
