@@ -329,9 +329,14 @@ temperature. At ff the sinks run 0.18 % (about 44 nA) below the model on transis
 same whole-macro deck at ff, run once more with the sense node saved, the sink sense resistor
 carried 285 nA and TEST_PAD sat at 0.81 V, a current that can only reach the outputs through
 the off sense, pad and pad-to-sense gates of test_mux. The gain decks drive the lane loads
-straight from the mirrors, so the model leaves this leakage out. With M2 of the core
-drawn with two units (the planted fault), the same bench at tt gave a core current of
-9.25 uA and still agreed with the transistors within 0.048 %.
+straight from the mirrors, so the model leaves this leakage out.
+
+With M2 of the core drawn with two units (the planted fault core_m2_half), the model bench at
+tt gave a core current of 9.25 uA and still agreed with the transistors within 0.048 %, and
+the gm row gave 0.549 to 0.560 over the three corners. Both figures come from the fault
+runs of ``signoff run signoff/megmira.toml --only faults -j 2``, in which each patched row
+failed. That run as a whole ended in an error, because its pass over every row of the
+unpatched copy, made on one core, had not finished after 60 minutes.
 
 Unknown start-up state in Icarus
    Scratch runs of the model: the delayed nets that hold the outputs at zero stayed unknown
