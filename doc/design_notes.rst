@@ -462,19 +462,21 @@ Logic bench
    20 ms of simulated time) prints no figure and the command exits non-zero. The counters
    run on small benches with a known count in tests/cases/logic.
 
-   The figures below come from ``signoff sim signoff/megmira.toml logic`` in a copy of the
+   The first column comes from ``signoff sim signoff/megmira.toml logic`` in a copy of the
    project in which a stand-in with megmira_model's ports took the model's place (ideal
    currents set by the gain parameters, 25 kOhm sense resistors, a 2 us start-up delay).
-   The bench has not been run on megmira_model itself yet.
+   The second column comes from the same command on the project with megmira_model
+   itself, on the tree of commit 0a44c6c, with the model's default parameters.
 
-   ================================  =============================
-   Figure                            Stand-in model
-   ================================  =============================
-   checks, failures                  13, 0
-   sense voltages                    0.500 V (sinks and sources)
-   words                             255, 0 (EN low), 219, 191
-   cycles to BIST_DONE               107 in every run
-   ================================  =============================
+   ================================  =============================  =============================
+   Figure                            Stand-in model                 megmira_model
+   ================================  =============================  =============================
+   checks, failures                  13, 0                          13, 0
+   unknown outputs after reset       0                              0
+   sense voltages                    0.500 V (sinks and sources)    0.500 V (sinks and sources)
+   words                             255, 0 (EN low), 219, 191      255, 0 (EN low), 219, 191
+   cycles to BIST_DONE               107 in every run               107 in every run
+   ================================  =============================  =============================
 
    With the planted fault logic_counter (the output counter stops at 6) the same bench on
    the stand-in gives 4 failures: each self-test word reads 0 and BIST_DONE comes after

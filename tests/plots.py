@@ -42,6 +42,9 @@ fails("seven values of eight", lambda: figures.currents(log("short")))
 fails("a dead output", lambda: figures.currents(log("dead")))
 fails("a missing run", lambda: log("absent"))
 fails("deviation of seven currents", lambda: figures.group_deviations(known[:7]))
+check("group means, sinks first", figures.group_means(known), [20, 10])
+check("group means, groups swapped", figures.group_means(known[4:] + known[:4]), [10, 20])
+fails("group means of seven currents", lambda: figures.group_means(known[:7]))
 
 # the worst keeps its sign, in either order
 check("worst, negative last", figures.worst([1.0, 2.0, -3.0]), -3.0)
@@ -49,6 +52,19 @@ check("worst, negative first", figures.worst([-3.0, 2.0, 1.0]), -3.0)
 check("worst, positive first", figures.worst([3.0, -1.0]), 3.0)
 check("worst, positive last", figures.worst([-1.0, 3.0]), 3.0)
 fails("worst of nothing", lambda: figures.worst([]))
+
+# deviations after rising and falling edges of the ripple wave
+edges = figures.edge_samples(figures.run_log(os.path.join(CASES, "edges"), "ripple_wave", "tt"))
+check("quiet values of eight outputs", [quiet for quiet, _ in edges], [20, 20, 20, 20, 20, 20, 20, 10])
+rising, falling = figures.edge_deviations(*edges[0])
+check("sink after rising edges", rising, [1.0] * 7)
+check("sink after falling edges", falling, [-1.5] * 8)
+rising, falling = figures.edge_deviations(*edges[7])
+check("source after rising edges, smaller quiet value", rising, [-2.0] * 7)
+check("source after falling edges, smaller quiet value", falling, [3.0] * 8)
+fails("ripple log with a sample missing",
+      lambda: figures.edge_samples(figures.run_log(os.path.join(CASES, "edges_short"), "ripple_wave", "tt")))
+fails("edges without a quiet value", lambda: figures.edge_deviations(0.0, [20.0] * 16))
 
 check("sample sigma", figures.sigma([1.0, 2.0, 3.0, 4.0]), math.sqrt(5.0 / 3.0))
 fails("sigma of one value", lambda: figures.sigma([1.0]))

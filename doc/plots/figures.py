@@ -72,6 +72,39 @@ def waveform(path, columns):
     return table
 
 
+def edge_samples(path, outputs=8, edges=16):
+    """Each output's quiet value and its samples after each edge, as the ripple bench prints them."""
+    runs = []
+    with open(path) as log:
+        for line in log:
+            fields = line.split()
+            if len(fields) < 3 or fields[1] != "=" or fields[0] not in ("quiet", "sample"):
+                continue
+            if not NUMBER.match(fields[2]):
+                raise RunError("%s: %s = %s is not a number" % (path, fields[0], fields[2]))
+            if fields[0] == "quiet":
+                runs.append((float(fields[2]), []))
+            elif not runs:
+                raise RunError("%s: a sample before any quiet value" % path)
+            else:
+                runs[-1][1].append(float(fields[2]))
+    if len(runs) != outputs or any(len(samples) != edges for _, samples in runs):
+        raise RunError("%s: %d outputs with %s samples, expected %d with %d"
+                       % (path, len(runs), [len(samples) for _, samples in runs], outputs, edges))
+    return runs
+
+
+def edge_deviations(quiet, samples):
+    """Deviations in % after the rising and after the falling edges of the wave.
+
+    The wave steps up from its mean first, so edge 0 is a half step and is left out;
+    odd edges fall and even edges rise."""
+    if not quiet > 0 or len(samples) < 3:
+        raise RunError("no quiet value or too few edges")
+    deviations = [(sample - quiet) / quiet * 100 for sample in samples]
+    return deviations[2::2], deviations[1::2]
+
+
 def group_deviations(values):
     """Each output's deviation from the mean of its group in %, sinks and sources apart."""
     if len(values) != len(OUTPUTS):
@@ -81,6 +114,13 @@ def group_deviations(values):
         mean = sum(group) / len(group)
         deviations += [(value - mean) / mean * 100 for value in group]
     return deviations
+
+
+def group_means(values):
+    """The mean current of the sinks and of the sources."""
+    if len(values) != len(OUTPUTS):
+        raise RunError("%d currents, expected %d" % (len(values), len(OUTPUTS)))
+    return [sum(values[:4]) / 4, sum(values[4:]) / 4]
 
 
 def worst(values):

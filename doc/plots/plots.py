@@ -204,9 +204,10 @@ def draw_startup(plt):
 
 
 def draw_ripple(plt):
-    figure, axes = plt.subplots(3, len(CORNERS), figsize=(10, 6.9), sharex=True,
+    figure, axes = plt.subplots(3, len(CORNERS), figsize=(10, 7.6), sharex=True,
                                 gridspec_kw={"height_ratios": [1, 1.2, 2]}, squeeze=False)
     lines = []
+    edge_lines = []
     for column, corner in enumerate(CORNERS):
         run = folder("ripple_" + corner)
         where = os.path.join(run, "spec", "ripple_wave", corner)
@@ -237,6 +238,14 @@ def draw_ripple(plt):
         axes[2][column].set_xlabel("time from the first edge (ns)")
         for axis in axes[:, column]:
             axis.grid(alpha=0.3)
+        edges = figures.edge_samples(log)
+        spans = []
+        for name, group in (("sinks", edges[:4]), ("sources", edges[4:])):
+            rising = [value for quiet, samples in group for value in figures.edge_deviations(quiet, samples)[0]]
+            falling = [value for quiet, samples in group for value in figures.edge_deviations(quiet, samples)[1]]
+            spans.append("%s %+.2f to %+.2f %% after rising, %+.2f to %+.2f %% after falling edges"
+                         % (name, min(rising), max(rising), min(falling), max(falling)))
+        edge_lines.append("%s: %s" % (corner, "; ".join(spans)))
         lines.append("run: " + command("ripple_" + corner))
     axes[0][0].set_ylabel("VDD pin (V)")
     axes[1][0].set_ylabel("current (uA)")
@@ -246,9 +255,11 @@ def draw_ripple(plt):
     caption(figure, ["snk0 and src0 shown. Dotted: samples 2 ns after each edge, as the ripple bench takes them. "
                      "Dashed: 2 % either side of the level before the wave.",
                      "Titles: the ripple bench's measurement from the same run, the largest deviation of the eight "
-                     "outputs over 16 edges."]
-            + lines + [EXTRACTED])
-    figure.subplots_adjust(left=0.08, right=0.98, top=0.91, bottom=0.2, hspace=0.12, wspace=0.25)
+                     "outputs over 16 edges.",
+                     "Each group 2 ns after each full edge against its quiet value (the first edge, a half step "
+                     "from the mean, left out):"]
+            + edge_lines + lines + [EXTRACTED])
+    figure.subplots_adjust(left=0.08, right=0.98, top=0.92, bottom=0.26, hspace=0.12, wspace=0.25)
     save(figure, "ripple")
 
 
@@ -274,11 +285,17 @@ def draw_mismatch(plt):
     sources = [value for row in deviations for value in row[4:]]
     figure.suptitle("Mismatch: each output against the mean of its group, %d samples at tt" % SAMPLES,
                     fontsize=10)
+    means = [figures.group_means(sample) for sample in samples]
+    spread = []
+    for group, name in ((0, "sinks"), (1, "sources")):
+        column = [row[group] for row in means]
+        spread.append("%s %.2f to %.2f uA, sigma %.2f uA" % (name, min(column), max(column), figures.sigma(column)))
     caption(figure, ["worst %+.2f %% (sinks), %+.2f %% (sources); sigma %.2f %% (sinks), %.2f %% (sources)"
                      % (figures.worst(sinks), figures.worst(sources), figures.sigma(sinks), figures.sigma(sources)),
+                     "untrimmed group means over the samples: " + "; ".join(spread),
                      "run: " + command("mismatch_tt") + " (seeds 1 to %d, as the mismatch bench)" % SAMPLES,
                      EXTRACTED])
-    figure.subplots_adjust(left=0.1, right=0.98, top=0.92, bottom=0.22)
+    figure.subplots_adjust(left=0.1, right=0.98, top=0.92, bottom=0.25)
     save(figure, "mismatch")
 
 
