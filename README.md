@@ -26,12 +26,13 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 | DRC | mirror_n and mirror_p: no error in Magic's full rules or in KLayout's deck; antenna and density rules not run | `signoff run` on signoff/mirror_n.toml and signoff/mirror_p.toml in CI |
 | LVS | mirror_n and mirror_p match their schematics; a missing drain strap planted in mirror_n is caught | the same runs |
 | Extraction | mirror_n and mirror_p, capacitance only, simulated in their own benches and in every whole-macro bench | the same runs, and `signoff run signoff/megmira.toml` |
-| Model | megmira_model.sv in model/, with its parameters fitted from block simulations at each corner by model/extract.py | the model bench; tests/run (fit and error cases, the model's own checks in Icarus) |
-| Flow | megmira_seq through the stock OpenROAD flow on sky130hd, routed and timed at a slow and a fast corner | the flow bench (`bash flow/run.sh`) |
+| Model | megmira_model.sv in model/, with its parameters fitted from block simulations at each corner by model/extract.py; within 0.03 % of the transistors at tt; megmira_seq passes its self-checking bench around it | the model and logic benches in `signoff run signoff/megmira.toml`; tests/run (fit and error cases, the model's own checks in Icarus) |
+| Flow | megmira_seq through the stock OpenROAD flow on sky130hd, routed with no violation and with positive setup and hold slack at a slow and a fast corner with a 5 % derate; megmira_seq leaves no output unknown after reset | the flow and logic benches in `signoff run signoff/megmira.toml` |
+| Datasheet | doc/datasheet.rst, with its plots in doc/plots/ | `make plots` (outside CI) |
 
 ## Results
 
-The figures below come from one run: `.ci/run` on a clean clone of commit ba82898 with an empty HOME (`signoff run` on signoff/megmira.toml ended SIGNOFF OPEN with 14 of 23 spec items met and the other 9 in signoff/pending; signoff/mirror_n.toml and signoff/mirror_p.toml ended SIGNOFF PASS; 22.6 minutes in all). In the whole-macro rows, mirror_n and mirror_p are simulated as drawn and extracted and every other block as its schematic, which the View column calls extracted (signoff's own table labels these rows "on the schematic", because most blocks are still schematic). The benches printed each of the eight outputs; a range gives the least and the greatest. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
+The circuit figures below come from one run: `.ci/run` on a clean clone of commit ebb347c with an empty HOME (`signoff run` on signoff/megmira.toml ended SIGNOFF OPEN with 14 of 23 spec items met and the other 9, the model, logic and flow rows not built then, in signoff/pending; signoff/mirror_n.toml and signoff/mirror_p.toml ended SIGNOFF PASS; 13 minutes in all). The circuits, layouts and benches are unchanged since. The model rows come from `signoff sim signoff/megmira.toml model --corner C` on commit 48c05e4, the logic rows from `signoff sim signoff/megmira.toml logic` on commit 0a44c6c and the flow rows from `signoff sim signoff/megmira.toml flow` on the flow files of commit b7ea961. In the whole-macro rows, mirror_n and mirror_p are simulated as drawn and extracted and every other block as its schematic, which the View column calls extracted (signoff's own table labels these rows "on the schematic", because most blocks are still schematic). The benches printed each of the eight outputs; a range gives the least and the greatest. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
 
 | Row | Limit | tt | ss | ff | View | Status |
 |---|---|---|---|---|---|---|
@@ -53,14 +54,21 @@ The figures below come from one run: `.ci/run` on a clean clone of commit ba8289
 | stability_core, loop gain | at most 0.9 | 0.618 | 0.621 | 0.623 | extracted | met |
 | mirror_n error, each sink against the input, 1.1 V from VSS | at most 1 % | 0.0012 | 0.0064 | 0.0060 | extracted (mirror_n alone) | met |
 | mirror_p error, each source against the input, 1.1 V from VDD | at most 1 % | 0.0055 | 0.0123 | 0.0880 | extracted (mirror_p alone) | met |
-| model, against the transistors | at most 2 % | 0.023 to 0.028 | 0.012 to 0.016 | 0.022 to 0.182 | extracted | met in `signoff sim` runs of the model bench, not yet in a CI run (design notes) |
-| model_core_current, the model's core current | 19 to 21 uA | 19.99 | | | schematic (bias_core) | the same runs |
-| logic_bench, logic_checks, logic_reset | 0 failures, 8 checks, 0 unknown | | | | model | built after this run; figures in the design notes |
-| flow_routed, flow setup and hold slack | 0 violations, no negative slack | | | | routed layout | built after this run; figures in the design notes |
+| model, against the transistors | at most 2 % at tt | 0.023 to 0.028 | 0.012 to 0.016 | 0.022 to 0.182 | model against extracted | met (ss and ff printed, not gated) |
+| model_core_current, the model's core current | 19 to 21 uA | 19.99 | | | model, from the bias_core schematic | met |
+| logic_bench, logic_checks | 0 failures, at least 8 checks | 0, 13 | | | RTL around the model | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | met |
+| flow_routed, route violations | 0 | 0 | | | routed layout | met |
+| flow setup slack, slow and fast | at least 0 ns | 77.97, 79.28 | | | routed layout | met |
+| flow hold slack, slow and fast | at least 0 ns | 0.480, 0.097 | | | routed layout | met |
 
 A startup figure of 0 means that every output was already within 1 % of its final value when the supply ramp passed 1.62 V. The main bench also prints the headroom of each feed (VDS - VDSAT of its worst device): 0.073 V and 0.126 V at tt, 0.072 V and 0.084 V at ss, 0.086 V and 0.150 V at ff, for the P and N feed. The self-test reads sense voltages of 0.50 V (both polarities) at tt, 0.52 V at ss and 0.54 V and 0.55 V at ff. mirror_n measures 139.2 um by 40.6 um (5656 um2) and mirror_p 233.4 um by 90.5 um (21123 um2).
 
-Mismatch moves every output together as well as apart. Over the 50 samples at tt the outputs spread mostly from the core and the Wilson masters, so an untrimmed part can leave the 19 to 21 uA window that the specification sets for the nominal device.
+Mismatch moves every output together as well as apart. Over the 50 samples at tt the mean of the sinks lies between 19.32 and 21.33 uA and that of the sources between 18.71 and 21.54 uA (from `make plots`), because the core and the Wilson masters carry their own mismatch, so an untrimmed part can leave the 19 to 21 uA window that the specification sets for the nominal device.
+
+Four planted faults are [[fault]] entries in signoff/megmira.toml and signoff/mirror_n.toml, each a patch in tests/faults/ applied to a copy: the NA decoupling moved onto NB (must fail stability_wilson), M2 of the core with half its units (must fail gm, and in a second entry the model's core current), the sequencer's output counter stopping at 6 (must fail the logic bench), and a sink drain strap left out of the mirror_n script (must fail LVS).
+
+Runs outside CI, the crossings of the passives against the transistors (`make crossings`) among them, are listed with their figures in the design notes.
 
 Runs outside CI, the crossings of the passives against the transistors (`make crossings`) among them, are listed with their figures in the design notes.
 
@@ -68,7 +76,7 @@ signoff/pending lists every row and part that is not met or not built yet, with 
 
 ## Use
 
-Two commands cover the normal work:
+These commands cover the normal work:
 
 | Command | What it does |
 |---|---|
@@ -112,6 +120,8 @@ The project needs these tools, all part of the machine image it runs on: `signof
 | benches/ | ngspice decks, one per bench, the shared board, tester and lane fixture, the measurement scripts that the decks source (benches/measure), and the crossings run |
 | signoff/ | megmira.toml, the locked megmira.limits.toml, mirror_n.toml and mirror_p.toml for the drawn blocks, pending |
 | tests/ | the project's own checks (tests/run), measurement cases on known signals (tests/cases/measure), counter cases of the logic bench (tests/cases/logic), written flow reports (tests/cases/flow), model fit and error cases and the model's own checks (tests/cases/model), planted faults (tests/faults) |
-| doc/ | design review, design notes |
+| doc/ | datasheet, design review, design notes, and the datasheet plots with the script that draws them (doc/plots) |
 
 The schematics are generated: each .sch file carries the name of the script in xschem/ that wrote it, and tests/run checks that the committed files equal the scripts' output. Edit the script, then run it with `python3 xschem/gen_NAME.py xschem`.
+
+The datasheet, with the electrical characteristics, test modes, layout and the behaviour that a user must know, is [doc/datasheet.rst](doc/datasheet.rst).
