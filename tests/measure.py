@@ -4,6 +4,8 @@ import re
 import subprocess
 import sys
 
+from expect import PREFIX, expectation
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TOLERANCE = 1e-3
 
@@ -13,16 +15,13 @@ TOLERANCE = 1e-3
 def expectations(path):
     figures, error = {}, False
     for line in open(path):
-        if not line.startswith("* expect:"):
+        if not line.startswith(PREFIX):
             continue
-        body = line[len("* expect:"):].strip()
-        if body == "error":
+        found = expectation(path, line)
+        if found is None:
             error = True
-            continue
-        name, _, values = body.partition("=")
-        if not values.split():
-            raise ValueError("%s: expectation without values: %s" % (path, line.strip()))
-        figures[name.strip()] = [float(v) for v in values.split()]
+        else:
+            figures[found[0]] = found[1]
     if not figures and not error:
         raise ValueError("%s: no expectation" % path)
     return figures, error

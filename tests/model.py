@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import extract  # noqa: E402
+from expect import PREFIX, expectation  # noqa: E402
 
 TOLERANCE = 1e-3
 
@@ -17,15 +18,12 @@ def read_case(path):
     for line in open(path):
         if line.startswith("* stage:"):
             stage = line[len("* stage:"):].strip()
-        elif line.startswith("* expect:"):
-            body = line[len("* expect:"):].strip()
-            if body == "error":
+        elif line.startswith(PREFIX):
+            found = expectation(path, line)
+            if found is None:
                 error = True
-                continue
-            name, _, values = body.partition("=")
-            if not values.split():
-                raise ValueError("%s: expectation without values: %s" % (path, line.strip()))
-            expected[name.strip()] = [float(v) for v in values.split()]
+            else:
+                expected[found[0]] = found[1]
         elif line.startswith("== "):
             current = line[3:].strip()
             sections[current] = ""
