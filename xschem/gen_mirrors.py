@@ -9,7 +9,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "."
 P = dict(
     # mirror_n
     nb_w=40, nb_l=4, nb_nf=4,        # bottom unit
-    nt_w=50, nt_l=1, nt_nf=2,        # top unit
+    nt_w=50, nt_l=1, nt_nf=4,        # top unit
     ntail_w=10, ntail_l=4, ntail_nf=1,
     # mirror_p
     pb_w=200, pb_l=2.5, pb_nf=8,
