@@ -1,5 +1,6 @@
 CELLS := bias_core mirror_n mirror_p decap_n decap_p test_mux sense_res comparator_p comparator_n
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+REFERENCES := build/xschem/decap_n_reference.spice build/xschem/decap_p_reference.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -7,13 +8,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: all netlists cosim layout main crossings test unit signoff clean
 all: netlists cosim layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(REFERENCES)
 
 # xschem exits without a netlist when its user folder is missing
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../build/xschem $*.sch
 	@test -s $@
+
+# a drawn block's own schematic under another name, for benches that compare its extraction with it
+build/xschem/%_reference.spice: build/xschem/%.spice
+	sed -e 's/^\*\*\.subckt $* /.subckt $*_reference /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< >$@
 
 # each script runs in its own folder, so kit cells of two scripts never race
 layout: $(LAYOUTS)
@@ -44,10 +49,22 @@ plots: all
 unit: all
 	bash tests/run
 
+# configurations side by side: one core for each drawn block, the rest for the
+# whole macro, whose benches and faults take longest
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; \
+	cores=$$(nproc); leaves=$$(( $(words $(CONFIGS)) - 1 )); \
+	macro=$$(( cores > leaves + 1 ? cores - leaves : 1 )); \
+	pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  jobs=1; [ $$name = megmira ] && jobs=$$macro; \
+	  ( start=$$(date +%s); signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1; \
+	    status=$$?; echo "$$name: $$(( $$(date +%s) - start )) s, exit $$status" >> build/logs/$$name.log; \
+	    exit $$status ) & pids="$$pids $$!"; \
 	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

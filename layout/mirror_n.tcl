@@ -1,36 +1,5 @@
-# mirror_n: nmos wilson master and sink stacks in two common-centroid rows inside a p+ ring
-# coordinates in um, each device placed by the centre of its generated cell
-
-units internal
-snap internal
 load mirror_n -force
-
-proc i {um} { return [expr {round($um * 200)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [i $x1] [i $y1] [i $x2] [i $y2]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.4}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
-}
-
-proc via1 {x y} {
-    foreach layer {metal1 metal2} { rect $layer [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    foreach layer {metal2 metal3} { rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # horizontal strap with a via down at each x: metal2 lands on metal1, metal3 on metal2
 proc strap {layer y xs {width 0.5}} {
@@ -38,36 +7,6 @@ proc strap {layer y xs {width 0.5}} {
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
     hwire $layer $y $x1 $x2 $width
     foreach x $xs { if {$layer eq "metal2"} { via1 $x $y } else { via2 $x $y } }
-}
-
-proc device {name model x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$model $name {*}$args guard 0
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move e [expr {[i $x] - ($x1 + $x2) / 2}]
-    move n [expr {[i $y] - ($y1 + $y2) / 2}]
-    select clear
-}
-
-# p+ tap bar on VSS along a centre line
-proc tap {x1 y1 x2 y2} {
-    foreach {layer half} {psd 0.205 psc 0.085 li 0.165 mcon 0.085 metal1 0.145} {
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-    }
-}
-
-proc ring {x1 y1 x2 y2} {
-    tap $x1 $y1 $x2 $y1
-    tap $x1 $y2 $x2 $y2
-    tap $x1 $y1 $x1 $y2
-    tap $x2 $y1 $x2 $y2
-}
-
-proc pin {name layer x y index} {
-    box values [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
-    label $name c $layer
-    port make $index
 }
 
 # floorplan
@@ -108,7 +47,7 @@ set vdd_rail 28.4
 for {set slot 0} {$slot < 14} {incr slot} {
     set role [lindex $bottom_row $slot]
     set x [expr {($slot - 6.5) * $bottom_pitch}]
-    device B$slot sky130_fd_pr__nfet_01v8_lvt $x 0 w 10 l 4 nf 2 topc 0 botc 1 polycov 70 viagate 70
+    device B$slot sky130_fd_pr__nfet_01v8_lvt $x 0 w 10 l 4 nf 2 topc 0 botc 1 polycov 70 viagate 70 guard 0
     rect metal1 [expr {$x - 3.55}] -5.235 [expr {$x + 3.55}] -5.005
     foreach side {-4.29 4.29} {
         vwire metal1 [expr {$x + $side}] $ring_bottom -4.8 0.23
@@ -119,16 +58,16 @@ for {set slot 0} {$slot < 14} {incr slot} {
             rect metal1 [expr {$x - 4.405}] -5.3 [expr {$x + 4.405}] -4.7
         }
         MB1 {
-            vwire metal1 $x $nb1_line -5.1
+            vwire metal1 $x $nb1_line -5.1 0.3
             via1 $x $nb1_line
         }
         MB2 {
             vwire metal1 $x -5.1 -4.8 0.23
-            vwire metal1 $x $nb_line -5.1
+            vwire metal1 $x $nb_line -5.1 0.3
             via1 $x $nb_line
         }
         default {
-            vwire metal1 $x $nb_line -5.1
+            vwire metal1 $x $nb_line -5.1 0.3
             via1 $x $nb_line
         }
     }
@@ -138,9 +77,9 @@ for {set slot 0} {$slot < 14} {incr slot} {
 foreach role {MB1 MBO0 MBO1 MBO2 MBO3} {
     strap metal2 $bottom_strap($role) $drain($role)
 }
-hwire metal2 $nb_line -43.4 43.4
-hwire metal2 $vss_line -66.9 66.9
-hwire metal2 $nb1_line -$edge 53.0
+hwire metal2 $nb_line -43.4 43.4 0.4
+hwire metal2 $vss_line -66.9 66.9 0.4
+hwire metal2 $nb1_line -$edge 53.0 0.4
 
 # top row: w 12.5 l 1 units, gate contact above, each on its own diffusion
 # the middle column, the drain here, has metal1 over its top quarter only, which keeps the
@@ -148,7 +87,7 @@ hwire metal2 $nb1_line -$edge 53.0
 for {set slot 0} {$slot < 14} {incr slot} {
     set role [lindex $top_row $slot]
     set x [expr {($slot - 6.5) * $top_pitch}]
-    device T$slot sky130_fd_pr__nfet_01v8_lvt $x $top_y w 12.5 l 1 nf 2 topc 1 botc 0 viasrc -25
+    device T$slot sky130_fd_pr__nfet_01v8_lvt $x $top_y w 12.5 l 1 nf 2 topc 1 botc 0 viasrc -25 guard 0
     lappend source($role) [expr {$x - 1.29}] [expr {$x + 1.29}]
     switch -glob $role {
         dummy {
@@ -159,12 +98,12 @@ for {set slot 0} {$slot < 14} {incr slot} {
         }
         MT2 {
             via1 $x [expr {$top_y + 5.5}]
-            vwire metal2 $x [expr {$top_y + 5.34}] $vdd_rail
+            vwire metal2 $x [expr {$top_y + 5.34}] $vdd_rail 0.3
             via2 $x $vdd_rail
         }
         MTO* {
             via1 $x [expr {$top_y + 5.5}]
-            vwire metal2 $x [expr {$top_y + 5.34}] [lindex $output($role) 1]
+            vwire metal2 $x [expr {$top_y + 5.34}] [lindex $output($role) 1] 0.3
             lappend drain($role) $x
         }
     }
@@ -181,9 +120,9 @@ foreach role {MT1 MTO0 MTO1 MTO2 MTO3} {
 # na gate line, a vss shield above it, and its way out to the right
 set na_y [expr {$top_y + 6.43}]
 rect metal1 -21.205 [expr {$top_y + 6.255}] 21.205 [expr {$top_y + 6.6}]
-hwire metal1 [expr {$top_y + 7.2}] -$ring_x $ring_x
+hwire metal1 [expr {$top_y + 7.2}] -$ring_x $ring_x 0.4
 via1 20.95 $na_y
-hwire metal2 $na_y 20.79 $edge
+hwire metal2 $na_y 20.79 $edge 0.4
 
 # metal3 jumpers from the top-row sources down to the bottom-row drains
 foreach {bottom top x} {MBO3 MTO3 0.0 MBO2 MTO2 -1.2 MBO1 MTO1 1.2 MBO0 MTO0 -2.4 MB1 MT1 2.4} {
@@ -205,29 +144,29 @@ strap metal3 25.7 $drain(MTO0) 0.3
 foreach role {MTO0 MTO1 MTO2 MTO3} {
     lassign $output($role) net y x
     via2 $x $y
-    vwire metal2 $x $y [expr {$ring_top + 1.0}]
+    vwire metal2 $x $y [expr {$ring_top + 1.0}] 0.3
 }
-hwire metal3 $vss_track -23.6 23.6
+hwire metal3 $vss_track -23.6 23.6 0.4
 foreach x {-23.4 23.4} {
     via1 $x [expr {$top_y + 7.2}]
-    vwire metal2 $x [expr {$top_y + 7.2}] $vss_track
+    vwire metal2 $x [expr {$top_y + 7.2}] $vss_track 0.3
     via2 $x $vss_track
 }
 hwire metal3 $vdd_rail -20.0 20.0 0.6
 
 # comparator tails on nb, drains out to the right
 foreach {name x drain_y} {MTAIL0 30.0 17.0 MTAIL1 36.0 18.0} {
-    device $name sky130_fd_pr__nfet_01v8_lvt $x [expr {$nb_strap + 5.12}] w 10 l 4 nf 1 topc 0 botc 1 polycov 70 viagate 70
+    device $name sky130_fd_pr__nfet_01v8_lvt $x [expr {$nb_strap + 5.12}] w 10 l 4 nf 1 topc 0 botc 1 polycov 70 viagate 70 guard 0
     via1 $x $nb_strap
     via1 [expr {$x - 2.145}] $vss_high
     via1 [expr {$x + 2.145}] $drain_y
-    hwire metal2 $drain_y [expr {$x + 2.0}] $edge
+    hwire metal2 $drain_y [expr {$x + 2.0}] $edge 0.4
 }
 
 # enable switches: men1 below with its gate up, men0 above with its gate down
 set x 48.0
-device MEN1 sky130_fd_pr__nfet_01v8 $x 11.5 w 1 l 0.5 nf 1 topc 1 botc 0
-device MEN0 sky130_fd_pr__nfet_01v8 $x 14.5 w 1 l 0.5 nf 1 topc 0 botc 1
+device MEN1 sky130_fd_pr__nfet_01v8 $x 11.5 w 1 l 0.5 nf 1 topc 1 botc 0 guard 0
+device MEN0 sky130_fd_pr__nfet_01v8 $x 14.5 w 1 l 0.5 nf 1 topc 0 botc 1 guard 0
 vwire metal1 [expr {$x + 0.395}] $nb_strap 11.0 0.23
 via1 [expr {$x + 0.395}] $nb_strap
 vwire metal1 [expr {$x - 0.395}] $vss_high 11.0 0.23
@@ -237,12 +176,12 @@ via1 [expr {$x + 0.395}] $na_y
 vwire metal1 [expr {$x - 0.395}] 15.0 [expr {$top_y + 7.4}] 0.23
 vwire metal1 $x 12.1 13.9 0.23
 via1 $x 13.0
-hwire metal2 13.0 [expr {$x - 0.16}] $edge
+hwire metal2 13.0 [expr {$x - 0.16}] $edge 0.4
 
-ring -$ring_x $ring_bottom $ring_x $ring_top
+pring -$ring_x $ring_bottom $ring_x $ring_top
 
 # tap between the rows keeps the top row within latch-up reach of a substrate tie
-tap -$ring_x 5.875 $ring_x 5.875
+ptap -$ring_x 5.875 $ring_x 5.875
 
 # ports in the schematic's order
 pin VDD metal3 -19.5 $vdd_rail 1

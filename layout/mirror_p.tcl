@@ -1,32 +1,6 @@
-snap internal
+source [file join [file dirname [info script]] draw.tcl]
 drc off
 cellname rename (UNNAMED) mirror_p
-
-proc um {value} { return [format "%.3fum" $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.32}} { rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}] }
-proc vwire {layer x y1 y2 {width 0.32}} { rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2 }
-
-proc via {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# kit device centred on (x, y)
-proc device {name model x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$model $name {*}$args
-    select cell $name
-    lassign [box values] llx lly urx ury
-    move [um [expr {$x - ($llx + $urx) * 0.0025}]] [um [expr {$y - ($lly + $ury) * 0.0025}]]
-    select clear
-}
 
 # unit geometry as the kit's generator draws it, from each unit's centre
 set top {w 50 l 2 nf 2 guard 1 topc 1 botc 0 viagl 100 viagr 100}
@@ -93,49 +67,49 @@ foreach kind $order {
 
     # bottom unit: sources and ring on vdd, gate bar below
     foreach side {-1 1} {
-        via [expr {$x + $side * $bottom_source}] $track(bottom_row_vdd)
-        via [expr {$x + $side * $bottom_ring}] $track(bottom_row_vdd)
+        via1 [expr {$x + $side * $bottom_source}] $track(bottom_row_vdd)
+        via1 [expr {$x + $side * $bottom_ring}] $track(bottom_row_vdd)
     }
     set y_low_bar [expr {$y_bottom + $bottom_pad}]
-    hwire metal1 $y_low_bar [expr {$x - 2.625}] [expr {$x + 2.625}]
+    hwire metal1 $y_low_bar [expr {$x - 2.625}] [expr {$x + 2.625}] 0.32
 
     # top unit: gate bar above
     set y_bar [expr {$y_top + $top_pad}]
-    hwire metal1 $y_bar [expr {$x - 2.125}] [expr {$x + 2.125}]
+    hwire metal1 $y_bar [expr {$x - 2.125}] [expr {$x + 2.125}] 0.32
 
     if {$kind eq "dummy"} {
-        via $x $track(bottom_row_vdd)
-        vwire metal1 $x $track(bottom_vdd) $y_low_bar
+        via1 $x $track(bottom_row_vdd)
+        vwire metal1 $x $track(bottom_vdd) $y_low_bar 0.32
         foreach column [list [expr {-$top_ring}] [expr {-$top_source}] 0 $top_source $top_ring] {
-            via [expr {$x + $column}] $track(top_row_vdd)
+            via1 [expr {$x + $column}] $track(top_row_vdd)
         }
-        vwire metal1 $x $y_bar $track(top_vdd)
+        vwire metal1 $x $y_bar $track(top_vdd) 0.32
     } else {
         foreach net [list $bottom_drain($kind) $bottom_gate($kind) $top_drain($kind) $top_source_net($kind) pa_gate] {
             lappend reach($net) $x
         }
         set gate $bottom_gate($kind)
-        vwire metal1 $x $track($gate) $y_low_bar
-        via $x $track($gate)
+        vwire metal1 $x $track($gate) $y_low_bar 0.32
+        via1 $x $track($gate)
         set drain $bottom_drain($kind)
         vwire metal1 $x $bottom_head $track($drain) 0.23
-        via $x $track($drain)
+        via1 $x $track($drain)
 
-        vwire metal1 $x $y_bar $track(pa_gate)
-        via $x $track(pa_gate)
-        via $x $track($top_drain($kind))
+        vwire metal1 $x $y_bar $track(pa_gate) 0.32
+        via1 $x $track(pa_gate)
+        via1 $x $track($top_drain($kind))
         set source $top_source_net($kind)
         set foot [expr {$y_top + $top_foot}]
         foreach side {-1 1} {
             set column [expr {$x + $side * $top_source}]
             vwire metal1 $column $track($source) $foot 0.23
-            via $column $track($source)
+            via1 $column $track($source)
             set ring [expr {$x + $side * $top_ring}]
             if {$kind eq 2} {
                 # the well of Q3 is tied to its own source
                 rect metal1 [expr {min($column, $ring) - 0.115}] [expr {$foot - 0.34}] [expr {max($column, $ring) + 0.115}] [expr {$foot - 0.02}]
             } else {
-                via $ring $track(top_row_vdd)
+                via1 $ring $track(top_row_vdd)
             }
         }
     }
@@ -147,15 +121,15 @@ set last [expr {($index - 1) * $pitch}]
 foreach name {TAIL0 TAIL1} x [list [expr {$last + 10}] [expr {$last + 10 + $pitch}]] {
     device X$name sky130_fd_pr__pfet_01v8_lvt $x $y_bottom {*}$bottom
     foreach side {-1 1} {
-        via [expr {$x + $side * $bottom_source}] $track(bottom_row_vdd)
-        via [expr {$x + $side * $bottom_ring}] $track(bottom_row_vdd)
+        via1 [expr {$x + $side * $bottom_source}] $track(bottom_row_vdd)
+        via1 [expr {$x + $side * $bottom_ring}] $track(bottom_row_vdd)
     }
-    hwire metal1 $y_low_bar [expr {$x - 2.625}] [expr {$x + 2.625}]
-    vwire metal1 $x $track(pb_gate) $y_low_bar
-    via $x $track(pb_gate)
+    hwire metal1 $y_low_bar [expr {$x - 2.625}] [expr {$x + 2.625}] 0.32
+    vwire metal1 $x $track(pb_gate) $y_low_bar 0.32
+    via1 $x $track(pb_gate)
     vwire metal1 $x $bottom_head $track($name) 0.23
-    via $x $track($name)
-    hwire metal2 $track($name) $x $edge_right
+    via1 $x $track($name)
+    hwire metal2 $track($name) $x $edge_right 0.32
 }
 
 # enable switches, drains on PA and PB through the left connectors
@@ -167,45 +141,45 @@ set y_enable_bottom -8
 foreach {name y} [list EN0 $y_enable_top EN1 $y_enable_bottom] {
     device $name sky130_fd_pr__pfet_01v8 $x_switch $y {*}$switch
     rect metal1 [expr {$x_switch - 1.08}] [expr {$y - 0.16}] [expr {$x_switch - 0.28}] [expr {$y + 0.16}]
-    via [expr {$x_switch - 0.965}] $y
-    hwire metal2 $y $left [expr {$x_switch - 0.965}]
-    via $left $y
-    via [expr {$x_switch + 0.395}] $y
-    hwire metal2 $y [expr {$x_switch + 0.395}] $x_link
-    via $x_link $y
+    via1 [expr {$x_switch - 0.965}] $y
+    hwire metal2 $y $left [expr {$x_switch - 0.965}] 0.32
+    via1 $left $y
+    via1 [expr {$x_switch + 0.395}] $y
+    hwire metal2 $y [expr {$x_switch + 0.395}] $x_link 0.32
+    via1 $x_link $y
     set y_gate [expr {$y + 0.82}]
     rect metal1 [expr {$x_switch - 0.25}] [expr {$y_gate - 0.16}] [expr {$x_switch + 0.25}] [expr {$y_gate + 0.16}]
-    via $x_switch $y_gate
-    hwire metal2 $y_gate $x_enable $x_switch
-    via $x_enable $y_gate
+    via1 $x_switch $y_gate
+    hwire metal2 $y_gate $x_enable $x_switch 0.32
+    via1 $x_enable $y_gate
 }
-vwire metal1 $x_enable [expr {$y_enable_bottom + 0.82}] [expr {$y_enable_top + 0.82}]
-hwire metal2 5.0 $edge_left $x_enable
-via $x_enable 5.0
+vwire metal1 $x_enable [expr {$y_enable_bottom + 0.82}] [expr {$y_enable_top + 0.82}] 0.32
+hwire metal2 5.0 $edge_left $x_enable 0.32
+via1 $x_enable 5.0
 
 # gate lines and connectors on the left
-vwire metal1 $x_link $track(pb_gate) $track(PB)
-via $x_link $track(pb_gate)
-via $x_link $track(PB)
-vwire metal1 $x_link $track(PA) $track(pa_gate)
-via $x_link $track(PA)
-via $x_link $track(pa_gate)
+vwire metal1 $x_link $track(pb_gate) $track(PB) 0.32
+via1 $x_link $track(pb_gate)
+via1 $x_link $track(PB)
+vwire metal1 $x_link $track(PA) $track(pa_gate) 0.32
+via1 $x_link $track(PA)
+via1 $x_link $track(pa_gate)
 
 # horizontal tracks, each no longer than its units need
 proc first {net} { return [expr {[tcl::mathfunc::min {*}$::reach($net)] - 2.6}] }
 proc final {net} { return [expr {[tcl::mathfunc::max {*}$::reach($net)] + 2.6}] }
-hwire metal2 $track(pb_gate) $edge_left [expr {$last + 10 + $pitch + 0.5}]
-hwire metal2 $track(pb1_gate) $edge_left [final pb1_gate]
-hwire metal2 $track(pa_gate) $edge_left [final pa_gate]
-hwire metal2 $track(PB) $x_link [final PB]
-hwire metal2 $track(PA) $x_link [final PA]
-hwire metal2 $track(VSS) $edge_left [final VSS]
-foreach net {PM PMID0 PMID1 PMID2 PMID3} { hwire metal2 $track($net) [first $net] [final $net] }
-foreach net {SRC0 SRC1 SRC2 SRC3} { hwire metal2 $track($net) [first $net] $edge_right }
+hwire metal2 $track(pb_gate) $edge_left [expr {$last + 10 + $pitch + 0.5}] 0.32
+hwire metal2 $track(pb1_gate) $edge_left [final pb1_gate] 0.32
+hwire metal2 $track(pa_gate) $edge_left [final pa_gate] 0.32
+hwire metal2 $track(PB) $x_link [final PB] 0.32
+hwire metal2 $track(PA) $x_link [final PA] 0.32
+hwire metal2 $track(VSS) $edge_left [final VSS] 0.32
+foreach net {PM PMID0 PMID1 PMID2 PMID3} { hwire metal2 $track($net) [first $net] [final $net] 0.32 }
+foreach net {SRC0 SRC1 SRC2 SRC3} { hwire metal2 $track($net) [first $net] $edge_right 0.32 }
 foreach name {bottom_row_vdd channel_vdd top_row_vdd} {
-    hwire metal2 $track($name) $left $right
-    via $left $track($name)
-    via $right $track($name)
+    hwire metal2 $track($name) $left $right 0.32
+    via1 $left $track($name)
+    via1 $right $track($name)
 }
 
 # vdd guard ring and well
@@ -226,9 +200,15 @@ foreach {x1 y1 x2 y2} [list $left $y_low $right $y_low $left $y_high $right $y_h
 }
 rect nwell [expr {$left - 0.6}] [expr {$y_low - 0.6}] [expr {$right + 0.6}] [expr {$y_bottom + $bottom_well}]
 foreach y [list $y_low $y_high] {
-    hwire metal2 $y $left $right
-    for {set x $left} {$x <= $right} {set x [expr {$x + $pitch}]} { via $x $y }
+    hwire metal2 $y $left $right 0.32
+    for {set x $left} {$x <= $right} {set x [expr {$x + $pitch}]} { via1 $x $y }
 }
+
+# substrate tie on vss around the n-well
+set tie_left -15.8
+set tie_right 216.8
+pring $tie_left [expr {$y_low - 1.8}] $tie_right [expr {$y_high + 1.8}]
+via1 $tie_left $track(VSS)
 
 # ports in the schematic's order
 set index 1
@@ -246,9 +226,7 @@ foreach {name layer x y} [list \
         TAIL0 metal2 $edge_right $track(TAIL0) \
         TAIL1 metal2 $edge_right $track(TAIL1)] {
     set x1 [expr {$x == $edge_right ? $x - 0.32 : $x}]
-    box [um $x1] [um [expr {$y - 0.16}]] [um [expr {$x1 + 0.32}]] [um [expr {$y + 0.16}]]
-    label $name c $layer
-    port make $index
+    pin $name $layer [expr {$x1 + 0.16}] $y $index 0.16
     incr index
 }
 

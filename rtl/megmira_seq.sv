@@ -44,23 +44,26 @@ module megmira_seq (
   assign reset_n = reset_sync[1];
 
   // input synchronisers
-  logic [1:0] enable_sync, route_sync;
-  logic [1:0][2:0] select_sync;
+  // the request bits cross one by one, so a change from 3 to 4 can read as any
+  // code for one cycle: a request is taken only once its synchronised value
+  // reads the same on two successive cycles
+  logic [1:0][4:0] request_sync;
+  logic [4:0]      request_last, request;
   logic [1:0][3:0] compare_sync;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      enable_sync <= '0;
-      route_sync <= '0;
-      select_sync[0] <= '0;
-      select_sync[1] <= '0;
+      request_sync[0] <= '0;
+      request_sync[1] <= '0;
+      request_last <= '0;
+      request <= '0;
       compare_sync[0] <= '0;
       compare_sync[1] <= '0;
     end else begin
-      enable_sync <= {enable_sync[0], test_en};
-      route_sync <= {route_sync[0], test_route};
-      select_sync[0] <= test_sel;
-      select_sync[1] <= select_sync[0];
+      request_sync[0] <= {test_en, test_route, test_sel};
+      request_sync[1] <= request_sync[0];
+      request_last <= request_sync[1];
+      if (request_sync[1] == request_last) request <= request_last;
       compare_sync[0] <= {cmp_snk_hi, cmp_snk_lo, cmp_src_hi, cmp_src_lo};
       compare_sync[1] <= compare_sync[0];
     end
@@ -70,9 +73,7 @@ module megmira_seq (
   logic [2:0] select;
   logic       src_lo, src_hi, snk_lo, snk_hi;
 
-  assign manual = enable_sync[1];
-  assign route = route_sync[1];
-  assign select = select_sync[1];
+  assign {manual, route, select} = request;
   assign {snk_hi, snk_lo, src_hi, src_lo} = compare_sync[1];
 
   // self-test sequence
@@ -107,7 +108,8 @@ module megmira_seq (
         index_next = index + 3'd1;
         if (index == 3'd7) state_next = DONE;
       end
-      DONE, MANUAL: ;
+      DONE: index_next = index + 3'd1;
+      MANUAL: ;
       default: state_next = MANUAL;
     endcase
   end
@@ -214,13 +216,14 @@ module megmira_seq (
     end
   end
 
-  // pass word, output 0 first
+  // pass word, output 0 first, shifted once ahead of BIST_DONE and then
+  // repeated until reset, output 0 on the cycle that BIST_DONE rises
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       bist_so <= 1'b0;
       bist_done <= 1'b0;
     end else begin
-      bist_so <= state_next == SHIFT ? pass[index_next] : 1'b0;
+      bist_so <= state_next == SHIFT || state_next == DONE ? pass[index_next] : 1'b0;
       bist_done <= state_next == DONE;
     end
   end

@@ -95,11 +95,17 @@ module megmira_harness #(
     endcase
   endfunction
 
-  // make before break, judged while the gate registers stand still
-  logic watching = 1'b0;
-  int   samples = 0;
-  int   floating = 0;
-  int   shared = 0;
+  // make before break, judged while the gate registers stand still: no output
+  // with every gate open, no shared node with two outputs, and across each
+  // clock edge no gate opens unless another gate of its output conducted
+  // before the edge and still does
+  logic       watching = 1'b0;
+  int         samples = 0;
+  int         floating = 0;
+  int         shared = 0;
+  int         broken = 0;
+  logic       before_known = 1'b0;
+  logic [7:0] lane_before, padg_before, senseg_before;
 
   always @(negedge clk) begin
     if (watching) begin
@@ -109,6 +115,15 @@ module megmira_harness #(
         if ((lane[k] | padg[k] | senseg[k]) !== 1'b1) begin
           floating++;
           $display("  %m: output %0d has every gate open at %0t", k, $time);
+        end
+        if (before_known && rst_n === 1'b1) begin
+          logic [2:0] was, now;
+          was = {lane_before[k], padg_before[k], senseg_before[k]};
+          now = {lane[k], padg[k], senseg[k]};
+          if ((was & ~now) != 3'b000 && (was & now) == 3'b000) begin
+            broken++;
+            $display("  %m: output %0d gates %b to %b on one edge at %0t", k, was, now, $time);
+          end
         end
       end
       on_pad = $countones(padg);
@@ -122,6 +137,8 @@ module megmira_harness #(
         $display("  %m: shared node with two outputs at %0t (padg %b senseg %b snspad %b%b)",
                  $time, padg, senseg, snspad_snk, snspad_src);
       end
+      {lane_before, padg_before, senseg_before} = {lane, padg, senseg};
+      before_known = rst_n === 1'b1;
     end
   end
 
@@ -148,7 +165,8 @@ module megmira_harness #(
     #20us;
   endtask
 
-  // reset released in the low half of a cycle
+  // reset released in the low half of a cycle; the asynchronous reset moves
+  // every gate at once, so the edge check skips the samples taken in reset
   task automatic reset(logic run_bist);
     @(negedge clk);
     rst_n = 1'b0;
@@ -181,11 +199,23 @@ module megmira_harness #(
     $display("  %m: sense voltages %.3f V (sinks) and %.3f V (sources)", sense_sink, sense_source);
   endtask
 
-  // word with output 0 as bit 0, from the eight BIST_SO bits ahead of BIST_DONE
+  // a self-test from reset: the word read as a tester does, the eight BIST_SO
+  // bits from the cycle that BIST_DONE rises, output 0 as bit 0; the word
+  // shifted ahead of BIST_DONE; cycles from reset release to BIST_DONE
+  logic [7:0] word_ahead;
+  logic       held;
+  int         so_outside;
+
   task automatic selftest(int limit, output logic [7:0] word, output int cycles, output logic done);
-    logic [7:0] history;
+    logic [7:0] history, again;
+    logic [255:0] serial;
     history = 'x;
     word = 'x;
+    again = 'x;
+    word_ahead = 'x;
+    serial = '0;
+    held = 1'b1;
+    so_outside = 0;
     done = 1'b0;
     cycles = 0;
     sensed = '0;
@@ -198,14 +228,32 @@ module megmira_harness #(
       @(negedge clk);
       if (bist_done === 1'b1) begin
         done = 1'b1;
-        word = history;
+        word_ahead = history;
       end else begin
         history = {bist_so, history[7:1]};
+        serial[cycles] = bist_so;
       end
     end
     testing = 1'b0;
-    if (done) $display("  %m: word %b after %0d cycles", word, cycles);
-    else $display("  %m: no BIST_DONE after %0d cycles", cycles);
+
+    // BIST_SO stays low until the shift ahead of BIST_DONE
+    for (int k = 1; k < cycles - 8 && k < 256; k++) if (serial[k] !== 1'b0) so_outside++;
+
+    // the word twice after BIST_DONE, which must stay high
+    if (done) begin
+      for (int k = 0; k < 16; k++) begin
+        if (k > 0) @(negedge clk);
+        if (k < 8) word[k] = bist_so;
+        else again[k - 8] = bist_so;
+        if (bist_done !== 1'b1) held = 1'b0;
+      end
+      if (again !== word) held = 1'b0;
+      $display("  %m: word %b read after BIST_DONE, %b ahead of it, BIST_DONE after %0d cycles%s",
+               word, word_ahead, cycles, held ? "" : ", not held");
+    end else begin
+      $display("  %m: no BIST_DONE after %0d cycles", cycles);
+    end
+    if (so_outside > 0) $display("  %m: BIST_SO high on %0d cycles before the shift", so_outside);
   endtask
 
 endmodule

@@ -58,22 +58,41 @@ module megmira_reset_tb;
     {cmp_src_lo, cmp_src_hi, cmp_snk_lo, cmp_snk_hi} = {step(), step(), step(), step()};
   endtask
 
-  // an output bit counts once, however often it is unknown after release
-  always @(negedge clk) begin
-    if (judging) begin
-      logic [WIDTH-1:0] now;
-      now = WIDTH'(unknown_mask(64'(outputs)));
-      samples++;
-      if (now & ~unknown) $display("  outputs %b unknown at %0t", now & ~unknown, $time);
-      unknown |= now;
-    end
-  end
+  // an output bit counts once, however often it is unknown in reset or after release
+  task automatic judge();
+    logic [WIDTH-1:0] now;
+    now = WIDTH'(unknown_mask(64'(outputs)));
+    samples++;
+    if (now & ~unknown) $display("  outputs %b unknown at %0t", now & ~unknown, $time);
+    unknown |= now;
+  endtask
+
+  always @(negedge clk) if (judging) judge();
 
   task automatic run_after_release(logic run_bist, int cycles);
     repeat (cycles) begin
       @(posedge clk);
       #20 drive(run_bist);
     end
+  endtask
+
+  // reset asserted with the clock stopped, so that only the asynchronous
+  // reset can make a register known; outputs judged while the inputs keep moving
+  task automatic reset_stopped();
+    running = 1'b0;
+    #13 rst_n = 1'b0;
+    repeat (30) begin
+      #23 scramble();
+      #1 judge();
+    end
+  endtask
+
+  // release in the low half of a cycle, then the clock starts
+  task automatic release_reset(logic run_bist);
+    drive(run_bist);
+    #7 rst_n = 1'b1;
+    judging = 1'b1;
+    #13 running = 1'b1;
   endtask
 
   initial begin
@@ -85,21 +104,32 @@ module megmira_reset_tb;
     rst_n = 1'bx;
     repeat (40) #17 scramble();
 
-    // reset asserted while the inputs keep moving, released in the low half of a cycle
+    // four resets from the unknown or a settled state, BIST_EN high and low
     for (int pass = 0; pass < 4; pass++) begin
-      #13 rst_n = 1'b0;
-      running = 1'b1;
-      repeat (30) #23 scramble();
-      @(negedge clk);
-      drive(pass[0]);
-      rst_n = 1'b1;
-      judging = 1'b1;
-      run_after_release(pass[0], 150);
       judging = 1'b0;
+      reset_stopped();
+      release_reset(pass[0]);
+      run_after_release(pass[0], 150);
     end
 
-    if (samples < 4 * 140) begin
-      $display("FAIL  %0d samples after release", samples);
+    // a reset that lands in the middle of a self-test, with the clock running
+    judging = 1'b0;
+    running = 1'b0;
+    reset_stopped();
+    release_reset(1'b1);
+    run_after_release(1'b1, 50);
+    @(negedge clk);
+    #11 rst_n = 1'b0;
+    repeat (20) begin
+      #23 scramble();
+      #1 judge();
+    end
+    @(negedge clk);
+    release_reset(1'b1);
+    run_after_release(1'b1, 150);
+
+    if (samples < 5 * 170) begin
+      $display("FAIL  %0d samples in reset and after release", samples);
       $finish;
     end
     $display("unknown_outputs = %0d", $countones(unknown));

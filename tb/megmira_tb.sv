@@ -3,8 +3,8 @@
 module megmira_tb;
   import checks::*;
 
-  localparam int PLANNED = 13;
-  localparam int DONE_LIMIT = 128;
+  localparam int PLANNED = 17;
+  localparam int DONE_CYCLES = 107;
   localparam real I_NOMINAL = 20e-6;
 
   logic clk = 1'b0;
@@ -12,13 +12,17 @@ module megmira_tb;
 
   megmira_harness nominal (.clk(clk));
   megmira_harness #(.GAIN2(0.7), .GAIN5(1.3)) failing (.clk(clk));
-  megmira_harness #(.GAIN6(0.7)) override (.clk(clk));
+  megmira_harness #(.GAIN1(1.3), .GAIN6(0.7)) override (.clk(clk));
 
   logic [7:0] word;
   int         cycles;
   logic       done;
   int         pad_errors, sense_errors;
   logic [31:0] lfsr;
+  int         runs = 0;
+  int         unheld = 0;
+  int         so_outside = 0;
+  int         late_moves = 0;
 
   // stops before the figures are printed, so a hung bench gives no figure
   initial begin
@@ -71,6 +75,53 @@ module megmira_tb;
     end
   endtask
 
+  // one self-test, with what every run must show: BIST_DONE held and the
+  // word repeated after it, BIST_SO low until the shift
+  task automatic selftest_of(int copy, output logic [7:0] word, output int cycles, output logic done);
+    case (copy)
+      0: begin
+        nominal.selftest(200, word, cycles, done);
+        unheld += !nominal.held || nominal.word_ahead !== word;
+        so_outside += nominal.so_outside;
+      end
+      1: begin
+        failing.selftest(200, word, cycles, done);
+        unheld += !failing.held || failing.word_ahead !== word;
+        so_outside += failing.so_outside;
+      end
+      default: begin
+        override.selftest(200, word, cycles, done);
+        unheld += !override.held || override.word_ahead !== word;
+        so_outside += override.so_outside;
+      end
+    endcase
+    runs++;
+  endtask
+
+  // a change of TEST_SEL between outputs 3 and 4 with one bit late across a
+  // clock edge, so that the synchronisers read 7 for one cycle; no gate of a
+  // third output may move
+  task automatic late_bit(logic route, logic [2:0] from, logic [2:0] to, logic [2:0] early);
+    logic [23:0] others, seen;
+    logic [7:0] third;
+    third = ~((8'd1 << from) | (8'd1 << to));
+    nominal.test_route = route;
+    nominal.test_sel = from;
+    nominal.wait_cycles(12);
+    others = {nominal.lane & third, nominal.padg & third, nominal.senseg & third};
+    #49 nominal.test_sel = (from & ~early) | (to & early) | early;
+    #2 nominal.test_sel = to;
+    repeat (12) begin
+      nominal.wait_cycles(1);
+      seen = {nominal.lane & third, nominal.padg & third, nominal.senseg & third};
+      if (seen !== others) begin
+        late_moves++;
+        $display("  select %0d to %0d, route %b: a third output's gates moved to %b at %0t",
+                 from, to, route, seen, $time);
+      end
+    end
+  endtask
+
   initial begin
     // nominal part: windows, manual mode, self-test
     nominal.power_up();
@@ -84,17 +135,22 @@ module megmira_tb;
     walk(1'b1, pad_errors);
     check("manual mode puts each output alone on TEST_PAD", pad_errors == 0);
     check("manual mode puts each output alone on its sense node, read at TEST_PAD", sense_errors == 0);
+    late_bit(1'b0, 3'd3, 3'd4, 3'b100);
+    late_bit(1'b0, 3'd4, 3'd3, 3'b011);
+    late_bit(1'b1, 3'd3, 3'd4, 3'b100);
+    late_bit(1'b1, 3'd4, 3'd3, 3'b011);
+    check("a select bit late across a clock edge moves no gate of a third output", late_moves == 0);
     shuffle(200);
     nominal.test_en = 1'b0;
 
-    nominal.selftest(200, word, cycles, done);
+    selftest_of(0, word, cycles, done);
     check("all-pass word", done && word === 8'hff);
-    check("BIST_DONE within 128 cycles, all pass", done && cycles <= DONE_LIMIT);
+    check("BIST_DONE after exactly 107 cycles, all pass", done && cycles == DONE_CYCLES);
 
     // EN low: every output at zero, so every window fails
     nominal.en = 1'b0;
     #20us;
-    nominal.selftest(200, word, cycles, done);
+    selftest_of(0, word, cycles, done);
     check("EN low gives a failing word", done && word === 8'h00);
     nominal.en = 1'b1;
     #20us;
@@ -109,27 +165,34 @@ module megmira_tb;
     // outputs 2 (low) and 5 (high) off their windows
     failing.power_up();
     failing.read_windows();
-    failing.selftest(200, word, cycles, done);
+    selftest_of(1, word, cycles, done);
     check("failing word has exactly bits 2 and 5 clear", done && word === 8'b1101_1011);
-    check("BIST_DONE within 128 cycles, two failing", done && cycles <= DONE_LIMIT);
+    check("BIST_DONE after exactly 107 cycles, two failing", done && cycles == DONE_CYCLES);
 
-    // self-test with TEST_EN held high, output 3 requested on the pad and
-    // output 6 failing: manual mode must wait for BIST_DONE
+    // self-test with TEST_EN held high, output 3 requested on the pad,
+    // sink 1 above its window and source 6 below: manual mode must wait for BIST_DONE
     override.power_up();
     override.read_windows();
     override.test_en = 1'b1;
     override.test_sel = 3'd3;
     override.test_route = 1'b1;
-    override.selftest(200, word, cycles, done);
-    check("self-test over TEST_EN finds output 6 alone failing", done && word === 8'b1011_1111);
+    selftest_of(2, word, cycles, done);
+    check("self-test over TEST_EN finds sink 1 above and source 6 below their windows",
+          done && word === 8'b1011_1101);
     check("self-test over TEST_EN senses every output and leaves TEST_PAD open",
           done && override.sensed === 8'hff && !override.pad_used);
     override.wait_cycles(10);
     check("manual request served after BIST_DONE",
           override.padg === 8'b0000_1000 && override.lane === 8'b1111_0111);
 
+    check("BIST_DONE held and the word repeated after it, the same word as ahead of it",
+          runs == 4 && unheld == 0);
+    check("BIST_SO low before the shift", runs == 4 && so_outside == 0);
     check("make before break: no output with every gate open",
           nominal.floating + failing.floating + override.floating == 0
+          && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100);
+    check("make before break: no gate opens on the edge that closes the other",
+          nominal.broken + failing.broken + override.broken == 0
           && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100);
     check("make before break: no two outputs on one shared node",
           nominal.shared + failing.shared + override.shared == 0
