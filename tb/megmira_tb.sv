@@ -23,6 +23,7 @@ module megmira_tb;
   int         unheld = 0;
   int         so_outside = 0;
   int         late_moves = 0;
+  int         pad_latency, lane_latency;
 
   // stops before the figures are printed, so a hung bench gives no figure
   initial begin
@@ -122,6 +123,22 @@ module megmira_tb;
     end
   endtask
 
+  // manual-mode latency: rising clock edges from a new TEST_SEL to the pad
+  // gate of the new output, and to the lane gate of the one that left
+  task automatic latency();
+    nominal.test_route = 1'b1;
+    nominal.test_sel = 3'd0;
+    nominal.wait_cycles(12);
+    nominal.test_sel = 3'd5;
+    pad_latency = 0;
+    lane_latency = 0;
+    for (int edge_count = 1; edge_count <= 12; edge_count++) begin
+      nominal.wait_cycles(1);
+      if (pad_latency == 0 && nominal.padg[5] === 1'b1) pad_latency = edge_count;
+      if (lane_latency == 0 && nominal.lane[0] === 1'b1) lane_latency = edge_count;
+    end
+  endtask
+
   initial begin
     // nominal part: windows, manual mode, self-test
     nominal.power_up();
@@ -140,6 +157,7 @@ module megmira_tb;
     late_bit(1'b1, 3'd3, 3'd4, 3'b100);
     late_bit(1'b1, 3'd4, 3'd3, 3'b011);
     check("a select bit late across a clock edge moves no gate of a third output", late_moves == 0);
+    latency();
     shuffle(200);
     nominal.test_en = 1'b0;
 
@@ -198,6 +216,8 @@ module megmira_tb;
           nominal.shared + failing.shared + override.shared == 0
           && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100);
 
+    $display("pad_latency_cycles = %0d", pad_latency);
+    $display("lane_latency_cycles = %0d", lane_latency);
     report(PLANNED);
     $finish;
   end
