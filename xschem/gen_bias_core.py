@@ -13,11 +13,17 @@ PORTS = ["VDD", "VSS", "EN", "RREF", "PFEED", "NFEED", "ENB", "PG", "PG1"]
 # rows run from VDD (0) down to VSS (3); a column holds one branch
 GROUPS = [
  ("beta multiplier", [
-  (0, 0, "MP1", P, "pa", "PG1", "VDD", "VDD", 160, 2, 8, "mirror, VDSAT near 0.1 V, L = 2 for supply rejection"),
+  (0, -1.5, "MP1A", P, "pa", "PG1", "VDD", "VDD", 40, 2, 2, "mirror unit 1 of 4, VDSAT near 0.1 V, L = 2 for supply rejection"),
+  (0, -1, "MP1B", P, "pa", "PG1", "VDD", "VDD", 40, 2, 2, "mirror unit 2 of 4"),
+  (0, -0.5, "MP1C", P, "pa", "PG1", "VDD", "VDD", 40, 2, 2, "mirror unit 3 of 4"),
+  (0, 0, "MP1D", P, "pa", "PG1", "VDD", "VDD", 40, 2, 2, "mirror unit 4 of 4, one row with MP2, MP3 and MFP"),
   (0, 1, "MPC1", P, "ngate", "pcasc", "pa", "VDD", 320, 4, 16, "cascode, weak inversion, long: its VDS follows VDD"),
   (0, 2, "MC1", N, "ngate", "ncasc", "na", "VSS", 80, 2, 4, "cascode, wide for low VGS, L = 2 for supply rejection"),
   (0, 3, "M1", N, "na", "ngate", "VSS", "VSS", 40, 2, 2, "unit, IC near 1.3 at 20 uA"),
-  (1, 0, "MP2", P, "pb", "PG", "VDD", "VDD", 160, 2, 8, "mirror diode side, same as MP1"),
+  (1, -1.5, "MP2A", P, "pb", "PG", "VDD", "VDD", 40, 2, 2, "mirror diode side, unit 1 of 4, same as MP1"),
+  (1, -1, "MP2B", P, "pb", "PG", "VDD", "VDD", 40, 2, 2, "diode side unit 2 of 4"),
+  (1, -0.5, "MP2C", P, "pb", "PG", "VDD", "VDD", 40, 2, 2, "diode side unit 3 of 4"),
+  (1, 0, "MP2D", P, "pb", "PG", "VDD", "VDD", 40, 2, 2, "diode side unit 4 of 4"),
   (1, 1, "MPC2", P, "PG", "pcasc", "pb", "VDD", 320, 4, 16, "cascode, same as MPC1"),
   (1, 2, "MC2", N, "PG", "ncasc", "nb", "VSS", 80, 2, 4, "cascode, same as MC1"),
   (1, 3, "M2A", N, "nb", "ngate", "RREF", "VSS", 40, 2, 2, "M2 unit 1 of K = 4"),
@@ -34,7 +40,10 @@ GROUPS = [
   (4.5, 3, "MN3", N, "nm", "ngate", "VSS", "VSS", 10, 2, 1, "quarter of M1, 5 uA"),
  ]),
  ("feeds", [
-  (5.75, 0, "MFP", P, "pf", "PG1", "VDD", "VDD", 160, 2, 8, "P feed, copy of MP1"),
+  (5.75, -1.5, "MFP1", P, "pf", "PG1", "VDD", "VDD", 40, 2, 2, "P feed unit 1 of 4, copy of MP1"),
+  (5.75, -1, "MFP2", P, "pf", "PG1", "VDD", "VDD", 40, 2, 2, "P feed unit 2 of 4"),
+  (5.75, -0.5, "MFP3", P, "pf", "PG1", "VDD", "VDD", 40, 2, 2, "P feed unit 3 of 4"),
+  (5.75, 0, "MFP4", P, "pf", "PG1", "VDD", "VDD", 40, 2, 2, "P feed unit 4 of 4"),
   (5.75, 1, "MFPC", P, "PFEED", "pcasc", "pf", "VDD", 320, 4, 16, "P feed cascode, copy of MPC1"),
   (6.75, 2, "MFNC", N, "NFEED", "ncasc", "nf", "VSS", 80, 2, 4, "N feed cascode, copy of MC1"),
   (6.75, 3, "MFN", N, "nf", "ngate", "VSS", "VSS", 40, 2, 2, "N feed, copy of M1"),
@@ -60,7 +69,7 @@ PITCH_X, PITCH_Y = 700, 200
 
 
 def spot(column, row):
-    return int(column * PITCH_X), row * PITCH_Y
+    return int(column * PITCH_X), int(row * PITCH_Y)
 
 
 sheet = Sheet(__file__)
@@ -74,10 +83,8 @@ for title, devices in GROUPS:
         x, y = spot(column, row)
         sheet.fet(x, y, name, model, drain, gate, source, bulk, width, length, fingers, note)
 
-# decoupling on the pmos gate line and its bottom-plate estimate
+# decoupling on the pmos gate line, its bottom plate on vdd
 x, y = spot(2, 0)
-sheet.mim(x, y, "C1", "PG", "VDD", 45, 45, 1, "4.1 pF: dominant pole below the RREF pad zero")
-x, y = spot(2, 1)
-sheet.cap(x, y, "C2", "VDD", "VSS", "80f", "bottom-plate estimate of C1, m3 over substrate")
+sheet.mim(x, y, "C1", "PG", "VDD", 22.5, 22.5, 4, "4.1 pF in four cells: dominant pole below the RREF pad zero")
 
 sheet.write(sys.argv[1], "bias_core")
