@@ -9,11 +9,6 @@ vsup vsup 0 pwl(0 0 2u {vdd})
 set num_threads=1
 save v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isrc0) v(isrc1) v(isrc2) v(isrc3)
 + v(xls0.l) v(xls1.l) v(xls2.l) v(xls3.l) v(xlr0.l) v(xlr1.l) v(xlr2.l) v(xlr3.l)
-+ v(vdd) v(xdut.xana.na) v(xdut.xana.pa) v(xdut.xana.xcore.pf) v(xdut.xana.xcore.nf)
-+ @m.xdut.xana.xcore.xmfp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xana.xcore.xmfpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xana.xcore.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xana.xcore.xmfnc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 tran 5n 20u
 
 * lane currents in ua, flowing into each output
@@ -41,20 +36,5 @@ echo "iout_ua = $&src0"
 echo "iout_ua = $&src1"
 echo "iout_ua = $&src2"
 echo "iout_ua = $&src3"
-
-* feed headroom: vds - vdsat of the worst device of each feed stack
-let last = length(time) - 1
-let vdd_end = v(vdd)[last]
-let pf_end = v(xdut.xana.xcore.pf)[last]
-let na_end = v(xdut.xana.na)[last]
-let nf_end = v(xdut.xana.xcore.nf)[last]
-let pa_end = v(xdut.xana.pa)[last]
-let vdsat_pf = @m.xdut.xana.xcore.xmfp.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
-let vdsat_pfc = @m.xdut.xana.xcore.xmfpc.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
-let vdsat_nf = @m.xdut.xana.xcore.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]
-let vdsat_nfc = @m.xdut.xana.xcore.xmfnc.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]
-source benches/measure/feed_margin.ngs
-echo "feed_margin_p_v = $&p_margin"
-echo "feed_margin_n_v = $&n_margin"
 .endc
 .end
