@@ -49,21 +49,19 @@ plots: all
 unit: all
 	bash tests/run
 
-# configurations side by side: one core for each drawn block, the rest for the
-# whole macro, whose benches and faults take longest
+# configurations side by side: the whole macro, whose benches and faults take longest, on
+# every core but one, and the drawn blocks, a minute or two in all, one after another on the last
+LEAVES := $(filter-out signoff/megmira.toml,$(CONFIGS))
+
 signoff: all
 	@mkdir -p build/logs; \
-	cores=$$(nproc); leaves=$$(( $(words $(CONFIGS)) - 1 )); \
-	macro=$$(( cores > leaves + 1 ? cores - leaves : 1 )); \
-	pids=""; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  jobs=1; [ $$name = megmira ] && jobs=$$macro; \
-	  ( start=$$(date +%s); signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1; \
-	    status=$$?; echo "$$name: $$(( $$(date +%s) - start )) s, exit $$status" >> build/logs/$$name.log; \
-	    exit $$status ) & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cores=$$(nproc); macro=$$(( cores > 1 ? cores - 1 : 1 )); \
+	run() { start=$$(date +%s); signoff run $$1 -j $$2 > build/logs/$$(basename $$1 .toml).log 2>&1; \
+	  status=$$?; echo "$$(basename $$1 .toml): $$(( $$(date +%s) - start )) s, exit $$status" \
+	    >> build/logs/$$(basename $$1 .toml).log; return $$status; }; \
+	( run signoff/megmira.toml $$macro ) & macro_pid=$$!; \
+	( status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & leaves_pid=$$!; \
+	status=0; wait $$macro_pid || status=1; wait $$leaves_pid || status=1; \
 	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
