@@ -13,6 +13,18 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 VDD_NOM = 1.8
 TEMP_NOM = 27.0
 OUTPUTS = 8
+SINKS = 4
+
+# supply range, and the loss that marks the dropout supply below it
+VDD_MIN = 1.62
+DROPOUT = 0.01
+LEAST_POINTS_ABOVE_DROPOUT = 3
+
+# R_REF on the board: nominal, specified range, open and shorted, in Ohm
+R_REF_NOM = 2910.0
+R_REF_RANGE = (2760.0, 3060.0)
+R_REF_OPEN = 1e9
+R_REF_SHORT = 1.0
 
 # the core must have started: a beta multiplier also has a state with no current
 LEAST_CORE_CURRENT = 1e-6
@@ -126,6 +138,132 @@ def core_current(parameters, supply, celsius):
                                    + parameters["TEMP_COEF2"] * dt * dt + parameters["SUPPLY_TEMP_COEF"] * dv * dt)
 
 
+def output_points(text, name, width=OUTPUTS + 1):
+    """lines 'name = x i0 ... i7' as (x, [currents]), currents in A, each positive"""
+    points = []
+    for line in figures(text, [name])[name]:
+        if len(line) != width:
+            raise BenchError("%s: expected %d values on each line, got %d" % (name, width, len(line)))
+        if any(current <= 0 for current in line[1:]):
+            raise BenchError("%s: an output without current at %g" % (name, line[0]))
+        points.append((line[0], line[1:]))
+    if len({x for x, _ in points}) != len(points):
+        raise BenchError("%s: a point printed twice" % name)
+    return points
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def golden_minimum(function, low, high, steps=200):
+    """x in [low, high] where function has its least value, for a function with one minimum there"""
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = low, high
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    fc, fd = function(c), function(d)
+    for _ in range(steps):
+        if fc <= fd:
+            b, d, fd = d, c, fc
+            c = b - ratio * (b - a)
+            fc = function(c)
+        else:
+            a, c, fc = c, d, fd
+            d = a + ratio * (b - a)
+            fd = function(d)
+    return (a + b) / 2
+
+
+def fit_exponential(points):
+    """loss = COEF (exp((VDD_MIN - V) / SLOPE) - 1) by least squares, points (supply, loss);
+    COEF in closed form for each SLOPE, SLOPE searched over 1 mV to 10 V on a log scale"""
+    def coefficient(slope):
+        shape = [math.expm1((VDD_MIN - v) / slope) for v, _ in points]
+        return sum(x * y for x, (_, y) in zip(shape, points)) / sum(x * x for x in shape)
+
+    def misfit(log_slope):
+        slope = math.exp(log_slope)
+        coef = coefficient(slope)
+        return sum((y - coef * math.expm1((VDD_MIN - v) / slope)) ** 2 for v, y in points)
+
+    slope = math.exp(golden_minimum(misfit, math.log(1e-3), math.log(10.0)))
+    return coefficient(slope), slope
+
+
+def fit_low_supply(text):
+    """below VDD_MIN each output is I(V) = I(VDD_MIN) (1 - COEF (exp((VDD_MIN - V) / SLOPE) - 1)),
+    COEF and SLOPE fitted on the mean of each polarity between VDD_DROP and VDD_MIN. VDD_DROP
+    is the highest supply at which an output has left DROPOUT of its value at VDD_MIN,
+    interpolated linearly between the two swept supplies around it"""
+    points = sorted(output_points(text, "supply_point"), key=lambda p: -p[0])
+    if not points or abs(points[0][0] - VDD_MIN) > 1e-9:
+        raise BenchError("supply sweep does not start at %g V" % VDD_MIN)
+    reference = points[0][1]
+    ratios = [(v, [i / r for i, r in zip(currents, reference)]) for v, currents in points]
+
+    dropout = None
+    for (upper_v, upper), (lower_v, lower) in zip(ratios, ratios[1:]):
+        upper_loss = max(abs(1 - r) for r in upper)
+        lower_loss = max(abs(1 - r) for r in lower)
+        if lower_loss > DROPOUT:
+            dropout = upper_v - (upper_v - lower_v) * (DROPOUT - upper_loss) / (lower_loss - upper_loss)
+            break
+    if dropout is None:
+        raise BenchError("no output left %g %% of its value down to %g V" % (DROPOUT * 100, ratios[-1][0]))
+
+    kept = [(v, r) for v, r in ratios if v >= dropout]
+    if len(kept) < LEAST_POINTS_ABOVE_DROPOUT + 1:
+        raise BenchError("only %d swept supplies between %g V and the dropout at %.4g V" % (len(kept), VDD_MIN, dropout))
+    parameters = {"VDD_DROP": dropout}
+    residual = 0.0
+    for name, outputs in (("SNK", slice(0, SINKS)), ("SRC", slice(SINKS, OUTPUTS))):
+        loss = [(v, 1 - mean(r[outputs])) for v, r in kept]
+        coef, slope = fit_exponential(loss)
+        parameters[name + "_DROP_COEF"] = coef
+        parameters[name + "_DROP_SLOPE"] = slope
+        for v, r in kept:
+            model = 1 - coef * math.expm1((VDD_MIN - v) / slope)
+            residual = max(residual, max(abs(model / x - 1) for x in r[outputs]) * 100)
+    return parameters, residual
+
+
+def currents_at(text, name, x):
+    """each output's current at x, interpolated linearly between the two points around it"""
+    points = sorted(output_points(text, name))
+    for (low, below), (high, above) in zip(points, points[1:]):
+        if low <= x <= high:
+            share = (x - low) / (high - low)
+            return [b + (a - b) * share for b, a in zip(below, above)]
+    raise BenchError("%s: %g outside the points printed" % (name, x))
+
+
+def fit_reference(text):
+    """I(R) = I(R_REF_NOM) (R_REF_NOM / R)^RREF_EXP, RREF_EXP by least squares on the logarithms
+    of every output over the specified range, held between RREF_OPEN and RREF_SHORT: each
+    polarity's mean current with R_REF open and shorted over its nominal current"""
+    points = dict(output_points(text, "rref_point"))
+    for ohm, what in ((R_REF_NOM, "nominal"), (R_REF_OPEN, "open"), (R_REF_SHORT, "shorted")):
+        if ohm not in points:
+            raise BenchError("R_REF sweep has no %s point (%g Ohm)" % (what, ohm))
+    inside = [ohm for ohm in points if R_REF_RANGE[0] <= ohm <= R_REF_RANGE[1] and ohm != R_REF_NOM]
+    if min(inside, default=R_REF_NOM) > R_REF_RANGE[0] or max(inside, default=R_REF_NOM) < R_REF_RANGE[1]:
+        raise BenchError("R_REF sweep does not reach both ends of %g to %g Ohm" % R_REF_RANGE)
+
+    nominal = points[R_REF_NOM]
+    pairs = [(math.log(R_REF_NOM / ohm), math.log(i / n)) for ohm in inside for i, n in zip(points[ohm], nominal)]
+    exponent = sum(x * y for x, y in pairs) / sum(x * x for x, _ in pairs)
+    parameters = {"R_REF_NOM": R_REF_NOM, "RREF_EXP": exponent}
+    for name, outputs in (("SNK", slice(0, SINKS)), ("SRC", slice(SINKS, OUTPUTS))):
+        for ohm, label in ((R_REF_OPEN, "OPEN"), (R_REF_SHORT, "SHORT")):
+            ratio = mean([i / n for i, n in zip(points[ohm][outputs], nominal[outputs])])
+            parameters["RREF_%s_%s" % (label, name)] = ratio
+        if not parameters["RREF_OPEN_" + name] < 1 < parameters["RREF_SHORT_" + name]:
+            raise BenchError("%s outputs do not fall with R_REF open and rise with it shorted" % name.lower())
+    residual = max(abs((R_REF_NOM / ohm) ** exponent * n / i - 1)
+                   for ohm in inside for i, n in zip(points[ohm], nominal)) * 100
+    return parameters, residual
+
+
 def fit_sense(text):
     """R = R_SENSE (1 + R_SENSE_TC dT + R_SENSE_TC2 dT^2) for each resistor"""
     found = figures(text, ["sense_point"])
@@ -162,6 +300,8 @@ def fit_gains(core_text, mirror_text):
 
 
 def fit_startup(text):
+    """T_START_SUPPLY = settle time after the ramp passes 1.62 V, T_START_EN = settle time after EN
+    rises. The model counts T_START_SUPPLY from VDD_DROP, which a ramp passes earlier"""
     found = figures(text, ["supply_settle_us", "enable_settle_us"])
     supply = lines_of(found, "supply_settle_us", 1, 1)[0][0]
     enable = lines_of(found, "enable_settle_us", 1, 1)[0][0]
@@ -245,11 +385,12 @@ class Bench:
             raise BenchError("%s: ngspice failed (%s)" % (name, failures[0] if failures else "exit %d" % result.returncode))
         return text
 
-    def model(self, parameters):
-        run = self.folder / "model"
+    def model(self, parameters, name="model", vdd=None, r_ref=R_REF_NOM):
+        """the model in Icarus, ramped as in the main deck, at this corner's temperature"""
+        run = self.folder / name
         run.mkdir(exist_ok=True)
         (run / "megmira_model.params").write_text("".join("%s = %.10g\n" % item for item in parameters.items()))
-        settings = dict(parameters, VDD=self.vdd, TEMP=self.temp)
+        settings = dict(parameters, VDD=self.vdd if vdd is None else vdd, TEMP=self.temp, R_REF=r_ref)
         command = ["iverilog", "-g2012", "-s", "megmira_model_run", "-o", "model.vvp"]
         command += ["-Pmegmira_model_run.%s=%.10g" % item for item in settings.items()]
         command += [str(MODEL / "megmira_model_run.sv"), str(MODEL / "megmira_model.sv")]
@@ -262,6 +403,11 @@ class Bench:
         if result.returncode != 0:
             raise BenchError("icarus run failed: %s" % text.strip())
         return text
+
+
+def errors_against(model_text, transistors):
+    """magnitude of model against transistor currents in A, in % of the transistor current"""
+    return errors(model_text, "\n".join("iout_ua = %.10g" % (i * 1e6) for i in transistors))
 
 
 def run_bench():
@@ -278,11 +424,23 @@ def run_bench():
     gains = fit_gains(core_text, mirror_text)
     sense = fit_sense(bench.spice("sense", MODEL / "sense.sp"))
     startup = fit_startup(bench.spice("startup", MODEL / "startup.sp"))
+    outputs_text = bench.spice("outputs", MODEL / "outputs.sp")
+    low, low_residual = fit_low_supply(outputs_text)
+    reference, reference_residual = fit_reference(outputs_text)
 
-    parameters = dict(core_parameters, **gains, **startup, **sense)
+    parameters = dict(core_parameters, **gains, **low, **reference, **startup, **sense)
     model_text = bench.model(parameters)
     transistor_text = bench.spice("macro", ROOT / "benches/main.sp")
     differences = errors(model_text, transistor_text)
+
+    # the model against the macro's own operating points below the range and with R_REF open and shorted
+    dropout = float("%.10g" % parameters["VDD_DROP"])
+    low_errors = errors_against(bench.model(parameters, "model_1v60", vdd=1.60), currents_at(outputs_text, "supply_point", 1.60))
+    dropout_errors = errors_against(bench.model(parameters, "model_dropout", vdd=dropout),
+                                    currents_at(outputs_text, "supply_point", dropout))
+    swept = dict(output_points(outputs_text, "rref_point"))
+    open_errors = errors_against(bench.model(parameters, "model_rref_open", r_ref=R_REF_OPEN), swept[R_REF_OPEN])
+    short_errors = errors_against(bench.model(parameters, "model_rref_short", r_ref=R_REF_SHORT), swept[R_REF_SHORT])
 
     print("core_current_ua = %.6g" % (parameters["I_CORE"] * 1e6))
     print("core_fit_residual_pct = %.4g" % residual)
@@ -292,12 +450,24 @@ def run_bench():
     print("startup_enable_us = %.4g" % (startup["T_START_EN"] * 1e6))
     print("sense_src_kohm = %.5g" % (sense["R_SENSE_SRC"] / 1e3))
     print("sense_snk_kohm = %.5g" % (sense["R_SENSE_SNK"] / 1e3))
+    print("dropout_supply_v = %.4g" % parameters["VDD_DROP"])
+    print("low_supply_fit_residual_pct = %.4g" % low_residual)
+    print("rref_exponent = %.4g" % parameters["RREF_EXP"])
+    print("rref_fit_residual_pct = %.4g" % reference_residual)
     for value in currents(model_text):
         print("model_iout_ua = %.6g" % value)
     for value in currents(transistor_text):
         print("transistor_iout_ua = %.6g" % value)
     for value in differences:
         print("iout_error_pct = %.4g" % value)
+    for value in low_errors:
+        print("low_supply_error_pct = %.4g" % value)
+    for value in dropout_errors:
+        print("dropout_error_pct = %.4g" % value)
+    for value in open_errors:
+        print("rref_open_error_pct = %.4g" % value)
+    for value in short_errors:
+        print("rref_short_error_pct = %.4g" % value)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 module megmira_model_run #(
     parameter real VDD = 1.8,
     parameter real TEMP = 27.0,
+    parameter real R_REF = 2.91e3,
     parameter real I_CORE = 20e-6,
     parameter real GAIN0 = 1.0, GAIN1 = 1.0, GAIN2 = 1.0, GAIN3 = 1.0,
     parameter real GAIN4 = 1.0, GAIN5 = 1.0, GAIN6 = 1.0, GAIN7 = 1.0,
@@ -9,6 +10,17 @@ module megmira_model_run #(
     parameter real TEMP_COEF = 0.0,
     parameter real TEMP_COEF2 = 0.0,
     parameter real SUPPLY_TEMP_COEF = 0.0,
+    parameter real R_REF_NOM = 2.91e3,
+    parameter real VDD_DROP = 1.62,
+    parameter real SNK_DROP_COEF = 0.0,
+    parameter real SNK_DROP_SLOPE = 0.1,
+    parameter real SRC_DROP_COEF = 0.0,
+    parameter real SRC_DROP_SLOPE = 0.1,
+    parameter real RREF_EXP = 1.0,
+    parameter real RREF_OPEN_SNK = 0.0,
+    parameter real RREF_OPEN_SRC = 0.0,
+    parameter real RREF_SHORT_SNK = 1e6,
+    parameter real RREF_SHORT_SRC = 1e6,
     parameter real T_START_SUPPLY = 0.0,
     parameter real T_START_EN = 0.0,
     parameter real R_SENSE_SRC = 25e3,
@@ -21,6 +33,7 @@ module megmira_model_run #(
 
   real        vdd = 0.0;
   real        temp = TEMP;
+  real        r_ref = R_REF;
   logic       en = 1'b0;
   logic [7:0] lane = '1;
   logic [7:0] padg = '0;
@@ -35,12 +48,16 @@ module megmira_model_run #(
       .GAIN0(GAIN0), .GAIN1(GAIN1), .GAIN2(GAIN2), .GAIN3(GAIN3),
       .GAIN4(GAIN4), .GAIN5(GAIN5), .GAIN6(GAIN6), .GAIN7(GAIN7),
       .SUPPLY_COEF(SUPPLY_COEF), .TEMP_COEF(TEMP_COEF), .TEMP_COEF2(TEMP_COEF2),
-      .SUPPLY_TEMP_COEF(SUPPLY_TEMP_COEF),
+      .SUPPLY_TEMP_COEF(SUPPLY_TEMP_COEF), .R_REF_NOM(R_REF_NOM),
+      .VDD_DROP(VDD_DROP), .SNK_DROP_COEF(SNK_DROP_COEF), .SNK_DROP_SLOPE(SNK_DROP_SLOPE),
+      .SRC_DROP_COEF(SRC_DROP_COEF), .SRC_DROP_SLOPE(SRC_DROP_SLOPE),
+      .RREF_EXP(RREF_EXP), .RREF_OPEN_SNK(RREF_OPEN_SNK), .RREF_OPEN_SRC(RREF_OPEN_SRC),
+      .RREF_SHORT_SNK(RREF_SHORT_SNK), .RREF_SHORT_SRC(RREF_SHORT_SRC),
       .T_START_SUPPLY(T_START_SUPPLY), .T_START_EN(T_START_EN),
       .R_SENSE_SRC(R_SENSE_SRC), .R_SENSE_SRC_TC(R_SENSE_SRC_TC), .R_SENSE_SRC_TC2(R_SENSE_SRC_TC2),
       .R_SENSE_SNK(R_SENSE_SNK), .R_SENSE_SNK_TC(R_SENSE_SNK_TC), .R_SENSE_SNK_TC2(R_SENSE_SNK_TC2)
   ) model (
-      .vdd(vdd), .temp(temp), .en(en),
+      .vdd(vdd), .temp(temp), .r_ref(r_ref), .en(en),
       .lane(lane), .padg(padg), .senseg(senseg),
       .snspad_snk(1'b0), .snspad_src(1'b0),
       .vth_src_lo(vth_src_lo), .vth_src_hi(vth_src_hi),

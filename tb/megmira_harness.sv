@@ -45,6 +45,7 @@ module megmira_harness #(
   ) model (
       .vdd(vdd),
       .temp(temp),
+      .r_ref(2.91e3),
       .en(en),
       .lane(lane),
       .padg(padg),

@@ -44,6 +44,12 @@ def results(stage, sections):
         return {k: [v] for k, v in extract.fit_gains(sections["core"], sections["mirrors"]).items()}
     if stage == "startup":
         return {k: [v] for k, v in extract.fit_startup(sections["startup"]).items()}
+    if stage == "low_supply":
+        parameters, residual = extract.fit_low_supply(sections["outputs"])
+        return dict({k: [v] for k, v in parameters.items()}, residual_pct=[residual])
+    if stage == "reference":
+        parameters, residual = extract.fit_reference(sections["outputs"])
+        return dict({k: [v] for k, v in parameters.items()}, residual_pct=[residual])
     if stage == "error":
         return {"iout_error_pct": extract.errors(sections["model"], sections["transistors"])}
     raise ValueError("unknown stage %s" % stage)

@@ -1,4 +1,5 @@
 # types out the fit cases on known curves: python3 make_cases.py OUTDIR
+import math
 import sys
 from pathlib import Path
 
@@ -63,3 +64,78 @@ write("sense_known.txt", head[:1] + ["* two resistors with different values and 
 write("sense_two_points.txt", head[:1] + ["* too few temperatures for the curvature"] + head[1:] + ["* expect: error", "== sense"] + sense[:2])
 write("sense_garbled.txt", head[:1] + ["* an unreadable resistance"] + head[1:] + ["* expect: error", "== sense"]
       + sense[:3] + ["sense_point = 75 2.6e4 nan"] + sense[4:])
+
+# below the supply range: each polarity on its own exponential, sinks leaving 1 % at exactly 1.40 V
+SNK_SLOPE, SRC_SLOPE = 0.06, 1.1
+SNK_COEF = 0.01 / math.expm1((1.62 - 1.40) / SNK_SLOPE)
+SRC_COEF = 0.009
+OUTPUT_SCALE = [1.0, 1.002, 0.999, 1.001, 1.003, 0.998, 1.0, 0.997]
+
+
+def supply_points(snk_coef, snk_slope, src_coef, src_slope, lowest):
+    step = 0
+    while 1.62 - 0.01 * step > lowest - 1e-9:
+        supply = 1.62 - 0.01 * step
+        snk = 1 - snk_coef * math.expm1((1.62 - supply) / snk_slope)
+        src = 1 - src_coef * math.expm1((1.62 - supply) / src_slope)
+        currents = [20e-6 * scale * (snk if k < 4 else src) for k, scale in enumerate(OUTPUT_SCALE)]
+        yield "supply_point = %.10g %s" % (supply, " ".join("%.17g" % i for i in currents))
+        step += 1
+
+
+head = ["* written by make_cases.py", "* stage: low_supply"]
+known = list(supply_points(SNK_COEF, SNK_SLOPE, SRC_COEF, SRC_SLOPE, 1.33))
+write("low_supply_known.txt", head[:1] + ["* sinks leave 1 % first, at a swept supply, outputs of different size"] + head[1:] + [
+    "* expect: VDD_DROP = 1.4",
+    "* expect: SNK_DROP_COEF = %.10g" % SNK_COEF,
+    "* expect: SNK_DROP_SLOPE = %g" % SNK_SLOPE,
+    "* expect: SRC_DROP_COEF = %g" % SRC_COEF,
+    "* expect: SRC_DROP_SLOPE = %g" % SRC_SLOPE,
+    "* expect: residual_pct = 0",
+    "== outputs"] + known)
+
+# sources leave first, halfway between two swept supplies, on a loss that is nearly straight there
+write("low_supply_sources_first.txt", head[:1] + ["* sources leave 1 % first, between two swept supplies"] + head[1:] + [
+    "* expect: VDD_DROP = 1.505",
+    "== outputs"] + list(supply_points(1e-4, 0.05, 0.01 / math.expm1(0.115 / 50), 50, 1.45)))
+
+write("low_supply_never.txt", head[:1] + ["* no output leaves 1 % before the sweep ends"] + head[1:]
+      + ["* expect: error", "== outputs"] + known[:20])
+write("low_supply_too_few.txt", head[:1] + ["* too few swept supplies above the dropout to fit a shape"] + head[1:]
+      + ["* expect: error", "== outputs"] + list(supply_points(0.005, 0.02, 0.0, 1.0, 1.55)))
+write("low_supply_late_start.txt", head[:1] + ["* the sweep misses 1.62 V"] + head[1:]
+      + ["* expect: error", "== outputs"] + known[2:])
+write("low_supply_short_line.txt", head[:1] + ["* a point without its last output"] + head[1:]
+      + ["* expect: error", "== outputs"] + known[:9] + [known[9].rsplit(" ", 1)[0]] + known[10:])
+write("low_supply_dead.txt", head[:1] + ["* an output without current"] + head[1:]
+      + ["* expect: error", "== outputs"] + known[:5] + [known[5].rsplit(" ", 1)[0] + " 0"] + known[6:])
+
+# against R_REF: a power law over the specified range, open and shorted as ratios to nominal
+EXPONENT = 1.25
+RATIOS = {1e9: (0.19, 0.2), 1.0: (13.8, 13.6)}
+
+
+def reference_points(ohms, ratios=RATIOS):
+    for ohm in ohms:
+        snk, src = ratios.get(ohm, ((2910 / ohm) ** EXPONENT,) * 2)
+        currents = [20e-6 * scale * (snk if k < 4 else src) for k, scale in enumerate(OUTPUT_SCALE)]
+        yield "rref_point = %g %s" % (ohm, " ".join("%.17g" % i for i in currents))
+
+
+head = ["* written by make_cases.py", "* stage: reference"]
+swept = [2910, 2760, 2835, 2985, 3060, 1, 1e9]
+write("reference_known.txt", head[:1] + ["* outputs of different size, open and shorted that differ by polarity"] + head[1:] + [
+    "* expect: R_REF_NOM = 2910",
+    "* expect: RREF_EXP = %g" % EXPONENT,
+    "* expect: RREF_OPEN_SNK = 0.19",
+    "* expect: RREF_OPEN_SRC = 0.2",
+    "* expect: RREF_SHORT_SNK = 13.8",
+    "* expect: RREF_SHORT_SRC = 13.6",
+    "* expect: residual_pct = 0",
+    "== outputs"] + list(reference_points(swept)))
+write("reference_no_open.txt", head[:1] + ["* the open point missing"] + head[1:]
+      + ["* expect: error", "== outputs"] + list(reference_points(swept[:-1])))
+write("reference_one_end.txt", head[:1] + ["* the sweep stops short of the top of the range"] + head[1:]
+      + ["* expect: error", "== outputs"] + list(reference_points([2910, 2760, 2835, 2985, 1, 1e9])))
+write("reference_open_high.txt", head[:1] + ["* the outputs rise with R_REF open"] + head[1:]
+      + ["* expect: error", "== outputs"] + list(reference_points(swept, {1e9: (1.2, 1.2), 1.0: (13.8, 13.6)})))

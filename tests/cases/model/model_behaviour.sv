@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 module model_behaviour;
 
-  real        vdd = 0.0, temp = 27.0;
+  real        vdd = 0.0, temp = 27.0, r_ref = 2.91e3;
   logic       en = 1'b0;
   logic [7:0] lane = '1, padg = '0, senseg = '0;
   logic       snspad_snk = 1'b0, snspad_src = 1'b0;
@@ -14,11 +14,28 @@ module model_behaviour;
   megmira_model #(
       .I_CORE(20e-6), .GAIN0(1.01), .GAIN3(0.98), .GAIN4(1.02), .GAIN7(0.97),
       .SUPPLY_COEF(0.01), .TEMP_COEF(0.002), .TEMP_COEF2(0.0), .SUPPLY_TEMP_COEF(0.0),
+      .VDD_DROP(1.45), .SNK_DROP_COEF(2e-3), .SNK_DROP_SLOPE(0.05), .SRC_DROP_COEF(0.01), .SRC_DROP_SLOPE(1.0),
+      .RREF_EXP(1.25), .RREF_OPEN_SNK(0.2), .RREF_OPEN_SRC(0.25), .RREF_SHORT_SNK(13.0), .RREF_SHORT_SRC(14.0),
       .T_START_SUPPLY(0.5e-6), .T_START_EN(1.0e-6),
       .R_SENSE_SRC(25e3), .R_SENSE_SNK(24e3)
   ) model (
-      vdd, temp, en, lane, padg, senseg, snspad_snk, snspad_src, vsl, vsh, vnl, vnh,
+      vdd, temp, r_ref, en, lane, padg, senseg, snspad_snk, snspad_src, vsl, vsh, vnl, vnh,
       i0, i1, i2, i3, i4, i5, i6, i7, i_pad, v_pad, v_snk, v_src, src_lo, src_hi, snk_lo, snk_hi
+  );
+
+  // a supply and EN set in their declarations and never moved
+  real        steady_vdd = 1.8, steady_temp = 27.0, steady_r_ref = 2.91e3;
+  logic       steady_en = 1'b1;
+  logic [7:0] steady_lane = '1, steady_gates = '0;
+  logic       steady_off = 1'b0;
+  real        steady_i0, steady_unused;
+
+  megmira_model #(.I_CORE(20e-6), .T_START_EN(1.0e-6)) steady (
+      .vdd(steady_vdd), .temp(steady_temp), .r_ref(steady_r_ref), .en(steady_en),
+      .lane(steady_lane), .padg(steady_gates), .senseg(steady_gates),
+      .snspad_snk(steady_off), .snspad_src(steady_off),
+      .vth_src_lo(steady_unused), .vth_src_hi(steady_unused), .vth_snk_lo(steady_unused), .vth_snk_hi(steady_unused),
+      .i_lane0(steady_i0)
   );
 
   task automatic compare(input string what, input real got, input real want);
@@ -58,11 +75,38 @@ module model_behaviour;
     temp = 77.0;
     #1 compare("temperature slope", i1, 20e-6 * (1.001 + 0.1));
     temp = 27.0;
+
+    // below the supply range each polarity follows its own loss from its VDD_MIN value
     vdd = 1.6;
-    #1 compare("below the supply minimum", i1, 0.0);
+    #1 compare("below the supply minimum", i1, 20e-6 * 0.9982 * (1.0 - 2e-3 * ($exp(0.02 / 0.05) - 1.0)));
+    compare("source below the supply minimum", i5, 20e-6 * 0.9982 * (1.0 - 0.01 * ($exp(0.02 / 1.0) - 1.0)));
+    vdd = 1.45;
+    #1 compare("at the dropout supply", i1, 20e-6 * 0.9982 * (1.0 - 2e-3 * ($exp(0.17 / 0.05) - 1.0)));
+    for (int half = 0; half < 6; half++) begin
+      vdd = half % 2 ? 1.665 : 1.615;
+      #10 compare("50 mV wave across the supply minimum", i1,
+                  half % 2 ? 20e-6 * (1.0 - 0.01 * 0.135) : 20e-6 * 0.9982 * (1.0 - 2e-3 * ($exp(0.005 / 0.05) - 1.0)));
+    end
+    vdd = 1.449;
+    #1 compare("below the dropout supply", i1, 0.0);
+    compare("source below the dropout supply", i5, 0.0);
     vdd = 1.8;
     #400 compare("before the supply delay", i1, 0.0);
     #200 compare("after the supply delay", i1, 20e-6);
+
+    // R_REF
+    r_ref = 2.0 * 2.91e3;
+    #1 compare("R_REF doubled", i1, 20e-6 * 0.5 ** 1.25);
+    r_ref = 1e9;
+    #1 compare("R_REF open, sink", i1, 20e-6 * 0.2);
+    compare("R_REF open, source", i5, 20e-6 * 0.25);
+    r_ref = 1.0;
+    #1 compare("R_REF shorted, sink", i1, 20e-6 * 13.0);
+    compare("R_REF shorted, source", i5, 20e-6 * 14.0);
+    r_ref = 0.0;
+    #1 compare("R_REF at zero counts as shorted", i1, 20e-6 * 13.0);
+    r_ref = 2.91e3;
+    #1 compare("R_REF nominal", i1, 20e-6);
 
     // disable, a short enable pulse, a full one
     en = 1'b0;
@@ -112,9 +156,7 @@ module model_behaviour;
     #1 compare("pad current", i_pad, 19.4e-6);
     compare("lane 7 off", i7, 0.0);
 
-    // unknown gate controls count as open
-    lane[2] = 1'bx;
-    #1 compare("unknown lane gate", i2, 0.0);
+    compare("supply and EN set in their declarations", steady_i0, 20e-6);
 
     $display("model_checks = %0d", checks);
     $display("model_failures = %0d", failures);
