@@ -115,9 +115,10 @@ mirror_n and mirror_p are drawn by layout/mirror_n.tcl and layout/mirror_p.tcl w
 kit's device generator. The bottom devices of each polarity form one common-centroid row of
 two-finger units (drain in the middle, every unit in the same orientation), with dummies at
 both ends whose four terminals sit on the off rail. The top devices form a second row,
-placed the same way, each unit on its own diffusion. A p+ ring on VSS surrounds mirror_n
-and an n+ ring on VDD surrounds mirror_p. Tails and enable switches sit outside the rows.
-mirror_n is 139.2 um by 40.6 um (5656 um2) and mirror_p 233.4 um by 90.5 um (21123 um2).
+placed the same way, each unit on its own diffusion. A p+ ring on VSS surrounds mirror_n.
+An n+ ring on VDD surrounds mirror_p's n-wells, and a p+ ring on VSS surrounds that. Tails
+and enable switches sit outside the rows. mirror_n is 139.2 um by 40.6 um (5656 um2) and
+mirror_p 233.4 um by 93.6 um (21837 um2).
 
 Latch-up distance in mirror_n
    Magic's full rules, 48 errors of LU.2: the lower part of the top row lay more than 15 um
@@ -183,6 +184,82 @@ Extracted line and output capacitance
 Feed into an unpowered block
    mirror_n bench: a constant 20 uA feed into a supply still at 0 V put the input node at
    117 V in the first operating point. The feed ramps with the supply now.
+
+No substrate tie in mirror_p
+   Reading mirror_p's GDS: it drew no p+ tap outside its n-wells, and its extraction put
+   1957 fF on an untied substrate node, which the simulator ties to ground by itself. PB's
+   178 fF to VSS assumed a tie that the block did not draw. A p+ ring on VSS now surrounds
+   the n+ ring, joined to the VSS track through via1 along its length. The extraction names
+   no untied substrate node, the block grew to 233.4 um by 93.6 um (21837 um2), and its row
+   gives 0.005 %, 0.012 % and 0.088 % at tt, ss and ff, as before.
+
+Finger count of mirror_n's top devices
+   Reading mirror_n's schematic against its script: each top device was W 50 um in two
+   fingers on the sheet and two units of two 12.5 um fingers in the layout. LVS compares
+   total width, so it passed. The sheet now draws four fingers (``nf = 4``), as the layout.
+
+Shared drawing primitives
+   Every script sources layout/draw.tcl for a rectangle, a horizontal or vertical wire, the
+   three via stacks, a p+ tap or ring, a port label and a kit device placed at its centre.
+   Each script keeps its own floor plan, matching order and straps. mirror_n and mirror_p
+   were moved onto the shared file first, and a KLayout XOR of each GDS against the one
+   drawn before found no difference.
+
+Drawn core and decoupling (bias_core, decap_n, decap_p)
+-------------------------------------------------------
+
+layout/bias_core.tcl draws M1 between the four M2 units (M2A M2B M1 M2C M2D) in one
+NMOS row, with a dummy at each end and the N feed and the quarter device beyond them. The
+mirror devices MP1, MP2 and MFP, each split into four 20 um units, share one PMOS row with
+MP3 in the order A B C A B C P C B A C B A and a dummy at each end, so each group has its
+centroid at the row's middle. The cascodes sit in rows beside their devices, the start-up
+and enable switches stand outside the matched rows on the left, and the PG decoupling (four
+22.5 um MIM cells, 4.1 pF) lies right of the NMOS rows with its bottom plate on VDD. A p+
+ring on VSS surrounds the NMOS and an n-well with its own ring holds every PMOS. The block
+is 171.5 um by 130.6 um (22398 um2). layout/decap_n.tcl and layout/decap_p.tcl draw each
+line's MIM units in columns of the kit's generator, bottom plates joined by a metal3 plate
+on the line's rail, each line leaving straight up on metal4, inside a p+ ring on VSS.
+decap_n is 69.9 um by 101.1 um and decap_p 103.0 um by 101.1 um.
+
+The MIM counts did not change with the drawing (NA 3, NB 1, PA 5, PB 2 units of 30 um).
+With caps low at ff, the weaker corner for the loop, the stability bench gives the Wilson
+loops 78.1 and 82.2 deg, far above the 60 deg row, so the counts are set by the ripple rows
+rather than by the loop.
+
+C2 leaves the core
+   C2, an 80 fF estimate of C1's bottom plate to VSS, would have counted that plate twice
+   once the core was extracted. It left the sheet when bias_core was drawn, with the MIM
+   itself split into four cells to fit beside the NMOS rows. CBP, the estimate of the
+   decaps' bottom plates, and the 50 fF wire estimates of the four lines left decap_n and
+   decap_p for the same reason.
+
+MIM top plate counted twice
+   decap_n and decap_p rows: with the generator's full top-plate contact cover, Magic
+   counts the metal4 over each unit's bottom plate as wire capacitance (84 aF/um2), where
+   the MIM's own top plate screens it, which adds about 4 % of the device to its line. The top-plate contacts now cover the middle fifth of each unit (``ccov
+   20``), and every line is within 1.4 % of its schematic at every corner.
+
+Feed margin probes after extraction
+   main bench, tt, with bias_core extracted: the feed margin read the VDSAT of four devices
+   inside the core by their schematic names, which the extraction replaces. The main bench
+   now prints the output currents alone, and the feed margin moved to the datasheet deck
+   benches/datasheet/feed.sp, which runs on the schematic view.
+
+Planted faults on drawn blocks
+   With bias_core and decap_n extracted, a patch of the schematic alone no longer reaches
+   the whole-macro benches, and it fails LVS. The faults core_m2_half and wilson_decap now
+   patch the sheet and the layout script alike. core_m2_half ties the two last M2 units off
+   as dummies in the matched row, which LVS drops, and signoff/bias_core.toml carries the
+   fault as well. wilson_decap exchanges the two lines of decap_n at their pins, so NA
+   carries the 1.8 pF unit. A first look at it, one stability run at tt in a patched copy,
+   gave the N loop 58.5 deg against the row's 60, with LVS still matching.
+
+Antennas
+   Magic's ``antennacheck`` (``extract all`` of the built GDS, then ``antennacheck``) was
+   run once on each drawn block outside CI. It reported no violation on bias_core,
+   decap_n, decap_p, mirror_n or mirror_p. The same commands on a scratch cell with a
+   2 mm local-interconnect wire on a minimum NMOS gate reported one violation (ratio 14227
+   against 400), so the check does see a gate on a long wire.
 
 Test path (test_mux, sense_res, comparators)
 --------------------------------------------
@@ -418,12 +495,13 @@ Logic bench
    The logic bench (``bash tb/run.sh``, the command bench ``logic``) runs megmira_seq in
    Icarus around the real-number model megmira_model. Three copies of the sequencer and
    the model share one 10 MHz clock: every output at its nominal gain, outputs 2 and 5 at
-   0.7 and 1.3 times the core current, and output 6 at 0.7. Each copy's tester reads the
-   sense voltage of outputs 0 and 4 at TEST_PAD in manual mode (TEST_ROUTE = 0) and sets
-   each window at 0.85 and 1.15 times it, as the selftest bench does. A word is the eight
-   BIST_SO bits ahead of BIST_DONE, output 0 first, and its cycles are counted from reset
-   release to BIST_DONE. Make before break is judged at every falling clock edge from the
-   first reset on, while the gate registers stand still.
+   0.7 and 1.3 times the core current, and outputs 1 and 6 at 1.3 and 0.7. Each copy's
+   tester reads the sense voltage of outputs 0 and 4 at TEST_PAD in manual mode
+   (TEST_ROUTE = 0) and sets each window at 0.85 and 1.15 times it, as the selftest bench
+   does. The tester reads a word as a tester on the floor would: it waits for BIST_DONE,
+   then takes BIST_SO on eight falling clock edges, output 0 first, and reads the word a
+   second time to see it held. Cycles are counted from reset release to BIST_DONE. Make
+   before break is judged at every falling clock edge from the first reset on.
 
    ===============================================  ==========================================
    Check                                            Passes when
@@ -434,21 +512,32 @@ Logic bench
    manual route to the sense node                   each output in turn has its sense gate and
                                                     its polarity's pad gate closed, and the pad
                                                     reads a sense voltage of 0.4 to 0.6 V
-   all-pass word                                    word 255
-   BIST_DONE, all pass                              at most 128 cycles
+   select bit late across a clock edge              TEST_SEL between 3 and 4, one bit 1 ns
+                                                    after the edge, both routes and both
+                                                    ways: no gate of a third output moves
+   all-pass word, and its cycles                    word 255 after exactly 107 cycles
    EN low                                           word 0 with EN low through the self-test
    no self-test without BIST_EN                     200 cycles after reset: BIST_DONE and
                                                     BIST_SO low, every lane gate closed, no
                                                     pad or sense gate
-   failing word                                     word 219, bits 2 and 5 clear
-   BIST_DONE, two failing                           at most 128 cycles
+   failing word, and its cycles                     word 219 (bits 2 and 5 clear) after
+                                                    exactly 107 cycles
    self-test over TEST_EN                           with TEST_EN high, TEST_SEL 3 and
-                                                    TEST_ROUTE 1 from before reset, word 191
-                                                    (output 6 alone failing)
+                                                    TEST_ROUTE 1 from before reset, word 189
+                                                    (sink 1 above and source 6 below their
+                                                    windows)
    self-test gates over TEST_EN                     every sense gate closed once, no pad gate
                                                     and no sense-to-pad gate during the test
    manual request after BIST_DONE                   output 3 alone on TEST_PAD 10 cycles later
+   held word                                        in all four self-tests BIST_DONE stays
+                                                    high and BIST_SO repeats the word read
+                                                    ahead of BIST_DONE
+   BIST_SO before the shift                         low on every cycle of the self-test before
+                                                    the word is shifted
    no output with every gate open                   no sample, in all three copies
+   no gate opens on the edge that closes another    every gate of an output that turns off
+                                                    has another gate of that output on at the
+                                                    falling edges before and after
    no two outputs on one shared node                no sample with two outputs on TEST_PAD or
                                                     on one polarity's sense node, or both
                                                     sense nodes on the pad
@@ -458,49 +547,79 @@ Logic bench
    cycles for 200 steps from a fixed-seed shift register, TEST_EN included. Each check adds
    one to ``checks`` and, when it fails or its condition is unknown, one to ``failures``.
    The figures are printed only after the last check, with a failure added when fewer than
-   the 13 planned checks were made, so a bench that stops early (its watchdog stops it at
+   the 17 planned checks were made, so a bench that stops early (its watchdog stops it at
    20 ms of simulated time) prints no figure and the command exits non-zero. The counters
-   run on small benches with a known count in tests/cases/logic.
+   run on small benches with a known count in tests/cases/logic. The bench also prints the
+   manual-mode latency: a new TEST_SEL reaches the pad gate of the new output on the 7th
+   rising clock edge, and the lane gate of the output that leaves closes on the 5th.
 
-   The first column comes from ``signoff sim signoff/megmira.toml logic`` in a copy of the
-   project in which a stand-in with megmira_model's ports took the model's place (ideal
-   currents set by the gain parameters, 25 kOhm sense resistors, a 2 us start-up delay).
-   The second column comes from the same command on the project with megmira_model
-   itself, on the tree of commit 0a44c6c, with the model's default parameters.
+   ``signoff sim signoff/megmira.toml logic`` on this release's sequencer gives 17 checks,
+   0 failures and 0 unknown outputs in the reset test.
 
-   ================================  =============================  =============================
-   Figure                            Stand-in model                 megmira_model
-   ================================  =============================  =============================
-   checks, failures                  13, 0                          13, 0
-   unknown outputs after reset       0                              0
-   sense voltages                    0.500 V (sinks and sources)    0.500 V (sinks and sources)
-   words                             255, 0 (EN low), 219, 191      255, 0 (EN low), 219, 191
-   cycles to BIST_DONE               107 in every run               107 in every run
-   ================================  =============================  =============================
+Sequencer mutants
+   Each mutant is a scratch copy of rtl/megmira_seq.sv with one slip, run through the same
+   logic bench outside CI. A mutant is caught when the bench ends with a failure.
 
-   With the planted fault logic_counter (the output counter stops at 6) the same bench on
-   the stand-in gives 4 failures: each self-test word reads 0 and BIST_DONE comes after
-   88 cycles. ``signoff run signoff/megmira.toml --only faults -j 2`` in that copy, with
-   this fault as its only entry, found it caught. The run took 35.5 minutes, nearly all of
-   it the clean run of every bench that the faults check makes first.
+   ==========================================================  ============================
+   Mutant                                                      Result
+   ==========================================================  ============================
+   a slot of 13 cycles (115 in all)                            caught, 2 failures
+   sink window judged by its high comparator alone             caught
+   BIST_DONE a one-cycle pulse                                 caught
+   lane gate opening on the self-test's sense-gate edge        caught
+   lane gate opening on the manual pad-gate edge               caught
+   requests taken without the two-sample debounce              caught
+   word cleared after BIST_DONE                                caught, 3 failures
+   BIST_SO not gated by the shift                              not caught
+   ==========================================================  ============================
+
+   The last mutant is equivalent on every pin. With the word held after BIST_DONE, BIST_SO
+   carries the pass register, and that register is 0 until a slot ends, which is the only
+   time it could leave the shift. No bench can tell the two apart, so it stays uncaught.
+
+   With the planted fault logic_counter (the output counter stops at 6), an earlier version
+   of this bench on a stand-in model gave 4 failures: each self-test word read 0 and
+   BIST_DONE came after 88 cycles. CI's faults check runs it on this bench in every run.
 
 Reset test
-   The reset test (``megmira_reset_tb``, run by the same command) starts with the clock
-   stopped and RST_N and every input unknown, floating or toggling, so that every
-   register is still unknown when reset arrives. Reset is then asserted while the clock
-   runs and the inputs keep moving through 0, 1, x and z, and released in the low half of
-   a cycle with known inputs, which then change every cycle for 150 cycles. The four
-   passes alternate between BIST_EN high and low. Each of the 28 output bits that is
-   unknown at any falling clock edge after a release counts once in ``unknown_outputs``.
+   The reset test (``megmira_reset_tb``, run by the same command) starts with RST_N and
+   every input unknown, floating or toggling and the clock stopped, so that every register
+   is still unknown when reset arrives. Reset is then asserted with the clock still
+   stopped, so that only the asynchronous reset can make a register known, and the
+   outputs are judged 30 times in reset while the inputs keep moving through 0, 1, x and
+   z. Reset is released in the low half of a cycle with known inputs, the clock starts,
+   and the inputs change every cycle for 150 cycles. The four passes alternate between
+   BIST_EN high and low. A fifth reset lands 50 cycles into a self-test, with the clock
+   running, and the part then runs 150 cycles more. Each of the 28 output bits that is
+   unknown at any judgement, in reset or at a falling clock edge after a release, counts
+   once in ``unknown_outputs``.
 
-   The run above gives 0, and megmira_seq needed no change. A scratch copy of the RTL
-   without the reset value of BIST_SO gave 1.
+   The run gives 0. Scratch copies of the RTL, each with one register's reset value left
+   out, gave 1 for BIST_SO, 8 for the lane gates and 18 for the request registers.
 
 Unknown reset filled by the simulator
    Reset test, first version: a copy of the RTL without the reset value of BIST_SO still
    gave 0 unknown outputs. The clock ran while RST_N was unknown, and Icarus takes the
    else branch of ``if (!rst_n)`` for an unknown condition, which filled every register
    before reset came. The clock now stays stopped until reset is asserted.
+
+Select read as a third output
+   Review of the sequencer: the three TEST_SEL bits were synchronised one by one, so a
+   change from 3 to 4 with one bit late across a clock edge read as 7 for one cycle and
+   pulled ISRC3 onto the source sense node for 100 ns. TEST_EN, TEST_ROUTE and TEST_SEL now
+   pass together through two flops, and a new request is taken only when the synchronised
+   value reads the same on two successive cycles. The late-bit case of the logic bench
+   holds it, and the manual-mode latency grew by one cycle.
+
+Word gone before the tester reads it
+   Review of the sequencer: the self-test word was on BIST_SO only for the eight cycles
+   ahead of BIST_DONE, so a tester that waited for BIST_DONE and then shifted read
+   00000000. The sequencer now keeps BIST_DONE high and repeats the word on BIST_SO,
+   output 0 first, until reset. The word starts again with output 0 on the cycle that
+   BIST_DONE rises, so a tester that sees BIST_DONE high takes output 0 at the next
+   falling clock edge and outputs 1 to 7 on the seven after it. The selftest bench reads
+   the word after BIST_DONE in the same way, and its cycle count now runs to the last bit
+   of that read (114 cycles, BIST_DONE after 107).
 
 Flow
    The flow bench (``bash flow/run.sh``, the command bench ``flow``) runs the stock OpenROAD

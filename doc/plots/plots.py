@@ -20,7 +20,7 @@ CORNERS = ["tt", "ss", "ff"]
 SUPPLIES = [1.62, 1.71, 1.8, 1.89, 1.98]
 TEMPERATURES = [0, 25, 50, 75, 100]
 SAMPLES = 50
-EXTRACTED = "view: mirror_n and mirror_p extracted from their layout, every other block schematic"
+EXTRACTED = "view: bias_core, mirrors and decaps extracted from their layout, test path schematic"
 COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
 MARKERS = {"tt": "o", "ss": "^", "ff": "v"}
 SINK, SOURCE = "tab:blue", "tab:orange"
@@ -308,6 +308,8 @@ LAYERS = [
     ("met1", 68, 20, "#1f77b4"),
     ("met2", 69, 20, "#ff7f0e"),
     ("met3", 70, 20, "#8c564b"),
+    ("met4", 71, 20, "#e377c2"),
+    ("mim", 89, 44, "#7f7f7f"),
 ]
 
 
@@ -373,6 +375,9 @@ def draw(names):
         "mismatch": draw_mismatch,
         "mirror_n": lambda p: draw_layout(p, "mirror_n"),
         "mirror_p": lambda p: draw_layout(p, "mirror_p"),
+        "bias_core": lambda p: draw_layout(p, "bias_core"),
+        "decap_n": lambda p: draw_layout(p, "decap_n"),
+        "decap_p": lambda p: draw_layout(p, "decap_p"),
     }
     unknown = [name for name in names if name not in drawers]
     if unknown:
