@@ -254,6 +254,21 @@ foreach {x y} [list 21.5 $track(p1_vdd) 121.0 $track(p1_vdd) 138.0 $track(p2a_vd
     reach VDD $y $x
 }
 
+# a start-up or enable switch left of the rows: source along metal1 to its rail at rail_x,
+# drain and gate out to their buses
+proc switch_device {name model y w l drain gate_net rail_x} {
+    global x_small face gate_y
+    mos $name $model $x_small $y $w $l 1 top
+    set centre [lindex $face($name) 0]
+    hwire metal1 $centre $rail_x [col $name 0] 0.23
+    via1 [col $name 1] $centre
+    onto_bus $drain $centre [col $name 1]
+    set gy [expr {$gate_y($name) + 0.5}]
+    vwire metal1 $x_small $gate_y($name) $gy 0.23
+    via1 $x_small $gy
+    onto_bus $gate_net $gy $x_small
+}
+
 # start-up and enable nmos, stacked left of the rows: source on the ring, drain and gate out to the buses
 set x_small -21.0
 foreach {name model w l y drain gate_net} {
@@ -265,15 +280,7 @@ foreach {name model w l y drain gate_net} {
     MSK1 sky130_fd_pr__nfet_01v8 1 1 22.0 PG kick
     MSK2 sky130_fd_pr__nfet_01v8 1 1 25.0 pcasc kick
 } {
-    mos $name $model $x_small $y $w $l 1 top
-    set centre [lindex $face($name) 0]
-    hwire metal1 $centre $ring_left [col $name 0] 0.23
-    via1 [col $name 1] $centre
-    onto_bus $drain $centre [col $name 1]
-    set gy [expr {$gate_y($name) + 0.5}]
-    vwire metal1 $x_small $gate_y($name) $gy 0.23
-    via1 $x_small $gy
-    onto_bus $gate_net $gy $x_small
+    switch_device $name $model $y $w $l $drain $gate_net $ring_left
 }
 
 # start-up and enable pmos beside the pmos rows, sources onto a vdd bar
@@ -284,15 +291,7 @@ foreach {name w l y drain gate_net} {
     MIP 2 0.15 98.0 ENB EN
     MSU 0.5 10 102.0 kick ENB
 } {
-    mos $name sky130_fd_pr__pfet_01v8 $x_small $y $w $l 1 top
-    set centre [lindex $face($name) 0]
-    hwire metal1 $centre $vdd_bar [col $name 0] 0.23
-    via1 [col $name 1] $centre
-    onto_bus $drain $centre [col $name 1]
-    set gy [expr {$gate_y($name) + 0.5}]
-    vwire metal1 $x_small $gate_y($name) $gy 0.23
-    via1 $x_small $gy
-    onto_bus $gate_net $gy $x_small
+    switch_device $name sky130_fd_pr__pfet_01v8 $y $w $l $drain $gate_net $vdd_bar
 }
 vwire metal1 $vdd_bar 89.0 $vdd_rail 0.3
 via1 $vdd_bar $vdd_rail

@@ -1,24 +1,6 @@
 load decap_n -force
 source [file join [file dirname [info script]] draw.tcl]
 
-# unit geometry as the kit's generator draws it, from the left edge of a column
-set unit_pitch 31.6
-set column_width 31.86
-set column_pitch 33.06
-set plate_middle 15.2
-set bottom_plate_top 0.6
-set top_plate_top 0.795
-
-# one generated array a line, tops level at y = 0, so both lines leave upwards
-# the top plate contacts cover the middle fifth of each unit only, because Magic counts the
-# metal4 over the bottom plate as wire capacitance through the MIM (84 aF/um2, 4 % of the
-# device with full cover), where the MIM's own top plate screens it
-proc column {name count left} {
-    global unit_pitch column_width
-    device $name sky130_fd_pr__cap_mim_m3_1 [expr {$left + $column_width / 2.0}] [expr {-$count * $unit_pitch / 2.0}] \
-        w 30 l 30 nx 1 ny $count bconnect 1 tconnect 1 ccov 20
-}
-
 # floorplan
 set na_left 0.0
 set nb_left $column_pitch
@@ -28,8 +10,8 @@ set edge 4.0
 set ring_y 1.6
 set ring_gap 2.0
 
-column CNA 3 $na_left
-column CNB 1 $nb_left
+mim_column CNA 3 $na_left
+mim_column CNB 1 $nb_left
 
 # vss plate across both columns: joins the bottom plates, shields the lines' exits and meets the ring
 rect metal3 [expr {-$ring_gap - 0.5}] -$bottom_plate_top [expr {$right + $ring_gap + 0.5}] $edge

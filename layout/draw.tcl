@@ -74,3 +74,21 @@ proc pin {name layer x y index {half 0.1}} {
     label $name c $layer
     port make $index
 }
+
+# 30 um mim units as the kit's generator draws them, from the left edge of a column
+set unit_pitch 31.6
+set column_width 31.86
+set column_pitch 33.06
+set plate_middle 15.2
+set bottom_plate_top 0.6
+set top_plate_top 0.795
+
+# one generated column of units, tops level at y = 0, so every line leaves upwards
+# the top plate contacts cover the middle fifth of each unit only, because Magic counts the
+# metal4 over the bottom plate as wire capacitance through the MIM (84 aF/um2, 4 % of the
+# device with full cover), where the MIM's own top plate screens it
+proc mim_column {name count left} {
+    global unit_pitch column_width
+    device $name sky130_fd_pr__cap_mim_m3_1 [expr {$left + $column_width / 2.0}] [expr {-$count * $unit_pitch / 2.0}] \
+        w 30 l 30 nx 1 ny $count bconnect 1 tconnect 1 ccov 20
+}
