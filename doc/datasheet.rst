@@ -61,7 +61,7 @@ RST_N                                           input      reset, asynchronous a
 BIST_EN                                         input      runs the self-test once after reset release
 TEST_EN, TEST_SEL[2:0], TEST_ROUTE              input      manual test mode; TEST_SEL 0 to 3 select the sinks, 4 to 7 the sources
 BIST_DONE                                       output     self-test finished
-BIST_SO                                         output     pass/fail word, output 0 first
+BIST_SO                                         output     pass/fail word, output 0 first, repeated until reset once BIST_DONE is high
 ==============================================  =========  ======================================================================
 
 Operating conditions
@@ -76,64 +76,107 @@ R_REF              2.91 kOhm, 0.1 %, from RREF to board ground
 RREF pad           2 pF with the kit's pad ESD diodes
 Lane load, sink    1 kOhm to a diode-connected pfet_01v8_lvt (W 40 um, L 1 um), 2 pF
 Lane load, source  1 kOhm to a diode-connected replica of the core's NMOS, 2 pF
-Output voltage     at least 1.1 V from the output's own rail for the rows below
 CLK                10 MHz
 =================  =================================================================
+
+The lane load sets each output's voltage. With the load above, the sinks sit 1.20 V above VSS
+at tt, 0.90 V at ss and 1.55 V at ff, and the sources 1.26 V, 1.05 V and 1.48 V below VDD
+(``signoff sim benches/datasheet.toml operating --corner C``, outside CI, extracted view).
+Every row below holds at that operating point.
 
 Electrical characteristics
 --------------------------
 
-The figures below come from three kinds of run. The circuit rows come from one run of
-``.ci/run`` on a clean clone of commit ebb347c, whose circuits, layouts and benches are those
-of this release. In every whole-macro bench mirror_n and mirror_p are simulated as drawn and
-extracted (capacitance only) and every other block as its schematic, which the View column
-calls extracted. The model rows come from ``signoff sim signoff/megmira.toml model --corner C``
-on commit 48c05e4, the logic rows from ``signoff sim signoff/megmira.toml logic`` on commit
-0a44c6c, and the flow rows from ``signoff sim signoff/megmira.toml flow`` on the flow files of
-commit b7ea961. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high)
-and ff (1.98 V, 100 C, low). Each bench prints every output, and a range gives the least and
-the greatest.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 57e7af5 with an
+empty HOME, in which every configuration ended SIGNOFF PASS. In every whole-macro bench
+bias_core, mirror_n, mirror_p, decap_n and decap_p are simulated as drawn and extracted
+(capacitance only) and the test path (test_mux, sense_res and the comparators) as its
+schematic, which the View column calls extracted. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C,
+resistors and capacitors high) and ff (1.98 V, 100 C, low). Each bench prints every output,
+and a range gives the least and the greatest.
 
 ===============================================  ===============  ==============  ==============  ==============  =========
 Parameter                                        Limit            tt              ss              ff              View
 ===============================================  ===============  ==============  ==============  ==============  =========
-Output current, typical (main_typical)           19 to 21 uA      20.00 to 20.04                                  extracted
-Output current (main)                            15 to 30 uA      20.00 to 20.04  18.66 to 18.68  23.91 to 24.03  extracted
-gm of the replica over 1/R_REF (gm)              0.85 to 1.15     1.008           1.010           1.008           extracted
-Change from 1.62 V to 1.98 V (supply)            at most 1.5 %    0.26 to 0.30 %  0.30 to 0.36 %  0.19 to 0.24 %  extracted
-Ripple, 2 ns after each edge (ripple)            at most 2 %      0.54 to 0.99 %  0.42 to 0.79 %  0.54 to 0.88 %  extracted
+Output current, typical (main_typical)           19 to 21 uA      19.99 to 20.03                                  extracted
+Output current (main)                            15 to 30 uA      19.99 to 20.03  18.65 to 18.67  23.90 to 24.02  extracted
+gm of the replica over 1/R_REF (gm)              0.85 to 1.15     1.007           1.010           1.008           extracted
+Change from 1.62 V to 1.98 V (supply)            at most 1.5 %    0.26 to 0.30 %  0.30 to 0.36 %  0.19 to 0.25 %  extracted
+Ripple, 2 ns after each edge (ripple)            at most 2 %      0.53 to 0.98 %  0.42 to 0.75 %  0.50 to 0.82 %  extracted
 Output resistance, 100 C, 1.62 V (rout)          at least 5 MOhm                  67.6 to 74.6                    extracted
-Mismatch against the group mean, 50 samples      at most 4 %      1.71 % worst                                    extracted
+Mismatch against the group mean, 50 samples      at most 4 %      1.47 % worst                                    extracted
 Start-up after the supply ramp (startup)         at most 5 us     0               0               0               extracted
-Restart after EN (startup_enable)                at most 5 us     1.05 to 1.20    1.45 to 1.63    1.00 to 1.04    extracted
+Restart after EN (startup_enable)                at most 5 us     1.08 to 1.26    1.48 to 1.70    1.07 to 1.10    extracted
 Quiescent power, delivered currents out (power)  at most 0.9 mW   0.274 mW                                        extracted
 Self-test pass bits (selftest_pass)              at least 8       8               8               8               extracted
-Self-test cycles (selftest_cycles)               at most 128      107             107             107             extracted
-Wilson phase margin, N and P (stability_wilson)  at least 60 deg  78.6, 81.3      79.3, 81.7      77.9, 82.1      extracted
-Core loop gain (stability_core)                  at most 0.9      0.618           0.621           0.623           extracted
-Model against the transistors (model)            at most 2 %      0.023 to 0.028  0.012 to 0.016  0.022 to 0.182  model
-Model core current (model_core_current)          19 to 21 uA      19.99                                           model
-Logic bench failures and checks                  0, at least 8    0, 13                                           model
+Self-test cycles to the word's last bit          at most 128      114             114             114             extracted
+Wilson phase margin, N and P (stability_wilson)  at least 60 deg  78.7, 81.3      79.5, 81.8      78.1, 82.2      extracted
+Core loop gain (stability_core)                  at most 0.9      0.618           0.620           0.611           extracted
+Model against the transistors (model)            at most 2 %      0.023 to 0.028  0.012 to 0.016  0.022 to 0.183  model
+Model core current (model_core_current)          19 to 21 uA      19.98                                           model
+Logic bench failures and checks                  0, at least 8    0, 17                                           model
 Unknown outputs after reset (logic_reset)        0                0                                               RTL
 Route violations (flow_routed)                   0                0                                               routed
-Setup slack, slow and fast corner                at least 0 ns    77.97, 79.28                                    routed
-Hold slack, slow and fast corner                 at least 0 ns    0.480, 0.097                                    routed
+Setup slack, slow and fast corner                at least 0 ns    78.00, 79.29                                    routed
+Hold slack, slow and fast corner                 at least 0 ns    0.554, 0.107                                    routed
 ===============================================  ===============  ==============  ==============  ==============  =========
 
 The start-up figure counts from the supply passing 1.62 V, for ramps of 10 us and 1 ms to
 1.62 V and to 1.98 V. A figure of 0 means that every output was already within 1 % of its
 final value when the ramp passed 1.62 V. The restart figure counts from EN rising after 5 us
-low at a steady supply. The output resistance and the ripple are judged on the extracted
-mirrors, and the mismatch samples (fixed seeds 1 to 50) run at tt. The model row is judged at
-tt alone, and its ss and ff figures are printed by a row that gates nothing. The stretch
-rows of the specification are met: the supply change stays under 0.5 % and the output
-resistance over 20 MOhm.
+low at a steady supply. The mismatch samples (fixed seeds 1 to 50) run at tt. The model row
+is judged at tt alone, and its ss and ff figures are printed by a row that gates nothing. The
+stretch rows of the specification are met: the supply change stays under 0.5 % and the output
+resistance over 20 MOhm. The self-test cycles count to the last bit of the word read after
+BIST_DONE, which rises after 107 cycles.
 
-Each feed of the core keeps VDS - VDSAT of its worst device at 0.073 V (P feed) and 0.126 V
-(N feed) at tt, 0.072 V and 0.084 V at ss and 0.086 V and 0.150 V at ff (main bench, same
-run). The drawn mirrors alone copy their input within 0.0012 to 0.0064 % (mirror_n) and
-0.0055 to 0.088 % (mirror_p) with every output held 1.1 V from its rail (their own
-configurations, same run).
+The drawn blocks meet their own rows in the same run. bias_core gives gm of the replica times
+R_REF of 1.006, 1.010 and 1.005 at tt, ss and ff, with each feed into a load of kit devices
+like the mirror input that it drives. Each line of decap_n and decap_p comes within 1.0 % to
+1.4 % of the same line of its schematic at every corner (NA 5.52 pF, NB 1.84 pF, PA 9.21 pF,
+PB 3.68 pF at tt). The mirrors alone copy their input within 0.0012 to 0.0064 % (mirror_n)
+and 0.0054 to 0.088 % (mirror_p) with every output held 1.1 V from its rail.
+
+Supply current and headroom
+---------------------------
+
+Outside CI, ``signoff sim benches/datasheet.toml operating --corner C`` (extracted view)
+gives the supply current with EN high and low and the quiescent power, and ``feed --corner C
+--schematic`` the headroom of each feed of the core (VDS - VDSAT of its worst device), which
+needs the schematic's device names.
+
+===================================================  ===========  ===========  ===========
+Figure                                               tt           ss           ff
+===================================================  ===========  ===========  ===========
+Supply current, EN high, outputs into their lanes    312 uA       290 uA       376 uA
+Quiescent power, delivered currents taken out        0.274 mW     0.229 mW     0.365 mW
+Supply current, EN low                               0.025 uA     0.019 uA     1.36 uA
+P feed headroom                                      0.073 V      0.072 V      0.086 V
+N feed headroom                                      0.126 V      0.084 V      0.150 V
+===================================================  ===========  ===========  ===========
+
+The quiescent power at tt equals the power row of CI. With EN low at ff and 100 C the supply
+current is the leakage of the devices that EN turns off.
+
+Output compliance
+-----------------
+
+Each output keeps its current within 1 % while its voltage stays farther from its own rail
+than the figure below. Outside CI, ``signoff sim benches/datasheet.toml compliance --corner C``
+(extracted view) holds every output 1.1 V from its rail and then moves it towards the rail at
+1 V in 60 us, and takes the voltage where its current has fallen by 1 %.
+
+=====================================  ===========  ===========  ===========
+Figure                                 tt           ss           ff
+=====================================  ===========  ===========  ===========
+Sinks, above VSS                       0.424 V      0.461 V      0.393 V
+Sources, below VDD                     0.480 V      0.736 V      0.370 V
+Lane operating point, sinks            1.20 V       0.90 V       1.55 V
+Lane operating point, sources          1.26 V       1.05 V       1.48 V
+=====================================  ===========  ===========  ===========
+
+The smallest margin is that of the sources at ss, 0.31 V between the lane's operating point
+and the compliance edge.
 
 Test modes
 ----------
@@ -147,10 +190,19 @@ Manual, TEST_ROUTE low                to its sense resistor  lane           that
 Self-test                             to its sense resistor  lane           open
 ====================================  =====================  =============  ====================================
 
-TEST_EN, TEST_SEL and TEST_ROUTE pass through two-stage synchronisers. A lane gate opens
-only after the pad or sense gate of the same output has closed, and a shared node (the test
-pad, or one polarity's sense node) takes a new output only after the previous one has left
-it, so an output never floats and two outputs never share a node.
+TEST_EN, TEST_SEL and TEST_ROUTE pass together through two-stage synchronisers, and a new
+request is taken only when the synchronised value reads the same on two successive cycles, so
+a select bit that arrives late across a clock edge never selects a third output. A lane gate
+opens only after the pad or sense gate of the same output has closed, and a shared node (the
+test pad, or one polarity's sense node) takes a new output only after the previous one has
+left it, so an output never floats and two outputs never share a node.
+
+In manual mode a new TEST_SEL reaches the pad or sense gate of the new output on the 7th
+rising clock edge after it is applied, and the output that leaves is back on its lane on the
+5th (logic bench of CI). In pad mode (TEST_ROUTE high) the tester holds TEST_PAD 1.1 V from
+the selected output's own rail, 1.1 V for a sink and VDD - 1.1 V for a source, where the
+mirror rows are judged. That leaves at least 0.36 V above the compliance edges below for the
+drop across the pad gate.
 
 The sense voltage of a source is V(SENSE_SRC), that of a sink VDD - V(SENSE_SNK). Both are
 near 0.5 V at 20 uA. The tester reads output 0 of each polarity at TEST_PAD in manual mode
@@ -163,62 +215,79 @@ Self-test timing
 
 With BIST_EN high at reset release, the self-test runs once. It spends 12 cycles on each
 output: the sense gate closes, the lane gate opens one cycle later, both comparators are
-sampled in the eleventh cycle of the slot, and the lane gate closes again before the slot ends. After
-output 7 the 8-bit word is shifted out on BIST_SO, output 0 first, and BIST_DONE rises. A
-running self-test overrides TEST_EN, TEST_SEL and TEST_ROUTE until BIST_DONE.
+sampled in the eleventh cycle of the slot, and the lane gate closes again before the slot
+ends. After output 7 the 8-bit word is shifted out on BIST_SO, output 0 first, and BIST_DONE
+rises. From then on BIST_DONE stays high and BIST_SO repeats the word until reset, starting
+again with output 0 on the cycle that BIST_DONE rises. A tester that waits for BIST_DONE
+therefore takes output 0 at the next falling clock edge and outputs 1 to 7 at the seven after
+it. BIST_SO is low from reset until the first shift. A running self-test overrides TEST_EN,
+TEST_SEL and TEST_ROUTE until BIST_DONE.
 
-=====================================  ======
-Phase                                  Cycles
-=====================================  ======
-reset release to the first output      3
-eight outputs, 12 cycles each          96
-pass/fail word on BIST_SO              8
-BIST_DONE, counted from reset release  107
-=====================================  ======
+======================================  ======
+Phase                                   Cycles
+======================================  ======
+reset release to the first output       3
+eight outputs, 12 cycles each           96
+pass/fail word on BIST_SO               8
+BIST_DONE, counted from reset release   107
+word read after BIST_DONE, last bit     114
+======================================  ======
 
-The total of 107 cycles is measured by the selftest bench and the logic bench, and the
-phases come from the sequencer's RTL.
+The 107 cycles are checked exactly by the logic bench, the 114 cycles are counted by the
+selftest bench on transistors, and the phases come from the sequencer's RTL.
 
 The whole self-test takes 10.7 us at 10 MHz. The selftest bench runs it on transistors at
 every corner with the sequencer cosimulated, and it also runs windows set above and below
 the sense voltage and an output with 15 uA diverted, which give the words 240, 15 and 221
-(output 0 as the least significant bit), exactly the expected failing bits.
+(output 0 as the least significant bit), exactly the expected failing bits. It reads each
+word after BIST_DONE, as a tester would.
 
 Layout
 ------
 
-mirror_n and mirror_p, the steering tree, are drawn in Magic by layout/mirror_n.tcl and
-layout/mirror_p.tcl with the kit's device generators. The other blocks are not drawn yet, so
-the macro has no outline of its own, and its area below counts the drawn tree alone.
+The reference, the steering tree and its decoupling are drawn in Magic by one script a block
+in layout/, with the kit's device generators. The test path is not drawn yet, so the macro
+has no outline of its own, and the area below counts the drawn blocks alone (66,000 um2).
 
-========  ==================  =========  ===================================================
-Cell      Size                Area       Contents
-========  ==================  =========  ===================================================
-mirror_n  139.2 um x 40.6 um  5656 um2   Wilson master and four sink stacks, nfet_01v8_lvt
-mirror_p  233.4 um x 90.5 um  21123 um2  Wilson master and four source stacks, pfet_01v8_lvt
-========  ==================  =========  ===================================================
+=========  ===================  =========  ======================================================
+Cell       Size                 Area       Contents
+=========  ===================  =========  ======================================================
+bias_core  171.5 um x 130.6 um  22398 um2  beta multiplier, cascode bias, start-up, feeds, 4.1 pF
+mirror_n   139.2 um x 40.6 um   5656 um2   Wilson master and four sink stacks, nfet_01v8_lvt
+mirror_p   233.4 um x 93.6 um   21837 um2  Wilson master and four source stacks, pfet_01v8_lvt
+decap_n    69.9 um x 101.1 um   7071 um2   MIMs of NA (5.5 pF) and NB (1.8 pF) to VSS
+decap_p    103.0 um x 101.1 um  10414 um2  MIMs of PA (9.1 pF) and PB (3.6 pF) to VDD
+=========  ===================  =========  ======================================================
 
-In each cell the bottom devices of the master (Q1, Q2) and of the four output stacks form
-one common-centroid row of two-finger units, every unit in the same orientation, so that the
-centroids of all six coincide. The top devices form a second row, matched the same way,
-each unit on its own diffusion. Every row ends in dummies whose four terminals sit on the
-off rail. A p+ guard ring on VSS surrounds mirror_n and an n+ ring on VDD surrounds
-mirror_p, and the comparator tails and enable switches sit outside the matched rows. Each
-output leaves the array on its own metal 2 track. Both cells pass Magic's full DRC rules
-and KLayout's deck with no error (antenna and density rules not run) and match their
-schematics in LVS.
+In bias_core, M1 sits between the four units of M2 in one row with dummies at both ends, and
+MP1, MP2 and the P feed, each in four units, share one row with MP3 in a common-centroid
+order. The cascodes sit in rows beside their devices and the start-up and enable switches
+outside the matched rows. In each mirror the bottom devices of the master (Q1, Q2) and of the
+four output stacks form one common-centroid row of two-finger units, every unit in the same
+orientation, so that the centroids of all six coincide. The top devices form a second row,
+matched the same way, each unit on its own diffusion. Every row ends in dummies whose four
+terminals sit on the off rail. mirror_n, decap_n and decap_p sit inside a p+ guard ring on
+VSS. bias_core has a p+ ring on VSS around its NMOS rows, with a tap bar between them, and one
+n-well over every PMOS. mirror_p has an n+ ring on VDD around its n-wells and a p+ ring on VSS
+around that. Each output leaves the array
+on its own metal 2 track. Every block passes Magic's full DRC rules and KLayout's deck with no
+error and matches its schematic in LVS (CI). Antenna and density rules are not run by CI;
+Magic's antenna check, run once outside CI, found no violation in any of the five.
 
-========  ======================================================
-Cell      Pins
-========  ======================================================
-mirror_n  VDD, VSS, ENB, NA, NB, NB1, SNK0 to SNK3, TAIL0, TAIL1
-mirror_p  VDD, VSS, EN, PA, PB, PB1, SRC0 to SRC3, TAIL0, TAIL1
-========  ======================================================
+=========  ===========================================================
+Cell       Pins
+=========  ===========================================================
+bias_core  VDD, VSS, EN, RREF, PFEED, NFEED, ENB, PG, PG1
+mirror_n   VDD, VSS, ENB, NA, NB, NB1, SNK0 to SNK3, TAIL0, TAIL1
+mirror_p   VDD, VSS, EN, PA, PB, PB1, SRC0 to SRC3, TAIL0, TAIL1
+decap_n    VSS, NA, NB
+decap_p    VDD, VSS, PA, PB
+=========  ===========================================================
 
-NB1 and PB1 bring out the gate of each master's Q1, so that the stability bench can open the
-Wilson loop. TAIL0 and TAIL1 are the comparator tail currents. megmira_seq goes through the
-stock OpenROAD flow on sky130hd as a separate block of 99.7 um by 99.7 um (388 cells,
-4318 um2 of cells).
+NB1, PB1 and PG1 bring out a gate line on each side of a loop, so that the stability bench
+can open it, and the top level joins each pair. TAIL0 and TAIL1 are the comparator tail
+currents. megmira_seq goes through the stock OpenROAD flow on sky130hd as a separate block of
+105.3 um by 105.3 um (405 cells, 4782 um2 of cells, flow bench of CI).
 
 Behaviour to know
 -----------------
@@ -226,11 +295,11 @@ Behaviour to know
 Spread without trim
    Mismatch moves each group together as well as its outputs apart, because the core and the
    two Wilson masters carry their own mismatch. Over the 50 fixed-seed samples at tt the mean
-   of the sinks lies between 19.32 uA and 21.33 uA (sigma 0.46 uA) and the mean of the sources
-   between 18.71 uA and 21.54 uA (sigma 0.69 uA), from ``make plots``
+   of the sinks lies between 18.74 uA and 20.95 uA (sigma 0.46 uA) and the mean of the sources
+   between 18.67 uA and 21.51 uA (sigma 0.68 uA), from ``make plots``
    (``signoff sim benches/datasheet.toml mismatch_spread --corner tt --samples 50``, extracted
    view). An untrimmed part can therefore leave the 19 to 21 uA that the specification sets
-   for the typical device, while each output stays within 1.71 % of its group's mean.
+   for the typical device, while each output stays within 1.47 % of its group's mean.
 
 Temperature
    The current follows 1/(mobility) through the constant-gm loop and rises by about 27 %
@@ -239,33 +308,35 @@ Temperature
    with no temperature coefficient.
 
 R_REF open or shorted
-   With RREF left open (1 GOhm on the board) every output falls to 7.40 to 7.42 uA at tt.
-   With RREF shorted to ground (1 Ohm) every output runs at 270 uA, both feeds leave
-   saturation, and the quiescent power rises to 8.5 mW (``signoff sim benches/datasheet.toml
-   main --corner tt_rref_open``, ``main --corner tt_rref_short`` and ``power --corner
-   tt_rref_short``, extracted view). The self-test sets its windows from the sense voltage
-   that the tester reads, so it compares the outputs with output 0 of their polarity and not
-   with an absolute value. It was not run with RREF open or shorted. The tester should check
-   the sense voltage that it reads at TEST_PAD, near 0.5 V at 20 uA, which 7.4 uA through
-   the 25 kOhm sense resistor would put near 0.19 V.
+   With RREF left open (1 GOhm on the board) the core has no settled state. The main deck at
+   tt reads 6.66 to 6.69 uA at every output 19 to 20 us after the supply ramp, a scratch run
+   of 400 us saw the outputs wander between 4.4 and 6.1 uA, and the operating point is
+   3.8 uA. With RREF shorted to ground (1 Ohm) every output runs at 270 to 272 uA, both feeds
+   leave saturation, and the quiescent power rises to 8.6 mW (``signoff sim
+   benches/datasheet.toml main --corner tt_rref_open``, ``main --corner tt_rref_short`` and
+   ``power --corner tt_rref_short``, extracted view). The self-test sets its windows from the
+   sense voltage that the tester reads, so it compares the outputs with output 0 of their
+   polarity and not with an absolute value. It was not run with RREF open or shorted. The
+   tester should check the sense voltage that it reads at TEST_PAD, near 0.5 V at 20 uA,
+   which 6.7 uA through the 25 kOhm sense resistor would put near 0.17 V.
 
 VDD edges
    2 ns after each edge of the 50 mV, 100 MHz wave the sinks move with VDD and the sources
-   against it: at tt the sinks sit 0.85 % to 0.91 % high after a rising edge and 0.89 % to
-   0.99 % low after a falling edge, the sources 0.53 % to 0.65 % low and 0.45 % to 0.63 %
+   against it: at tt the sinks sit 0.82 % to 0.90 % high after a rising edge and 0.89 % to
+   0.98 % low after a falling edge, the sources 0.53 % to 0.64 % low and 0.45 % to 0.62 %
    high. Within the first nanosecond of each edge the current in a source lane's 1 kOhm
    resistor spikes to about 50 uA or to about -10 uA while the lane's 2 pF takes up the step
    (``make plots``, ripple_wave at tt, ss and ff, extracted view).
 
 Start-up and EN restart
    After a supply ramp of 10 us or 1 ms every output is already settled when VDD passes
-   1.62 V. After EN rises at a steady supply the outputs settle within 1.05 to 1.20 us at
-   tt, 1.45 to 1.63 us at ss and 1.00 to 1.04 us at ff. In that restart the sinks overshoot
-   to about 32 uA at tt and 68 uA at ff for 0.1 to 0.2 us, and at ff the supply ramp takes
-   the outputs to about 30 uA for a similar time (read off the start-up plot, extracted
-   view). No row of the specification bounds these peaks, and a lane that cannot take them
-   must be held off until the restart time has passed. EN low pulls every gate line to its
-   off rail, so every output stops.
+   1.62 V. After EN rises at a steady supply the outputs settle within 1.08 to 1.26 us at
+   tt, 1.48 to 1.70 us at ss and 1.07 to 1.10 us at ff (CI). In that restart the sinks
+   overshoot to about 34 uA at tt and 69 uA at ff for 0.1 to 0.2 us, and at ff the supply
+   ramp takes the outputs to about 30 uA for a similar time (read off the start-up plot,
+   extracted view). No row of the specification bounds these peaks, and a lane that cannot
+   take them must be held off until the restart time has passed. EN low pulls every gate line
+   to its off rail, so every output stops.
 
 Model
 -----
@@ -276,41 +347,65 @@ model/megmira_model.sv is a real-number SystemVerilog model for a system testben
 .. math::
 
    I_k = G_k \, I_{core} \left(1 + s\,\Delta V + a\,\Delta T + b\,\Delta T^2 + c\,\Delta V \Delta T\right)
+         \, L_p(V_{DD}) \, F_p(R_{REF})
 
-with :math:`\Delta V = V_{DD} - 1.8` V and :math:`\Delta T = T - 27` C, held at zero until
-the start-up delays after VDD reaches 1.62 V and after EN rises. It routes each output to
+with :math:`\Delta V = \max(V_{DD}, 1.62) - 1.8` V and :math:`\Delta T = T - 27` C, held at
+zero until the start-up delays after VDD reaches VDD_DROP and after EN rises. Below 1.62 V
+each polarity loses current along an exponential,
+:math:`L_p = 1 - k_p \left(e^{(1.62 - V_{DD})/v_p} - 1\right)`, down to the dropout supply
+VDD_DROP, where the first output has left 1 % of its 1.62 V value: 1.389 V at tt, 1.475 V at
+ss and 1.348 V at ff. Below it the outputs are zero. Over the specified R_REF range the
+current follows :math:`F_p = (2.91\,\mathrm{k\Omega} / R_{REF})^{e}` with e from 1.23 to
+1.27, bounded by what the macro gives at its operating point with R_REF open (3.8 uA at tt)
+and shorted (276 uA for the sinks and 273 uA for the sources at tt). It routes each output to
 its lane, TEST_PAD or its sense resistor as the gate controls of megmira_seq say, and gives
 the two sense voltages and the four comparator decisions. Its defaults are the tt fit. The
 model bench fits every parameter from block simulations at the corner that it runs in and
-compares the model with the whole macro on transistors there.
+compares the model with the whole macro on transistors there, at 1.60 V, at VDD_DROP and with
+R_REF open and shorted as well.
 
-=================  ==============  ====================================================
-Parameter          Default         Meaning
-=================  ==============  ====================================================
-I_CORE             20 uA           core current at 1.8 V and 27 C
-GAIN0 to GAIN7     1               each output over the core current (0 to 3 sinks)
-SUPPLY_COEF        3.9e-3 /V       s, relative change with VDD
-TEMP_COEF          2.48e-3 /C      a, relative change with temperature
-TEMP_COEF2         1.4e-6 /C2      b
-SUPPLY_TEMP_COEF   -2.9e-5 /(V C)  c
-T_START_SUPPLY     0               delay after VDD reaches 1.62 V
-T_START_EN         1.1 us          delay after EN rises
-R_SENSE_SRC, _SNK  25 kOhm         sense resistors at 27 C, with their own coefficients
-=================  ==============  ====================================================
+An unknown EN or gate control, or a supply, temperature or R_REF that is not a number, stops
+the simulation with an error. A supply outside 1.62 to 1.98 V (0 V counts as off) or a
+temperature outside 0 to 100 C gives one warning each time it leaves the range.
+
+=====================  ==============  ====================================================
+Parameter              Default         Meaning
+=====================  ==============  ====================================================
+I_CORE                 20 uA           core current at 1.8 V, 27 C and 2.91 kOhm
+GAIN0 to GAIN7         1               each output over the core current (0 to 3 sinks)
+SUPPLY_COEF            3.9e-3 /V       s, relative change with VDD
+TEMP_COEF              2.48e-3 /C      a, relative change with temperature
+TEMP_COEF2             1.4e-6 /C2      b
+SUPPLY_TEMP_COEF       -2.9e-5 /(V C)  c
+VDD_DROP               1.389 V         dropout supply
+SNK_DROP_COEF, _SLOPE  2.66e-4, 64 mV  k and v of the sinks below 1.62 V
+SRC_DROP_COEF, _SLOPE  9.3e-3, 1.09 V  k and v of the sources below 1.62 V
+RREF_EXP               1.244           e
+RREF_OPEN_SNK, _SRC    0.192           each polarity with R_REF open, over its nominal current
+RREF_SHORT_SNK, _SRC   13.8, 13.65     each polarity with R_REF shorted, likewise
+T_START_SUPPLY         0               delay after VDD reaches VDD_DROP
+T_START_EN             1.1 us          delay after EN rises
+R_SENSE_SRC, _SNK      25 kOhm         sense resistors at 27 C, with their own coefficients
+=====================  ==============  ====================================================
 
 The model leaves out the leakage of test_mux's off gates, which takes 0.18 % from the sinks
-at ff and 100 C, and the overshoot after EN.
+at ff and 100 C, the overshoot after EN, and the wandering of the outputs with R_REF open. Its
+low-supply and R_REF fits are taken at the corner's own temperature only.
 
 Plots
 -----
 
 The plots are drawn by doc/plots/plots.py from its own runs through ``signoff sim``
-(``make plots``, outside CI, which needs matplotlib), and each names its runs and view.
+(``make plots``, outside CI, which needs matplotlib), on the circuits and layouts of commit
+57e7af5, and each names its runs and view.
 
 .. image:: plots/supply.png
 .. image:: plots/temperature.png
 .. image:: plots/startup.png
 .. image:: plots/ripple.png
 .. image:: plots/mismatch.png
+.. image:: plots/bias_core.png
 .. image:: plots/mirror_n.png
 .. image:: plots/mirror_p.png
+.. image:: plots/decap_n.png
+.. image:: plots/decap_p.png

@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with the bench and corner
-that showed it, its cause and the fix. Figures come from schematic simulations. Runs named
-"scratch" used a stand-alone ngspice deck around one block outside the project; the others
-are project benches run through ``signoff sim``.
+Each entry is a failure met while the circuit was built and drawn, with the bench and corner
+that showed it, its cause and the fix. Each entry names its run and view, and entries without
+a view come from schematic simulations. Runs named "scratch" used a stand-alone ngspice deck
+around one block outside the project; the others are project benches run through ``signoff
+sim``.
 
 Reference and feeds (bias_core)
 -------------------------------
@@ -200,10 +201,13 @@ Finger count of mirror_n's top devices
 
 Shared drawing primitives
    Every script sources layout/draw.tcl for a rectangle, a horizontal or vertical wire, the
-   three via stacks, a p+ tap or ring, a port label and a kit device placed at its centre.
+   three via stacks, a p+ tap or ring, a port label, a kit device placed at its centre, and
+   a column of 30 um MIM units with the generator's unit geometry, which both decaps use.
    Each script keeps its own floor plan, matching order and straps. mirror_n and mirror_p
-   were moved onto the shared file first, and a KLayout XOR of each GDS against the one
-   drawn before found no difference.
+   were moved onto the shared file first, and the MIM column and bias_core's switch
+   placement were folded into procedures once the blocks were drawn. After each move a
+   KLayout XOR of every layer of each GDS against the one drawn before found no
+   difference.
 
 Drawn core and decoupling (bias_core, decap_n, decap_p)
 -------------------------------------------------------
@@ -340,21 +344,30 @@ Real-number model
 -----------------
 
 model/megmira_model.sv gives each output current as the core current times that
-output's gain:
+output's gain, times a low-supply factor and an R_REF factor:
 
 .. math::
 
    I_k = G_k \, I_{core} \left(1 + s\,\Delta V + a\,\Delta T + b\,\Delta T^2 + c\,\Delta V \Delta T\right)
+         \, L_p(V_{DD}) \, F_p(R_{REF})
 
-with :math:`\Delta V = V_{DD} - 1.8` V and :math:`\Delta T = T - 27` C. Every output is zero
-until both start-up delays have passed, one counted from VDD reaching 1.62 V and one from EN
-rising, and falls to zero at once when VDD drops below 1.62 V or EN falls. An output sends
-its current through whichever of its lane, pad and sense gates conduct, shared equally when
-more than one does. The source sense node is the sum of the routed source currents times
+with :math:`\Delta V = \max(V_{DD}, 1.62) - 1.8` V and :math:`\Delta T = T - 27` C. Below
+1.62 V each polarity p loses current as
+:math:`L_p = 1 - k_p \left(e^{(1.62 - V_{DD})/v_p} - 1\right)`, down to VDD_DROP, the
+supply where the first output of the transistor sweep has left 1 % of its 1.62 V value. Below
+VDD_DROP the outputs are zero. Over the specified R_REF range
+:math:`F_p = (2.91\,\mathrm{k\Omega} / R_{REF})^{e}`, held between the ratios that the
+transistors give with R_REF open (1 GOhm) and shorted (1 Ohm). Every output is zero until both
+start-up delays have passed, one counted from VDD reaching VDD_DROP and one from EN rising,
+and falls to zero at once when VDD drops below VDD_DROP or EN falls. An output sends its
+current through whichever of its lane, pad and sense gates conduct, shared equally when more
+than one does. The source sense node is the sum of the routed source currents times
 R_SENSE_SRC, the sink sense node is VDD less the routed sink currents times R_SENSE_SNK, each
 resistor with its own quadratic temperature coefficient, and with both pad gates closed the
 two nodes become one node between the two resistors. The comparators are ideal and do not
-depend on their tail bias.
+depend on their tail bias. An unknown EN or gate control, or a supply, temperature or R_REF
+that is not a number, stops the simulation with an error, and a supply or temperature outside
+the specified range gives one warning each time it leaves the range.
 
 The model bench (``python3 model/extract.py``, bench model) takes every parameter from block
 simulations at the corner it runs in, then runs the model in Icarus and the whole macro on
@@ -370,6 +383,11 @@ TEMP_COEF2, SUPPLY_TEMP_COEF      mirrors' input voltages: the current in R_REF 
 GAIN0 to GAIN7                    feed current over the core current at the corner, times each
                                   output's lane current over its feed in mirror_n and mirror_p
                                   fed at the core's own feed currents (model/mirrors.sp)
+VDD_DROP, SNK_DROP_COEF,          the analog macro into the lane loads, one operating point
+SNK_DROP_SLOPE, SRC_DROP_COEF,    every 10 mV from 1.62 V down at the corner's temperature,
+SRC_DROP_SLOPE                    until an output has lost 3 % (model/outputs.sp)
+RREF_EXP, RREF_OPEN_SNK and _SRC, the same deck at the corner's supply with R_REF at 2.76,
+RREF_SHORT_SNK and _SRC           2.835, 2.91, 2.985 and 3.06 kOhm, 1 GOhm and 1 Ohm
 R_SENSE_SRC, R_SENSE_SNK and      sense_res at 20 uA over the same five temperatures
 their coefficients                (model/sense.sp)
 T_START_SUPPLY, T_START_EN        bias_core, both mirrors and both decaps into the lane loads,
@@ -380,25 +398,35 @@ T_START_SUPPLY, T_START_EN        bias_core, both mirrors and both decaps into t
 The bench writes the fitted parameters to model/megmira_model.params in its run folder. The
 model's own defaults are the tt fit, rounded, with every gain at 1.
 
-The bench prints the model's core current (``core_current_ua``), the fitted gains and delays,
-both sets of currents, and ``iout_error_pct`` for each output. Its runs, one each with
-``signoff sim signoff/megmira.toml model --corner CORNER`` on the tree of commit 48c05e4,
-gave the figures below (run time is that of the whole command, extraction of the mirrors
-included). The whole macro had mirror_n and mirror_p extracted and every other block as
-schematic, and the block decks use the same netlists.
+The bench prints the model's core current (``core_current_ua``), the fitted parameters, both
+sets of currents and ``iout_error_pct`` for each output, and the model against the transistors
+at 1.60 V, at VDD_DROP and with R_REF open and shorted, each output. The figures below come
+from the model bench of CI on commit 57e7af5, with bias_core, the mirrors and the decaps
+extracted and the test path as schematic. The block decks use the same netlists.
 
-======================  ===============  ===============  ===============
-Figure                  tt               ss               ff
-======================  ===============  ===============  ===============
-core_current_ua         19.990           20.021           19.959
-model error, sinks      0.023 %          0.012 %          0.182 %
-model error, sources    0.028 %          0.016 %          0.022 %
-core fit residual       0.033 %          0.078 %          0.078 %
-startup_enable_us       1.13             1.63             1.04
-startup_supply_us       0                0                0
-sense resistors         25.02 kOhm       28.03 kOhm       21.68 kOhm
-run time                38 s             41 s             40 s
-======================  ===============  ===============  ===============
+=======================================  ===============  ===============  ===============
+Figure                                   tt               ss               ff
+=======================================  ===============  ===============  ===============
+core_current_ua                          19.980           20.011           19.949
+model error, sinks                       0.023 %          0.012 %          0.183 %
+model error, sources                     0.028 %          0.016 %          0.022 %
+core fit residual                        0.033 %          0.078 %          0.078 %
+dropout supply VDD_DROP                  1.389 V          1.475 V          1.348 V
+model error at 1.60 V                    0.055 %          0.008 %          0.13 to 0.30 %
+model error at VDD_DROP                  0.058 to 0.088 % 0.005 to 0.023 % 0.13 to 0.33 %
+R_REF exponent e                         1.244            1.232            1.270
+model error, R_REF open or shorted       0.024 to 0.028 % 0.013 to 0.017 % 0.023 to 0.19 %
+startup_enable_us                        1.18             1.71             1.10
+startup_supply_us                        0                0                0
+sense resistors                          25.02 kOhm       28.03 kOhm       21.68 kOhm
+run time                                 42 s             48 s             41 s
+=======================================  ===============  ===============  ===============
+
+The comparisons at 1.60 V, at VDD_DROP and with R_REF open and shorted use points of the same
+sweeps that the fits take, so they show that the model carries each fit through to its
+outputs, not that it predicts a point that it was not fitted on. With the ss parameters a
+square wave between 1.615 and 1.665 V gives 18.645 and 18.651 uA, with no zero between. The
+low-supply and R_REF fits are taken at the corner's own temperature only.
 
 The core current is that of the corner's process at 1.8 V and 27 C, so it stays near 20 uA
 while the outputs move to 18.7 uA at ss and 24.0 uA at ff with the corner's own supply and
@@ -408,12 +436,38 @@ carried 285 nA and TEST_PAD sat at 0.81 V, a current that can only reach the out
 the off sense, pad and pad-to-sense gates of test_mux. The gain decks drive the lane loads
 straight from the mirrors, so the model leaves this leakage out.
 
-With M2 of the core drawn with two units (the planted fault core_m2_half), the model bench at
-tt gave a core current of 9.25 uA and still agreed with the transistors within 0.048 %, and
-the gm row gave 0.549 to 0.560 over the three corners. Both figures come from the fault
-runs of ``signoff run signoff/megmira.toml --only faults -j 2``, in which each patched row
-failed. That run as a whole ended in an error, because its pass over every row of the
-unpatched copy, made on one core, had not finished after 60 minutes.
+With M2 of the core drawn with two units (the planted fault core_m2_half, now in the sheet
+and the layout), the faults check of CI found the gm rows and the model's core current row
+failing in the patched copy, and a scratch run of the model bench on that netlist gave a
+core current of 9.25 uA, with every output within 0.15 % of the transistors.
+
+Ready flag unknown with a supply set in its declaration
+   Model checks: with the supply given an initial value in its declaration, the ready flag
+   stayed unknown and every output at zero, with no message. The delayed continuous
+   assignment never saw its input move, so its output kept the net's initial X. The
+   start-up timers are now variables driven by watchers that also look at their input at
+   time zero, and a wake counts only for the latest rising edge of its condition.
+
+$isunknown on a concatenation
+   Model checks, with the EN check removed: the model stopped at 2.02 us in a case with
+   every gate control known, reporting an unknown gate control. Icarus 13 returned 1 from
+   ``$isunknown`` on the concatenation of the five gate controls. Each signal now gets its
+   own ``$isunknown``, and each check was removed once in a scratch copy to see its case
+   fail.
+
+Sweep vectors lost between operating points
+   Model bench, tt: the supply sweep stopped with "RHS invalid" at every step. Each ``op``
+   opens a new plot, so the reference currents saved in the first plot could not be read
+   from the next. The vectors are now made before the first ``op``, where they live in the
+   constant plot.
+
+No settled state with R_REF open
+   Model bench, tt: with R_REF open (1 GOhm) a transient of the whole macro never settles.
+   In a scratch run of 400 us the outputs wandered between 4.4 and 6.1 uA, the main deck
+   reads 6.66 to 6.69 uA at 19 to 20 us, and the operating point gives 3.83 uA. The model
+   takes the operating point, the one value that does not depend on when it is read. The
+   datasheet says that the outputs do not settle with R_REF open, and a tester must not
+   read that case as a current.
 
 Unknown start-up state in Icarus
    Scratch runs of the model: the delayed nets that hold the outputs at zero stayed unknown
@@ -424,6 +478,52 @@ Node names taken for control variables
    Model bench, tt: ``v(xls$k.l)`` in a ``foreach`` loop stopped ngspice with "k.l: no such
    variable", because ngspice reads the dot as part of the variable's name. The mirror deck
    names each lane node in full.
+
+CI time
+-------
+
+``.ci/run`` on a clean clone of commit 57e7af5 with an empty HOME took 936 s (15.6 minutes),
+with every configuration SIGNOFF PASS. ``make test`` builds the sheets, layouts and the
+cosimulation image, runs tests/run (119 cases passed, 12 s), then runs signoff/megmira.toml
+on seven cores beside the five drawn blocks, which run one after another on the eighth.
+Before this, the configurations ran one after another, and CI with only the mirrors drawn
+took 13 minutes.
+
+==========================  ======  ===================================================
+Configuration               Time    Notes
+==========================  ======  ===================================================
+megmira                     920 s   every bench at its corners, then the four faults
+                                    (108 s)
+bias_core                   35 s    with the fault core_m2_half
+decap_n                     7 s
+decap_p                     6 s
+mirror_n                    12 s    with the fault mirror_n_strap
+mirror_p                    44 s    Magic's full DRC takes 38 s of it
+==========================  ======  ===================================================
+
+Each whole-macro bench at each corner, from the times of its run folder in that CI run
+(simulation only; the command benches from the first to the last file they wrote):
+
+==========================  ========================================================
+Bench                       Time
+==========================  ========================================================
+selftest                    429 s (tt), 385 s (ss), 454 s (ff)
+ripple                      244 s, 262 s, 242 s
+startup                     37 to 49 s for each 10 us ramp, 82 to 90 s for each
+                            1 ms ramp (four cases a corner)
+mismatch                    11 to 15 s for each of the 50 samples at tt
+model                       42 s, 48 s, 41 s
+gm                          39 s, 36 s, 38 s
+main                        25 s, 26 s, 24 s
+rout                        20 s (ss, 100 C)
+power                       19 s (tt)
+stability                   2 s a corner
+flow                        106 s
+logic                       about 1 s
+==========================  ========================================================
+
+The selftest bench, one ngspice run with the sequencer cosimulated for about 100 us of
+simulated time, sets the length of the megmira configuration.
 
 Crossings run outside CI
 ------------------------
@@ -485,7 +585,9 @@ Passives against transistors
    The first run of the crossings was made while the selftest bench was being changed and
    gave 0 pass bits at ss_passives_low, and the stability bench gave no figure at any
    crossing while the bottom-plate estimate of decap_p floated (see Drawn steering tree).
-   Both were mended before the run above.
+   Both were mended before the run above. Since bias_core is drawn, the main bench no
+   longer prints the feed margins, so ``make crossings`` reads the currents alone and the
+   margins come from the feed deck on the schematic view.
 
 
 Sequencer (megmira_seq)
@@ -646,26 +748,25 @@ Flow
                              tree is built; HOLD_SLACK_MARGIN 0.1 ns
    ========================  ===================================================================
 
-   The figures come from ``signoff sim signoff/megmira.toml flow`` (2.0 minutes, flow files
-   as in commit b7ea961, two runs with equal figures) on the routed layout, timed with the parasitics that OpenRCX extracts in the flow's last step
-   (one set of rules for both corners).
+   The figures come from the flow bench of CI on commit 57e7af5 (106 s), read from its
+   reports in build/flow/, on the routed layout timed with the parasitics that OpenRCX
+   extracts in the flow's last step (one set of rules for both corners).
 
    ===============================  ==============================================
    Figure                           Routed layout
    ===============================  ==============================================
-   die                              99.68 um by 99.68 um, core 8217 um2
-   cell area                        4318 um2 (53 % of the core)
-   cells, without fill and taps     388: 70 flip-flops, 228 gates, 20 inverters,
-                                    61 timing repair buffers, 9 clock buffers
+   die                              105.3 um by 105.3 um
+   cell area                        4782 um2 (52 % of the core)
+   cells, without fill and taps     405: 80 flip-flops, 239 gates, 19 inverters
+                                    (7 of them in the clock tree), 58 timing
+                                    repair buffers, 9 clock buffers
    route violations                 0
-   setup slack, slow and fast       77.973 ns and 79.284 ns
-   hold slack, slow and fast        0.480 ns and 0.097 ns
+   setup slack, slow and fast       78.001 ns and 79.293 ns
+   hold slack, slow and fast        0.554 ns and 0.107 ns
    ===============================  ==============================================
 
-   The worst hold path is the second stage of the TEST_EN synchroniser at the fast
-   corner. The 61 timing repair buffers are the flow's port buffers (11 inputs and 28
-   outputs, which hold repair turned into delay cells), 14 hold delays and 8 buffers of
-   design repair.
+   The sequencer has 80 flip-flops, against 70 before the request debounce and the held
+   word. The timing paths were not read one by one in this run.
 
 Detailed routing stuck at the die edge
    Flow bench, first run with the default core margin of 1 um: two metal 2 spacing

@@ -22,30 +22,32 @@ names the run or the printed figure that shows it handled now.
      - Every PMOS top device sits in its own n-well tied to its source, is wide and in weak
        inversion, and uses the 2 to 4 um length bin. Bottom overdrive near 0.08 V (PMOS) and
        0.1 V (NMOS), feeds at about 0.1 V VDSAT per device.
-     - main bench prints each feed's VDS - VDSAT at every corner: 0.072 V (P feed) and
-       0.086 V (N feed) at ss, 0 C, 1.62 V; sources at 18.5 uA there
+     - the feed deck (benches/datasheet/feed.sp, schematic view, outside CI) gives each
+       feed's VDS - VDSAT: 0.072 V (P feed) and 0.084 V (N feed) at ss, 0 C, 1.62 V; main
+       row in CI: sources at 18.67 uA there
    * - 2
      - Source mismatch budgeted with the NMOS Pelgrom coefficient: 48 um2 PMOS devices spread
        1.8 % each, so the 4 % row fails over 200 draws.
      - high
      - PMOS output bottom devices of at least 400 um2, NMOS of at least 100 um2. The larger
        gate capacitance is counted in C(PB) and in the PA decoupling.
-     - mismatch row, 50 samples at tt: worst output 1.55 % from its group's mean
+     - mismatch row in CI, 50 samples at tt: worst output 1.47 % from its group's mean
    * - 3
      - gm row fails on a square-law basis with M2's bulk at VSS (gm R_REF = 0.83), and the hot
        current approaches 30 uA in strong inversion.
      - high
      - M1 in moderate inversion (IC 1 to 3, L of at least 2 um), K chosen from a DC sweep at
        typical for gm R_REF = 1.00, R_REF chosen afterwards for 20 uA.
-     - gm row: 1.001, 1.001 and 0.999 at tt, ss and ff; main row at ff: 23.9 uA
+     - gm row in CI: 1.007, 1.010 and 1.008 at tt, ss and ff; main row at ff: 23.90 to
+       24.02 uA
    * - 4
      - The pad capacitance shorts R_REF above about 20 MHz, where the core's positive-feedback
        loop gain rises toward sqrt(K) and passes 0.9.
      - high
      - A MIM of at least 3 pF from the core's PMOS gate line to VDD sets a dominant pole below
        the pad zero at every corner.
-     - stability_core row with the ESD diodes and the pad capacitance: 0.614, 0.613 and
-       0.623 at tt, ss and ff
+     - stability_core row in CI, with the ESD diodes and the pad capacitance: 0.618, 0.620
+       and 0.611 at tt, ss and ff
    * - 5
      - Ripple terms add up to 1.85 to 1.94 % at ss, 0 C: the sink output node (40 fF) follows
        the lane's slew, and wrong-rail coupling on NB adds 0.7 to 0.8 %.
@@ -53,8 +55,9 @@ names the run or the printed figure that shows it handled now.
      - Sink output node inside the macro at most 25 fF (lane gate at the pin, minimum pad and
        sense gates) and wrong-rail coupling at most 0.3 % of each line's decoupling, NB and
        PB shielded by their own rail.
-     - ripple row, schematic until the mirrors are drawn: sinks 0.93 %, 0.74 % and 0.78 % at
-       tt, ss and ff, with a 10 fF wire-load estimate on each output node
+     - ripple row in CI, with the core, the mirrors and the decaps extracted and a 10 fF
+       estimate on each output node inside test_mux: sinks 0.98 %, 0.75 % and 0.82 % at tt,
+       ss and ff
    * - 6
      - At ss the supply sits on its lower limit, so a start-up crossing measured at the pin
        never fires, and a ripple wave centred there leaves the specified range.
@@ -76,7 +79,7 @@ names the run or the printed figure that shows it handled now.
      - low
      - Each tail is a single long device gated from PB or NB, and the PMOS pair's n-well is
        tied to its common source.
-     - selftest rows at ss: 8 pass bits in 107 cycles
+     - selftest rows in CI at ss: 8 pass bits, BIST_DONE after 107 cycles
    * - 9
      - Mismatch samples seemed to be missing at ss and ff.
      - none
@@ -91,7 +94,7 @@ names the run or the printed figure that shows it handled now.
      - The output stacks' top devices have their n-well on VDD, so no well charge reaches an
        output. The two master top devices keep source-tied wells for headroom, with their
        well capacitance as an estimated load on the schematic.
-     - ripple row at every corner: sources 0.47 %, 0.72 % and 0.23 % at tt, ss and ff
+     - ripple row in CI: sources 0.64 %, 0.54 % and 0.59 % at tt, ss and ff
    * - 11
      - The self-test only ever expects all-pass, so a comparator stuck at its pass level is
        invisible. At ff, 1.98 V an NMOS-input five-transistor stage cannot pull its output
@@ -109,7 +112,7 @@ names the run or the printed figure that shows it handled now.
      - high
      - The start-up branch works at a constant supply. After each ramp has settled the
        startup bench pulses EN low and high.
-     - startup_enable row at every corner and ramp: 0.91 to 1.45 us
+     - startup_enable row in CI at every corner and ramp: 1.07 to 1.70 us
    * - 13
      - Manual mode and self-test can both be selected, and the plan gave no priority. Only if
        the self-test wins is the word correct.
@@ -125,7 +128,7 @@ Review of the drawing work
 Before the mirrors were drawn, the plan for the drawing and closing work was read again by a
 reviewer outside the design, who worked cases by hand, and the netlists and benches were
 read for the same purpose. Cases 14 to 21 came from that reading. Cases 17 and 18 belong to
-the model.
+the model. These cases and those above carry this document's own numbers.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +162,7 @@ the model.
        by cases in tests/cases/measure with a known answer, both orders of a worst, and a
        missing input that must stop ngspice. The cases found that the pass count passed with
        no list of expected words, now mended (design notes).
-     - tests/run, 14 measurement cases, and 24 cases of the model bench's parameter fits
+     - tests/run, 14 measurement cases, and 35 cases of the model bench's parameter fits
        and model error (tests/cases/model)
    * - 17
      - A model bench that lists only the cells it fits cannot run the whole macro in the
@@ -167,8 +170,8 @@ the model.
      - medium
      - The model bench lists all nine leaf cells and no parent, and includes the top
        level in its own whole-macro deck.
-     - model row at tt and the stretch row model_corners: each output within 0.03 % at tt
-       and ss and 0.19 % at ff (design notes)
+     - model row at tt and the stretch row model_corners in CI: each output within 0.028 %
+       at tt, 0.016 % at ss and 0.183 % at ff (design notes)
    * - 18
      - One fault entry cannot show both gm and a model figure moving.
      - low
@@ -196,10 +199,128 @@ the model.
      - The README keeps a status table of the views beside the table of rows.
      - the README
 
+Review of the signed-off macro
+------------------------------
+
+Once the specification was signed off, the landed layout, model, logic and documents were
+reviewed again, and the plan for the work beyond the specification was read. The findings
+are numbered as in that review (Megmira design review, section "Review of the signed-off
+macro and of the work beyond the specification"). CI below means ``.ci/run`` on a clean
+clone of commit 57e7af5 with an empty HOME, which ended with every configuration SIGNOFF
+PASS in 15.6 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Closing the pad-to-sense gate and an output's sense gate on one edge throws the
+       output's drain.
+     - high
+     - Pad-to-sense gate first, the output's sense gate three cycles later, and the
+       reverse on leaving.
+     - Not in this release. It comes with the drawing of the test path, together with the
+       glitch row that the selftest deck will print.
+   * - 18
+     - The three TEST_SEL bits were synchronised one by one, so a change from 3 to 4 could
+       read as 7 for one cycle.
+     - medium
+     - TEST_EN, TEST_ROUTE and TEST_SEL are taken only after two equal synchronised
+       samples.
+     - logic bench, case with one select bit late across a clock edge, both routes and
+       both ways: no gate of a third output moves (CI, 17 checks, 0 failures)
+   * - 19
+     - C2, the estimate of the core MIM's bottom plate, would be counted twice once
+       bias_core is drawn, and route estimates would leave the whole-macro rows after
+       placement.
+     - medium
+     - C2 left the sheet when bias_core was drawn, and so did CBP and the line wire
+       estimates of the decaps. The route estimates stay until the macro is placed.
+     - every whole-macro row in CI, with bias_core, both mirrors and both decaps
+       extracted; the route include comes with placement
+   * - 20
+     - A fixed band on a drawn capacitor or resistor fails on the kit's own spread.
+     - medium
+     - Each extracted line is compared with its own schematic at the same corner, within
+       5 %.
+     - decap_n and decap_p rows in CI: every line within 1.0 to 1.4 % of its schematic at
+       tt, ss and ff. The sense_res row comes with the drawing of the test path.
+   * - 21
+     - CI would pass 30 minutes with the configurations one after another.
+     - medium
+     - The whole macro runs on seven cores beside the drawn blocks, which run one after
+       another on the eighth.
+     - CI time above; each configuration's time in the design notes
+   * - 22
+     - mirror_p tied no substrate of its own.
+     - high
+     - A p+ ring on VSS around mirror_p's n-wells.
+     - mirror_p SIGNOFF PASS in CI; its extraction names no untied substrate node
+   * - 23
+     - mirror_n's top devices differed in finger count between schematic and layout.
+     - low
+     - The sheet draws four fingers, as the layout.
+     - reading both; LVS in CI
+   * - 24
+     - The model gave zero current below 1.62 V.
+     - high
+     - The model follows a supply sweep made in the same run down to its dropout supply,
+       where the first output has left 1 % of its 1.62 V value.
+     - rows model_low_supply and model_dropout at every corner in CI: at most 0.056 % at tt, 0.009 % at ss and 0.30 % at ff at 1.60 V, and 0.088 %, 0.023 % and 0.33 % at the dropout supply
+   * - 25
+     - Unknown inputs gave zero current silently in the model.
+     - high
+     - X or Z on EN or a gate control, and a supply, temperature or R_REF that is not a
+       number, stop the run; a supply or temperature out of range warns.
+     - tests/run, one model run for each of these cases, judged by its exit status,
+       message or warning count
+   * - 26
+     - Six of eleven sequencer mutants passed the logic bench.
+     - medium
+     - Checks of the exact cycle count, a sink above its window, BIST_SO before the shift,
+       BIST_DONE held, and make before break across each edge.
+     - logic bench in CI; eight scratch mutants run outside CI, seven caught and one
+       equivalent on every pin (design notes)
+   * - 27
+     - The reset test missed registers without reset and X reached in a branch.
+     - medium
+     - Reset with the clock stopped, a reset in the middle of the self-test, outputs
+       judged in reset.
+     - reset test in CI, 0 unknown outputs; scratch copies without a reset value give 1,
+       8 and 18
+   * - 28
+     - The self-test word was on BIST_SO only ahead of BIST_DONE.
+     - medium
+     - The word stays on BIST_SO, repeated, until reset.
+     - logic bench (held word in all four self-tests) and the selftest deck, which reads
+       the word after BIST_DONE: 8 pass bits at every corner in CI
+   * - 29
+     - The datasheet's output voltage condition was wrong, and compliance was missing.
+     - medium
+     - Compliance measured at tt, ss and ff, and the condition set to the lane load's own
+       operating point.
+     - benches/datasheet/compliance.sp and operating.sp, run outside CI at each corner;
+       figures in the datasheet
+   * - 30
+     - Figures in the review table and the README were stale.
+     - low
+     - Every figure from this release's CI run or a named run outside CI.
+     - the README, the datasheet and this document, read against CI
+   * - 31
+     - The self-test moves the outputs that it does not test.
+     - high
+     - The sense node is to meet each output near the output's own voltage.
+     - Not in this release. It comes with the glitch-free test path and its glitch row.
+
 Changes after the review
 ------------------------
 
-The first circuit departs from the reviewed plan in the points below. They have not been
+The circuit departs from the reviewed plan in the points below. They have not been
 through a separate review by readers outside the design; each stands with the run that
 covers it.
 
@@ -211,19 +332,21 @@ covers it.
      - Reason and coverage
    * - The output stacks' PMOS top devices have their n-well on VDD; only the master's two
        top devices keep wells tied to their sources.
-     - Case 10. ripple at every corner, feed margins and source currents in main at ss.
+     - Case 10. ripple at every corner, the feed deck's margins and the source currents of
+       main at ss.
    * - bias_core brings its PMOS gate line out as PG and PG1, mirror_n and mirror_p bring the
        gate of Q1 out as NB1 and PB1, and the top level joins each pair.
      - The stability bench opens each loop on the real cells instead of a copy.
    * - Each comparator has a gain stage that copies its load before the output inverter.
      - Case 11. selftest rows at every corner.
-   * - The self-test takes 107 cycles, one more than planned, for a start cycle after reset
-       release.
-     - selftest_cycles at every corner, against 128.
+   * - The self-test takes 107 cycles to BIST_DONE, one more than planned, for a start cycle
+       after reset release, and the word is read after BIST_DONE.
+     - selftest_cycles at every corner, 114 cycles to the word's last bit against 128.
    * - Q4 (MT1) of mirror_p has its n-well on VDD, as in the output tops. Only Q3 (MT2)
        keeps a well tied to its source.
      - The copy error of the sources, 1.10 % at ss and 1.15 % at ff with Q4 on its own
-       well, against the 1 % of the mirror_p row. The mirror_p row at every corner, and the
-       feed margins and source currents of the main bench.
-   * - decap_p has a VSS port, for the bottom-plate estimate of its MIMs.
+       well, against the 1 % of the mirror_p row. The mirror_p row at every corner, the feed
+       deck's margins and the source currents of the main bench.
+   * - decap_p has a VSS port, for the bottom-plate estimate of its MIMs, and keeps it for
+       its own substrate tie now that the estimate has gone with the drawing.
      - Case 14. stability at every corner.
