@@ -1,8 +1,7 @@
-# drawing primitives shared by the layout scripts, coordinates in um
-
 units internal
 snap internal
 
+# every coordinate below is in um, turned into Magic's internal grid of 5 nm here
 proc i {um} { return [expr {round($um * 200)}] }
 
 proc rect {layer x1 y1 x2 y2} {
