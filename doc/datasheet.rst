@@ -87,7 +87,7 @@ Every row below holds at that operating point.
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 57e7af5 with an
+The figures below come from one run of ``.ci/run`` on a clean clone of commit b65e62a with an
 empty HOME, in which every configuration ended SIGNOFF PASS. In every whole-macro bench
 bias_core, mirror_n, mirror_p, decap_n and decap_p are simulated as drawn and extracted
 (capacitance only) and the test path (test_mux, sense_res and the comparators) as its

@@ -256,7 +256,8 @@ Planted faults on drawn blocks
    as dummies in the matched row, which LVS drops, and signoff/bias_core.toml carries the
    fault as well. wilson_decap exchanges the two lines of decap_n at their pins, so NA
    carries the 1.8 pF unit. A first look at it, one stability run at tt in a patched copy,
-   gave the N loop 58.5 deg against the row's 60, with LVS still matching.
+   gave the N loop 58.5 deg against the row's 60, with LVS still matching, and the faults
+   check of CI found both faults caught by their rows.
 
 Antennas
    Magic's ``antennacheck`` (``extract all`` of the built GDS, then ``antennacheck``) was
@@ -401,7 +402,7 @@ model's own defaults are the tt fit, rounded, with every gain at 1.
 The bench prints the model's core current (``core_current_ua``), the fitted parameters, both
 sets of currents and ``iout_error_pct`` for each output, and the model against the transistors
 at 1.60 V, at VDD_DROP and with R_REF open and shorted, each output. The figures below come
-from the model bench of CI on commit 57e7af5, with bias_core, the mirrors and the decaps
+from the model bench of CI on commit b65e62a, with bias_core, the mirrors and the decaps
 extracted and the test path as schematic. The block decks use the same netlists.
 
 =======================================  ===============  ===============  ===============
@@ -419,7 +420,7 @@ model error, R_REF open or shorted       0.024 to 0.028 % 0.013 to 0.017 % 0.023
 startup_enable_us                        1.18             1.71             1.10
 startup_supply_us                        0                0                0
 sense resistors                          25.02 kOhm       28.03 kOhm       21.68 kOhm
-run time                                 42 s             48 s             41 s
+run time                                 56 s             44 s             45 s
 =======================================  ===============  ===============  ===============
 
 The comparisons at 1.60 V, at VDD_DROP and with R_REF open and shorted use points of the same
@@ -482,43 +483,45 @@ Node names taken for control variables
 CI time
 -------
 
-``.ci/run`` on a clean clone of commit 57e7af5 with an empty HOME took 936 s (15.6 minutes),
-with every configuration SIGNOFF PASS. ``make test`` builds the sheets, layouts and the
-cosimulation image, runs tests/run (119 cases passed, 12 s), then runs signoff/megmira.toml
-on seven cores beside the five drawn blocks, which run one after another on the eighth.
-Before this, the configurations ran one after another, and CI with only the mirrors drawn
-took 13 minutes.
+``.ci/run`` on a clean clone of commit b65e62a with an empty HOME took 1119 s (18.7 minutes),
+with every configuration SIGNOFF PASS. An earlier run on commit 57e7af5, whose circuits and
+layouts are the same, took 936 s (15.6 minutes) and printed the same figures, so the time
+of one run moves by about 20 % with the load of the machine. ``make test`` builds the
+sheets, layouts and the cosimulation image, runs tests/run (119 cases passed, about 12 s),
+then runs signoff/megmira.toml on seven cores beside the five drawn blocks, which run one
+after another on the eighth. Before this, the configurations ran one after another, and CI
+with only the mirrors drawn took 13 minutes.
 
 ==========================  ======  ===================================================
 Configuration               Time    Notes
 ==========================  ======  ===================================================
-megmira                     920 s   every bench at its corners, then the four faults
-                                    (108 s)
-bias_core                   35 s    with the fault core_m2_half
-decap_n                     7 s
-decap_p                     6 s
-mirror_n                    12 s    with the fault mirror_n_strap
-mirror_p                    44 s    Magic's full DRC takes 38 s of it
+megmira                     1104 s  every bench at its corners (987 s), then the four
+                                    faults (117 s)
+bias_core                   31 s    with the fault core_m2_half
+decap_n                     5 s
+decap_p                     7 s
+mirror_n                    11 s    with the fault mirror_n_strap
+mirror_p                    46 s    most of it Magic's full DRC
 ==========================  ======  ===================================================
 
-Each whole-macro bench at each corner, from the times of its run folder in that CI run
-(simulation only; the command benches from the first to the last file they wrote):
+Each whole-macro bench at each corner, from the times of its run folder in the run on
+b65e62a (simulation only; the command benches from the first to the last file they wrote):
 
 ==========================  ========================================================
 Bench                       Time
 ==========================  ========================================================
-selftest                    429 s (tt), 385 s (ss), 454 s (ff)
-ripple                      244 s, 262 s, 242 s
-startup                     37 to 49 s for each 10 us ramp, 82 to 90 s for each
+selftest                    516 s (tt), 505 s (ss), 590 s (ff)
+ripple                      276 s, 280 s, 295 s
+startup                     47 to 61 s for each 10 us ramp, 92 to 110 s for each
                             1 ms ramp (four cases a corner)
-mismatch                    11 to 15 s for each of the 50 samples at tt
-model                       42 s, 48 s, 41 s
-gm                          39 s, 36 s, 38 s
-main                        25 s, 26 s, 24 s
-rout                        20 s (ss, 100 C)
-power                       19 s (tt)
+mismatch                    11 to 20 s for each of the 50 samples at tt
+model                       56 s, 44 s, 45 s
+gm                          31 s, 33 s, 35 s
+main                        17 s, 20 s, 16 s
+rout                        26 s (ss, 100 C)
+power                       23 s (tt)
 stability                   2 s a corner
-flow                        106 s
+flow                        110 s
 logic                       about 1 s
 ==========================  ========================================================
 
@@ -748,7 +751,7 @@ Flow
                              tree is built; HOLD_SLACK_MARGIN 0.1 ns
    ========================  ===================================================================
 
-   The figures come from the flow bench of CI on commit 57e7af5 (106 s), read from its
+   The figures come from the flow bench of CI on commit b65e62a (110 s), read from its
    reports in build/flow/, on the routed layout timed with the parasitics that OpenRCX
    extracts in the flow's last step (one set of rules for both corners).
 

@@ -206,8 +206,8 @@ Once the specification was signed off, the landed layout, model, logic and docum
 reviewed again, and the plan for the work beyond the specification was read. The findings
 are numbered as in that review (Megmira design review, section "Review of the signed-off
 macro and of the work beyond the specification"). CI below means ``.ci/run`` on a clean
-clone of commit 57e7af5 with an empty HOME, which ended with every configuration SIGNOFF
-PASS in 15.6 minutes.
+clone of commit b65e62a with an empty HOME, which ended with every configuration SIGNOFF
+PASS in 18.7 minutes.
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,7 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 57e7af5 with an empty HOME, which took 15.6 minutes. All six configurations ended SIGNOFF PASS: signoff/megmira.toml with every row met and its four planted faults caught, and signoff/bias_core.toml, decap_n.toml, decap_p.toml, mirror_n.toml and mirror_p.toml. In the whole-macro rows, bias_core, mirror_n, mirror_p, decap_n and decap_p are simulated as drawn and extracted and the test path (test_mux, sense_res and the comparators) as its schematic, which the View column calls extracted (signoff's own table labels these rows "on the schematic", because some blocks are still schematic). The benches printed each of the eight outputs; a range gives the least and the greatest. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b65e62a with an empty HOME, which took 18.7 minutes. An earlier run on commit 57e7af5, whose circuits and layouts are the same, took 15.6 minutes and printed the same figures. All six configurations ended SIGNOFF PASS: signoff/megmira.toml with every row met and its four planted faults caught, and signoff/bias_core.toml, decap_n.toml, decap_p.toml, mirror_n.toml and mirror_p.toml. In the whole-macro rows, bias_core, mirror_n, mirror_p, decap_n and decap_p are simulated as drawn and extracted and the test path (test_mux, sense_res and the comparators) as its schematic, which the View column calls extracted (signoff's own table labels these rows "on the schematic", because some blocks are still schematic). The benches printed each of the eight outputs; a range gives the least and the greatest. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
 
 | Row | Limit | tt | ss | ff | View | Status |
 |---|---|---|---|---|---|---|
