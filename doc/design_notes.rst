@@ -486,7 +486,10 @@ CI time
 ``.ci/run`` on a clean clone of commit b65e62a with an empty HOME took 1119 s (18.7 minutes),
 with every configuration SIGNOFF PASS. An earlier run on commit 57e7af5, whose circuits and
 layouts are the same, took 936 s (15.6 minutes) and printed the same figures, so the time
-of one run moves by about 20 % with the load of the machine. ``make test`` builds the
+of one run moves by about 20 % with the load of the machine. A third run, on a clone of
+commit 2fb4292 (documents only since b65e62a) in a temporary folder with nothing beside it,
+took 973 s and printed the same figures. There every configuration's lock check was not
+applicable, because no locked limits lie beside such a clone. ``make test`` builds the
 sheets, layouts and the cosimulation image, runs tests/run (119 cases passed, about 12 s),
 then runs signoff/megmira.toml on seven cores beside the five drawn blocks, which run one
 after another on the eighth. Before this, the configurations ran one after another, and CI
