@@ -1,6 +1,6 @@
 CELLS := bias_core mirror_n mirror_p decap_n decap_p test_mux sense_res comparator_p comparator_n
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-REFERENCES := build/xschem/decap_n_reference.spice build/xschem/decap_p_reference.spice
+REFERENCES := build/xschem/decap_n_reference.spice build/xschem/decap_p_reference.spice build/xschem/sense_res_reference.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
