@@ -22,6 +22,7 @@ module megmira_seq (
 
   localparam int SLOT = 12;
   localparam int SAMPLE = SLOT - 2;
+  localparam int SETTLE = 3;
 
   typedef enum logic [2:0] {START, RUN, SHIFT, DONE, MANUAL} state_t;
 
@@ -141,6 +142,31 @@ module megmira_seq (
     want_snspad_src = manual && !route && select >= 3'd4;
   end
 
+  // a sense node meets an output only after it has rested on the pad for
+  // SETTLE cycles with no output on it, long enough for the pad's charge to
+  // leave through the sense resistor; on leaving, the pad stays SETTLE cycles
+  logic [1:0] pad_age_snk, pad_age_src, free_age_snk, free_age_src;
+  logic       settled_snk, settled_src, hold_snk, hold_src;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      pad_age_snk <= '0;
+      pad_age_src <= '0;
+      free_age_snk <= 2'(SETTLE - 1);
+      free_age_src <= 2'(SETTLE - 1);
+    end else begin
+      pad_age_snk <= !snspad_snk ? '0 : pad_age_snk == 2'(SETTLE - 1) ? pad_age_snk : pad_age_snk + 2'd1;
+      pad_age_src <= !snspad_src ? '0 : pad_age_src == 2'(SETTLE - 1) ? pad_age_src : pad_age_src + 2'd1;
+      free_age_snk <= |senseg[3:0] ? '0 : free_age_snk == 2'(SETTLE - 1) ? free_age_snk : free_age_snk + 2'd1;
+      free_age_src <= |senseg[7:4] ? '0 : free_age_src == 2'(SETTLE - 1) ? free_age_src : free_age_src + 2'd1;
+    end
+  end
+
+  assign settled_snk = snspad_snk && pad_age_snk == 2'(SETTLE - 1) && free_age_snk == 2'(SETTLE - 1);
+  assign settled_src = snspad_src && pad_age_src == 2'(SETTLE - 1) && free_age_src == 2'(SETTLE - 1);
+  assign hold_snk = |senseg[3:0] || free_age_snk != 2'(SETTLE - 1);
+  assign hold_src = |senseg[7:4] || free_age_src != 2'(SETTLE - 1);
+
   // shared nodes take one output at a time: a new request waits
   // until the previous output has left the pad or the sense node
   logic [7:0] grant_pad, grant_sense;
@@ -150,7 +176,7 @@ module megmira_seq (
     for (int k = 0; k < 8; k++) begin
       logic pad_busy, sense_busy;
       pad_busy = snspad_snk | snspad_src;
-      sense_busy = 1'b0;
+      sense_busy = k < 4 ? !settled_snk : !settled_src;
       for (int j = 0; j < 8; j++) begin
         if (j != k) begin
           pad_busy |= padg[j];
@@ -158,10 +184,10 @@ module megmira_seq (
         end
       end
       grant_pad[k] = want_pad[k] & ~pad_busy;
-      grant_sense[k] = want_sense[k] & ~sense_busy;
+      grant_sense[k] = want_sense[k] & (senseg[k] | ~sense_busy);
     end
-    grant_snspad_snk = want_snspad_snk & ~|padg & ~snspad_src;
-    grant_snspad_src = want_snspad_src & ~|padg & ~snspad_snk;
+    grant_snspad_snk = (want_snspad_snk & ~|padg & ~snspad_src) | (snspad_snk & hold_snk);
+    grant_snspad_src = (want_snspad_src & ~|padg & ~snspad_snk) | (snspad_src & hold_src);
     want_lane = ~(grant_pad | grant_sense);
   end
 

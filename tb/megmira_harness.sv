@@ -155,6 +155,49 @@ module megmira_harness #(
     end
   end
 
+  // manual sense order: the pad-to-sense gate of a polarity closes three
+  // cycles ahead of any sense gate of that polarity and opens three cycles
+  // after the last one, whose node has then rested three cycles with no output
+  int         sense_entries = 0;
+  int         out_of_order = 0;
+  int         pad_cycles [2] = '{0, 0};
+  int         free_cycles [2] = '{99, 99};
+  logic [1:0] pad_before = 2'b00;
+  logic [7:0] sense_before = '0;
+
+  always @(negedge clk) begin
+    if (watching && rst_n === 1'b1) begin
+      logic [1:0] pad_now;
+      pad_now = {snspad_src, snspad_snk};
+      for (int side = 0; side < 2; side++) begin
+        logic [3:0] now, was;
+        now = side ? senseg[7:4] : senseg[3:0];
+        was = side ? sense_before[7:4] : sense_before[3:0];
+        pad_cycles[side] = pad_now[side] === 1'b1 ? pad_cycles[side] + 1 : 0;
+        if ((now & ~was) != 4'd0 && !testing) begin
+          sense_entries++;
+          if (pad_cycles[side] < 4 || free_cycles[side] < 3) begin
+            out_of_order++;
+            $display("  %m: sense gate %b after %0d cycles on the pad and %0d free at %0t",
+                     senseg, pad_cycles[side] - 1, free_cycles[side], $time);
+          end
+        end
+        if (pad_before[side] === 1'b1 && pad_now[side] !== 1'b1 && free_cycles[side] < 3) begin
+          out_of_order++;
+          $display("  %m: pad-to-sense gate %0d left %0d cycles after its last output at %0t",
+                   side, free_cycles[side], $time);
+        end
+        free_cycles[side] = now != 4'd0 ? 0 : free_cycles[side] + 1;
+      end
+      pad_before = pad_now;
+      sense_before = senseg;
+    end else begin
+      pad_before = 2'b00;
+      sense_before = '0;
+      free_cycles = '{99, 99};
+    end
+  end
+
   task automatic wait_cycles(int count);
     repeat (count) @(negedge clk);
   endtask

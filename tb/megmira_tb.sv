@@ -3,7 +3,7 @@
 module megmira_tb;
   import checks::*;
 
-  localparam int PLANNED = 17;
+  localparam int PLANNED = 18;
   localparam int DONE_CYCLES = 107;
   localparam real I_NOMINAL = 20e-6;
 
@@ -212,6 +212,8 @@ module megmira_tb;
     check("make before break: no gate opens on the edge that closes the other",
           nominal.broken + failing.broken + override.broken == 0
           && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100);
+    check("sense order: pad-to-sense gate three cycles ahead of the sense gate, and after it on leaving",
+          nominal.out_of_order + override.out_of_order == 0 && nominal.sense_entries >= 16);
     check("make before break: no two outputs on one shared node",
           nominal.shared + failing.shared + override.shared == 0
           && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100);
