@@ -1,4 +1,4 @@
-CELLS := bias_core mirror_n mirror_p decap_n decap_p test_mux sense_res comparator_p comparator_n
+CELLS := bias_core mirror_n mirror_p decap_n decap_p test_mux sense_res comparator_p comparator_n ref_check
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 REFERENCES := build/xschem/decap_n_reference.spice build/xschem/decap_p_reference.spice build/xschem/sense_res_reference.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
