@@ -264,6 +264,41 @@ def fit_reference(text):
     return parameters, residual
 
 
+def reference_ratio(parameters, ohm):
+    """the model's sink current over its nominal at R_REF = ohm, held between open and shorted"""
+    follow = (parameters["R_REF_NOM"] / ohm) ** parameters["RREF_EXP"]
+    return min(max(follow, parameters["RREF_OPEN_SNK"]), parameters["RREF_SHORT_SNK"])
+
+
+def fit_ref_check(text, parameters, supply, celsius):
+    """I_REF_LOW and I_REF_HIGH: the model's core current at the R_REF where the transistors'
+    REF_OK falls, towards open and towards shorted, so the model switches where they do"""
+    edges = [line[0] for line in lines_of(figures(text, ["ref_ok_edge"]), "ref_ok_edge", 2, 1)]
+    opened, shorted = edges
+    if not (shorted < R_REF_RANGE[0] and R_REF_RANGE[1] < opened):
+        raise BenchError("REF_OK falls inside the R_REF range (%g and %g Ohm)" % (shorted, opened))
+    current = core_current(parameters, supply, celsius)
+    return {"I_REF_LOW": current * reference_ratio(parameters, opened),
+            "I_REF_HIGH": current * reference_ratio(parameters, shorted)}, (opened, shorted)
+
+
+def ref_ok_points(text):
+    """R_REF and the transistors' REF_OK, 0 or 1, from lines 'ref_ok_point = ohm level'"""
+    points = {}
+    for ohm, level in lines_of(figures(text, ["ref_ok_point"]), "ref_ok_point", 7, 2):
+        if level not in (0.0, 1.0) or ohm in points:
+            raise BenchError("ref_ok_point: unreadable point at %g Ohm" % ohm)
+        points[ohm] = int(level)
+    return points
+
+
+def model_ref_ok(text):
+    levels = [line[0] for line in figures(text, ["ref_ok"])["ref_ok"]]
+    if len(levels) != 1 or levels[0] not in (0.0, 1.0):
+        raise BenchError("model REF_OK unreadable: %s" % levels)
+    return int(levels[0])
+
+
 def fit_sense(text):
     """R = R_SENSE (1 + R_SENSE_TC dT + R_SENSE_TC2 dT^2) for each resistor"""
     found = figures(text, ["sense_point"])
@@ -429,6 +464,8 @@ def run_bench():
     reference, reference_residual = fit_reference(outputs_text)
 
     parameters = dict(core_parameters, **gains, **low, **reference, **startup, **sense)
+    check, edges = fit_ref_check(outputs_text, parameters, bench.vdd, bench.temp)
+    parameters.update(check)
     model_text = bench.model(parameters)
     transistor_text = bench.spice("macro", ROOT / "benches/main.sp")
     differences = errors(model_text, transistor_text)
@@ -439,8 +476,18 @@ def run_bench():
     dropout_errors = errors_against(bench.model(parameters, "model_dropout", vdd=dropout),
                                     currents_at(outputs_text, "supply_point", dropout))
     swept = dict(output_points(outputs_text, "rref_point"))
-    open_errors = errors_against(bench.model(parameters, "model_rref_open", r_ref=R_REF_OPEN), swept[R_REF_OPEN])
-    short_errors = errors_against(bench.model(parameters, "model_rref_short", r_ref=R_REF_SHORT), swept[R_REF_SHORT])
+    open_text = bench.model(parameters, "model_rref_open", r_ref=R_REF_OPEN)
+    short_text = bench.model(parameters, "model_rref_short", r_ref=R_REF_SHORT)
+    open_errors = errors_against(open_text, swept[R_REF_OPEN])
+    short_errors = errors_against(short_text, swept[R_REF_SHORT])
+
+    # REF_OK of the model against the transistors at every R_REF of the sweep
+    mismatches = 0
+    for ohm, level in sorted(ref_ok_points(outputs_text).items()):
+        name = "model_ref_ok_%d" % round(ohm)
+        known = {R_REF_NOM: model_text, R_REF_OPEN: open_text, R_REF_SHORT: short_text}
+        text = known[ohm] if ohm in known else bench.model(parameters, name, r_ref=ohm)
+        mismatches += model_ref_ok(text) != level
 
     print("core_current_ua = %.6g" % (parameters["I_CORE"] * 1e6))
     print("core_fit_residual_pct = %.4g" % residual)
@@ -454,6 +501,11 @@ def run_bench():
     print("low_supply_fit_residual_pct = %.4g" % low_residual)
     print("rref_exponent = %.4g" % parameters["RREF_EXP"])
     print("rref_fit_residual_pct = %.4g" % reference_residual)
+    print("ref_ok_open_kohm = %.4g" % (edges[0] / 1e3))
+    print("ref_ok_short_kohm = %.4g" % (edges[1] / 1e3))
+    print("ref_ok_low_ua = %.4g" % (parameters["I_REF_LOW"] * 1e6))
+    print("ref_ok_high_ua = %.4g" % (parameters["I_REF_HIGH"] * 1e6))
+    print("ref_ok_mismatches = %d" % mismatches)
     for value in currents(model_text):
         print("model_iout_ua = %.6g" % value)
     for value in currents(transistor_text):

@@ -31,7 +31,9 @@ module megmira_model #(
     parameter real R_SENSE_SRC_TC2 = 1.2e-6,        // 1/C^2
     parameter real R_SENSE_SNK = 25e3,              // Ohm at TEMP_NOM, to VDD
     parameter real R_SENSE_SNK_TC = 5.0e-4,         // 1/C
-    parameter real R_SENSE_SNK_TC2 = 1.2e-6         // 1/C^2
+    parameter real R_SENSE_SNK_TC2 = 1.2e-6,        // 1/C^2
+    parameter real I_REF_LOW = 10e-6,               // A, core current under which REF_OK falls (R_REF open)
+    parameter real I_REF_HIGH = 40e-6               // A, core current over which REF_OK falls (R_REF shorted)
 ) (
     input  real        vdd,            // V
     input  real        temp,           // C
@@ -47,7 +49,8 @@ module megmira_model #(
     output real        i_pad,          // A, current of the output routed to TEST_PAD, positive, 0 when none
     output real        v_pad,          // V, the sense node on TEST_PAD while snspad_snk or snspad_src conducts, 0 otherwise
     output real        v_sense_snk, v_sense_src,                         // V
-    output logic       cmp_src_lo, cmp_src_hi, cmp_snk_lo, cmp_snk_hi    // 1 when the sense node is above that threshold
+    output logic       cmp_src_lo, cmp_src_hi, cmp_snk_lo, cmp_snk_hi,   // 1 when the sense node is above that threshold
+    output logic       ref_ok          // 1 while the core current lies inside the reference check's window
 );
 
   // start-up
@@ -232,6 +235,16 @@ module megmira_model #(
       v_sense_src = clamp(r_src * src_sense_current, 0.0, vdd);
     end
     v_pad = snspad_snk === 1'b1 ? v_sense_snk : snspad_src === 1'b1 ? v_sense_src : 0.0;
+  end
+
+  // reference check
+  // the detector compares the core current itself, before the mirrors' gains,
+  // and switches at once: the transistors take at most 0.4 us
+  real core_now;
+
+  always @* begin
+    core_now = running ? core_current(vdd, temp) * reference(1'b1, r_ref) : 0.0;
+    ref_ok = core_now >= I_REF_LOW && core_now <= I_REF_HIGH;
   end
 
   // window comparators

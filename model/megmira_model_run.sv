@@ -28,7 +28,9 @@ module megmira_model_run #(
     parameter real R_SENSE_SRC_TC2 = 0.0,
     parameter real R_SENSE_SNK = 25e3,
     parameter real R_SENSE_SNK_TC = 0.0,
-    parameter real R_SENSE_SNK_TC2 = 0.0
+    parameter real R_SENSE_SNK_TC2 = 0.0,
+    parameter real I_REF_LOW = 0.0,
+    parameter real I_REF_HIGH = 1.0
 );
 
   real        vdd = 0.0;
@@ -41,7 +43,7 @@ module megmira_model_run #(
   real        vth_src_lo = 0.0, vth_src_hi = 0.0, vth_snk_lo = 0.0, vth_snk_hi = 0.0;
   real        i_lane[8];
   real        i_pad, v_pad, v_sense_snk, v_sense_src;
-  logic       cmp_src_lo, cmp_src_hi, cmp_snk_lo, cmp_snk_hi;
+  logic       cmp_src_lo, cmp_src_hi, cmp_snk_lo, cmp_snk_hi, ref_ok;
 
   megmira_model #(
       .I_CORE(I_CORE),
@@ -55,7 +57,8 @@ module megmira_model_run #(
       .RREF_SHORT_SNK(RREF_SHORT_SNK), .RREF_SHORT_SRC(RREF_SHORT_SRC),
       .T_START_SUPPLY(T_START_SUPPLY), .T_START_EN(T_START_EN),
       .R_SENSE_SRC(R_SENSE_SRC), .R_SENSE_SRC_TC(R_SENSE_SRC_TC), .R_SENSE_SRC_TC2(R_SENSE_SRC_TC2),
-      .R_SENSE_SNK(R_SENSE_SNK), .R_SENSE_SNK_TC(R_SENSE_SNK_TC), .R_SENSE_SNK_TC2(R_SENSE_SNK_TC2)
+      .R_SENSE_SNK(R_SENSE_SNK), .R_SENSE_SNK_TC(R_SENSE_SNK_TC), .R_SENSE_SNK_TC2(R_SENSE_SNK_TC2),
+      .I_REF_LOW(I_REF_LOW), .I_REF_HIGH(I_REF_HIGH)
   ) model (
       .vdd(vdd), .temp(temp), .r_ref(r_ref), .en(en),
       .lane(lane), .padg(padg), .senseg(senseg),
@@ -66,7 +69,7 @@ module megmira_model_run #(
       .i_lane4(i_lane[4]), .i_lane5(i_lane[5]), .i_lane6(i_lane[6]), .i_lane7(i_lane[7]),
       .i_pad(i_pad), .v_pad(v_pad), .v_sense_snk(v_sense_snk), .v_sense_src(v_sense_src),
       .cmp_src_lo(cmp_src_lo), .cmp_src_hi(cmp_src_hi),
-      .cmp_snk_lo(cmp_snk_lo), .cmp_snk_hi(cmp_snk_hi)
+      .cmp_snk_lo(cmp_snk_lo), .cmp_snk_hi(cmp_snk_hi), .ref_ok(ref_ok)
   );
 
   // normal mode as in the main bench: a 2 us supply ramp with EN on the
@@ -80,6 +83,7 @@ module megmira_model_run #(
     vdd = VDD;
     #18010;
     for (int k = 0; k < 8; k++) $display("iout_ua = %.9g", i_lane[k] * 1e6);
+    $display("ref_ok = %0d", ref_ok);
     $finish;
   end
 

@@ -50,6 +50,16 @@ def results(stage, sections):
     if stage == "reference":
         parameters, residual = extract.fit_reference(sections["outputs"])
         return dict({k: [v] for k, v in parameters.items()}, residual_pct=[residual])
+    if stage == "ref_check":
+        given = {name: values[0][0] for name, values in extract.figures(
+            sections["parameters"], ["I_CORE", "SUPPLY_COEF", "TEMP_COEF", "TEMP_COEF2", "SUPPLY_TEMP_COEF",
+                                     "R_REF_NOM", "RREF_EXP", "RREF_OPEN_SNK", "RREF_SHORT_SNK",
+                                     "supply", "celsius"]).items()}
+        check, edges = extract.fit_ref_check(sections["outputs"], given, given["supply"], given["celsius"])
+        return dict({k: [v] for k, v in check.items()}, edges=list(edges))
+    if stage == "ref_ok_points":
+        points = extract.ref_ok_points(sections["outputs"])
+        return {"levels": [points[ohm] for ohm in sorted(points)]}
     if stage == "error":
         return {"iout_error_pct": extract.errors(sections["model"], sections["transistors"])}
     raise ValueError("unknown stage %s" % stage)
