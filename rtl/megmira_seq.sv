@@ -23,6 +23,7 @@ module megmira_seq (
   localparam int SLOT = 12;
   localparam int SAMPLE = SLOT - 2;
   localparam int SETTLE = 3;
+  localparam int OVERLAP = 4;
 
   typedef enum logic [2:0] {START, RUN, SHIFT, DONE, MANUAL} state_t;
 
@@ -191,15 +192,33 @@ module megmira_seq (
     want_lane = ~(grant_pad | grant_sense);
   end
 
-  // make before break: a gate opens only while another gate of the
-  // same output has already been closed for a cycle and stays closed
+  // make before break: a gate opens only while another gate of the same
+  // output has been closed for OVERLAP cycles and stays closed. the switches
+  // take up to about 0.4 us to turn fully on at the slow corner, so a manual
+  // change holds both paths that long
   logic [7:0] manual_lane, manual_pad, manual_sense;
+  logic [7:0] lane_next, padg_next, senseg_next;
+  logic       snspad_snk_next, snspad_src_next;
+  logic [7:0][1:0] steady;
+  logic [7:0] held;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      steady <= '0;
+    end else begin
+      for (int k = 0; k < 8; k++) begin
+        if ({lane_next[k], padg_next[k], senseg_next[k]} != {lane[k], padg[k], senseg[k]}) steady[k] <= '0;
+        else if (steady[k] != 2'(OVERLAP - 1)) steady[k] <= steady[k] + 2'd1;
+      end
+    end
+  end
 
   always_comb begin
     for (int k = 0; k < 8; k++) begin
-      manual_lane[k] = want_lane[k] | (lane[k] & ~((padg[k] & grant_pad[k]) | (senseg[k] & grant_sense[k])));
-      manual_pad[k] = grant_pad[k] | (padg[k] & ~((lane[k] & want_lane[k]) | (senseg[k] & grant_sense[k])));
-      manual_sense[k] = grant_sense[k] | (senseg[k] & ~((lane[k] & want_lane[k]) | (padg[k] & grant_pad[k])));
+      held[k] = steady[k] == 2'(OVERLAP - 1);
+      manual_lane[k] = want_lane[k] | (lane[k] & ~(held[k] & ((padg[k] & grant_pad[k]) | (senseg[k] & grant_sense[k]))));
+      manual_pad[k] = grant_pad[k] | (padg[k] & ~(held[k] & ((lane[k] & want_lane[k]) | (senseg[k] & grant_sense[k]))));
+      manual_sense[k] = grant_sense[k] | (senseg[k] & ~(held[k] & ((lane[k] & want_lane[k]) | (padg[k] & grant_pad[k]))));
     end
   end
 
@@ -220,6 +239,22 @@ module megmira_seq (
 
   assign bist_active = state_next == RUN || state_next == SHIFT;
 
+  always_comb begin
+    if (bist_active) begin
+      lane_next = bist_lane;
+      padg_next = '0;
+      senseg_next = bist_sense;
+      snspad_snk_next = 1'b0;
+      snspad_src_next = 1'b0;
+    end else begin
+      lane_next = manual_lane;
+      padg_next = manual_pad;
+      senseg_next = manual_sense;
+      snspad_snk_next = grant_snspad_snk;
+      snspad_src_next = grant_snspad_src;
+    end
+  end
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       lane <= '1;
@@ -227,18 +262,12 @@ module megmira_seq (
       senseg <= '0;
       snspad_snk <= 1'b0;
       snspad_src <= 1'b0;
-    end else if (bist_active) begin
-      lane <= bist_lane;
-      padg <= '0;
-      senseg <= bist_sense;
-      snspad_snk <= 1'b0;
-      snspad_src <= 1'b0;
     end else begin
-      lane <= manual_lane;
-      padg <= manual_pad;
-      senseg <= manual_sense;
-      snspad_snk <= grant_snspad_snk;
-      snspad_src <= grant_snspad_src;
+      lane <= lane_next;
+      padg <= padg_next;
+      senseg <= senseg_next;
+      snspad_snk <= snspad_snk_next;
+      snspad_src <= snspad_src_next;
     end
   end
 

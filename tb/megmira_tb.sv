@@ -128,11 +128,11 @@ module megmira_tb;
   task automatic latency();
     nominal.test_route = 1'b1;
     nominal.test_sel = 3'd0;
-    nominal.wait_cycles(12);
+    nominal.wait_cycles(20);
     nominal.test_sel = 3'd5;
     pad_latency = 0;
     lane_latency = 0;
-    for (int edge_count = 1; edge_count <= 12; edge_count++) begin
+    for (int edge_count = 1; edge_count <= 20; edge_count++) begin
       nominal.wait_cycles(1);
       if (pad_latency == 0 && nominal.padg[5] === 1'b1) pad_latency = edge_count;
       if (lane_latency == 0 && nominal.lane[0] === 1'b1) lane_latency = edge_count;
