@@ -42,8 +42,16 @@ rsrc SRC PIN 1k
 cpin PIN 0 2p
 .ends vth_src
 
-* tester pin on test_pad, open: pad capacitance and leakage
-.subckt pad_open PIN
+* tester pin on test_pad: pad capacitance, then 50 ohm to the tester's own 2 pf, which
+* forces level while force is high and is otherwise high impedance; both controls rest
+* low through 1 gohm, so a bench that leaves them open gets an idle tester
+.subckt pad_tester PIN FORCE LEVEL
 cpad PIN 0 2p
-rleak PIN 0 100meg
-.ends pad_open
+rsrc PIN T 50
+ctester T 0 2p
+rleak T 0 100meg
+sforce T LEVEL FORCE 0 tester_relay
+rforce FORCE 0 1g
+rlevel LEVEL 0 1g
+.model tester_relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.ends pad_tester

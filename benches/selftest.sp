@@ -1,4 +1,4 @@
-megmira selftest: sense voltages read at the test pad, then the self-test with good and failing windows
+megmira selftest: sense voltages and output currents read at the test pad, then the self-test with good and failing windows
 
 .include normal.inc
 
@@ -7,22 +7,34 @@ vsup vsup 0 pwl(0 0 2u {vdd})
 * tester drives, 10 MHz clock
 ven en_s vsup 0
 vclk clk_s 0 pulse(0 {vdd} 3u 1n 1n 49n 100n)
-vbist bist_s 0 pwl(0 0 15.6u 0 15.601u {vdd})
-vten ten_s 0 {vdd}
+vbist bist_s 0 pwl(0 0 22.6u 0 22.601u {vdd})
+
+* manual mode: sink 0 then source 0 to their sense nodes, source 0 then sink 0 to the
+* pad; each output leaves the pad through TEST_EN while the tester still forces its lane
+* voltage. TEST_EN rises again during each self-test, which overrides it until BIST_DONE,
+* so source 0 goes to its sense node after BIST_DONE, and falls a microsecond before the
+* next reset, so that no output is selected when reset strikes
+vten ten_s 0 pwl(0 {vdd} 17u {vdd} 17.001u 0 18.6u 0 18.601u {vdd} 20.6u {vdd} 20.601u 0
++ 23.7u 0 23.701u {vdd} 36u {vdd} 36.001u 0 37.7u 0 37.701u {vdd} 50u {vdd} 50.001u 0 51.7u 0 51.701u {vdd}
++ 64u {vdd} 64.001u 0 65.7u 0 65.701u {vdd} 78u {vdd} 78.001u 0 79.7u 0 79.701u {vdd} 92u {vdd} 92.001u 0 93.7u 0 93.701u {vdd})
 vts0 ts0_s 0 0
 vts1 ts1_s 0 0
-vts2 ts2_s 0 pwl(0 0 10u 0 10.001u {vdd})
-vtr tr_s 0 0
+vts2 ts2_s 0 pwl(0 0 10u 0 10.001u {vdd} 18.6u {vdd} 18.601u 0 22u 0 22.001u {vdd})
+vtr tr_s 0 pwl(0 0 15u 0 15.001u {vdd} 22u {vdd} 22.001u 0)
+
+* tester on test_pad, forcing from just before each pad request until its output has left
+vpadforce pad_force 0 pwl(0 0 15u 0 15.001u 1 18.3u 1 18.301u 0 18.5u 0 18.501u 1 21.9u 1 21.901u 0)
+vpadlevel pad_level 0 0
 
 * reset released in the low half of a clock cycle, once for the manual
 * readings and once for each self-test run
 vrst rst_s 0 pwl(0 0 5.075u 0 5.076u {vdd}
-+ 16u {vdd} 16.001u 0 16.575u 0 16.576u {vdd}
-+ 30u {vdd} 30.001u 0 30.575u 0 30.576u {vdd}
-+ 44u {vdd} 44.001u 0 44.575u 0 44.576u {vdd}
-+ 58u {vdd} 58.001u 0 58.575u 0 58.576u {vdd}
-+ 72u {vdd} 72.001u 0 72.575u 0 72.576u {vdd}
-+ 86u {vdd} 86.001u 0 86.575u 0 86.576u {vdd})
++ 23u {vdd} 23.001u 0 23.575u 0 23.576u {vdd}
++ 37u {vdd} 37.001u 0 37.575u 0 37.576u {vdd}
++ 51u {vdd} 51.001u 0 51.575u 0 51.576u {vdd}
++ 65u {vdd} 65.001u 0 65.575u 0 65.576u {vdd}
++ 79u {vdd} 79.001u 0 79.575u 0 79.576u {vdd}
++ 93u {vdd} 93.001u 0 93.575u 0 93.576u {vdd})
 
 * tester thresholds, set in .control from the readings
 vsl vsl_s 0 0.9
@@ -37,14 +49,29 @@ ifsrc xdut.xana.src1 0 0
 .control
 set num_threads=1
 save v(vdd) v(test_pad) v(rst_n) v(bist_so) v(bist_done)
++ v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isrc0) v(isrc1) v(isrc2) v(isrc3)
++ v(xls0.l) v(xls1.l) v(xls2.l) v(xls3.l) v(xlr0.l) v(xlr1.l) v(xlr2.l) v(xlr3.l)
++ v(xdut.lane0) v(xdut.lane1) v(xdut.lane2) v(xdut.lane3) v(xdut.lane4) v(xdut.lane5) v(xdut.lane6) v(xdut.lane7)
++ v(xdut.padg0) v(xdut.padg1) v(xdut.padg2) v(xdut.padg3) v(xdut.padg4) v(xdut.padg5) v(xdut.padg6) v(xdut.padg7)
++ v(xdut.senseg0) v(xdut.senseg1) v(xdut.senseg2) v(xdut.senseg3) v(xdut.senseg4) v(xdut.senseg5) v(xdut.senseg6) v(xdut.senseg7)
 
-stop when time = 15.5u
-stop when time = 29.5u
-stop when time = 43.5u
-stop when time = 57.5u
-stop when time = 71.5u
-stop when time = 85.5u
-tran 5n 99u
+stop when time = 15u
+stop when time = 18.4u
+stop when time = 22.5u
+stop when time = 36.5u
+stop when time = 50.5u
+stop when time = 64.5u
+stop when time = 78.5u
+stop when time = 92.5u
+tran 5n 106u
+
+* the tester forces each output's own lane voltage, read before the first request
+meas tran level_src avg v(isrc0) from=4.5u to=5u
+meas tran level_snk avg v(isnk0) from=4.5u to=5u
+alter vpadlevel dc = $&level_src
+resume
+alter vpadlevel dc = $&level_snk
+resume
 
 * manual readings, sink then source
 meas tran supply avg v(vdd) from=9u to=10u
@@ -108,7 +135,7 @@ let half = supply / 2
 let period = 100n
 let run = 0
 while run < 6
-  let tstart = 16.2u + 14u * run
+  let tstart = 23.2u + 14u * run
   source benches/measure/word.ngs
   let word[run] = bits
   if run = 0
@@ -130,6 +157,21 @@ echo "word_snk_below = $&word_snk_below"
 echo "word_src_above = $&word_src_above"
 echo "word_src_below = $&word_src_below"
 echo "word_fault = $&word_fault"
+
+* unselected outputs against their quiet values, up to the run with fault currents
+let half = supply / 2
+let k = 0
+while k < 4
+  let i_snk{$&k} = (v(xls{$&k}.l) - v(isnk{$&k})) / 1k
+  let i_src{$&k} = (v(isrc{$&k}) - v(xlr{$&k}.l)) / 1k
+  let k = k + 1
+end
+let k = 0
+while k < 8
+  let sel{$&k} = (v(xdut.padg{$&k}) gt half) + (v(xdut.senseg{$&k}) gt half) + (v(xdut.lane{$&k}) lt half) gt 0
+  let k = k + 1
+end
+write glitch.raw i_snk0 i_snk1 i_snk2 i_snk3 i_src0 i_src1 i_src2 i_src3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 
 * pass count of the nominal word, zero unless every failing run fails exactly as planned
 source benches/measure/pass.ngs

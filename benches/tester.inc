@@ -8,10 +8,10 @@ rsup vsup vdd 1
 
 xdut vdd 0 rref isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 test_pad
 + vth_src_lo vth_src_hi vth_snk_lo vth_snk_hi en clk rst_n bist_en
-+ test_en test_sel0 test_sel1 test_sel2 test_route bist_done bist_so megmira
++ test_en test_sel0 test_sel1 test_sel2 test_route bist_done bist_so ref_ok megmira
 
 xrref rref vdd 0 rref_board
-xpad test_pad pad_open
+xpad test_pad pad_force pad_level pad_tester
 
 * thresholds from the tester
 xvsl vsl_s vth_src_lo vth_src
@@ -31,3 +31,4 @@ xdts2 ts2_s test_sel2 vdd 0 drive
 xdtr tr_s test_route vdd 0 drive
 cbd bist_done 0 1f
 cbs bist_so 0 1f
+cro ref_ok 0 1f
