@@ -65,7 +65,7 @@ while k < 6
   alterparam open_on = $&openvalue
   alterparam short_on = $&shortvalue
   reset
-  tran 5n 25u 0 20n
+  tran 5n 25u 0 5n
 
   * a failed measure keeps its old value, so start from values that fail the rows
   let okend = 0
@@ -137,14 +137,15 @@ while k < 6
   let k = k + 1
 end
 
-* thresholds: sweep the board resistor with EN held high
+* thresholds: sweep the board resistor with EN held high; the sweep runs to 40 kOhm, so a lower
+* threshold that has fallen far still gives a figure rather than a failed measure
 alterparam r_ref = 1e9
 alterparam open_on = 1
 alterparam short_on = 0
 alterparam supply_start = $&vsupply
 alterparam en_start = $&vsupply
 reset
-dc rrun 1.2k 10k 20
+dc rrun 1.2k 40k 50
 let r_high = 0
 let r_low = 0
 let i_high = 0
