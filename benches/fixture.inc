@@ -43,14 +43,18 @@ cpin PIN 0 2p
 .ends vth_src
 
 * tester pin on test_pad: pad capacitance, then 50 ohm to the tester's own 2 pf, which
-* forces level while force is high and is otherwise high impedance; both controls rest
-* low through 1 gohm, so a bench that leaves them open gets an idle tester
+* forces level while force is high and is otherwise high impedance; the forced level
+* settles with a time constant of 0.2 us. both controls rest low through 1 gohm, so a
+* bench that leaves them open gets an idle tester
 .subckt pad_tester PIN FORCE LEVEL
 cpad PIN 0 2p
 rsrc PIN T 50
 ctester T 0 2p
 rleak T 0 100meg
-sforce T LEVEL FORCE 0 tester_relay
+sforce T DRIVE FORCE 0 tester_relay
+rsettle LEVEL SETTLED 20k
+csettle SETTLED 0 10p
+edrive DRIVE 0 SETTLED 0 1
 rforce FORCE 0 1g
 rlevel LEVEL 0 1g
 .model tester_relay sw vt=0.5 vh=0.1 ron=1 roff=1e12

@@ -22,8 +22,9 @@ vts1 ts1_s 0 0
 vts2 ts2_s 0 pwl(0 0 10u 0 10.001u {vdd} 18.6u {vdd} 18.601u 0 22u 0 22.001u {vdd})
 vtr tr_s 0 pwl(0 0 15u 0 15.001u {vdd} 22u {vdd} 22.001u 0)
 
-* tester on test_pad, forcing from just before each pad request until its output has left
-vpadforce pad_force 0 pwl(0 0 15u 0 15.001u 1 18.3u 1 18.301u 0 18.5u 0 18.501u 1 21.9u 1 21.901u 0)
+* tester on test_pad, forcing from just before the first pad request until the last output
+* has left, its level moved between the two while no output is on the pad
+vpadforce pad_force 0 pwl(0 0 15u 0 15.001u 1 21.9u 1 21.901u 0)
 vpadlevel pad_level 0 0
 
 * reset released in the low half of a clock cycle, once for the manual
@@ -55,7 +56,7 @@ save v(vdd) v(test_pad) v(rst_n) v(bist_so) v(bist_done)
 + v(xdut.padg0) v(xdut.padg1) v(xdut.padg2) v(xdut.padg3) v(xdut.padg4) v(xdut.padg5) v(xdut.padg6) v(xdut.padg7)
 + v(xdut.senseg0) v(xdut.senseg1) v(xdut.senseg2) v(xdut.senseg3) v(xdut.senseg4) v(xdut.senseg5) v(xdut.senseg6) v(xdut.senseg7)
 
-stop when time = 15u
+stop when time = 6u
 stop when time = 18.4u
 stop when time = 22.5u
 stop when time = 36.5u

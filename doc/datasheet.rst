@@ -27,7 +27,14 @@ The test path contains three transmission gates for each output (lane, test pad 
 two 25 kOhm res_high_po sense resistors (SENSE_SRC to VSS for the sources, SENSE_SNK to VDD
 for the sinks) and two window comparators. Each window is a pair of five-transistor
 comparators, PMOS-input on SENSE_SRC and NMOS-input on SENSE_SNK. The sequencer megmira_seq
-drives the gates in manual test mode and runs the self-test.
+drives the gates in manual test mode and runs the self-test. Each gate is driven by two weak
+inverters with a MOS capacitor on each of its gates, so it turns on and off over 0.1 to
+0.5 us, and an output meets a new node slowly enough that the outputs of its polarity hold
+their current.
+
+A reference check (ref_check) copies the core current and compares it with a window set by
+a reference of its own, a self-biased current on an on-chip poly resistor. REF_OK is high
+while the core current lies inside the window, and falls when R_REF is open or shorted.
 
 ::
 
@@ -42,6 +49,7 @@ drives the gates in manual test mode and runs the self-test.
      │    VTH_SRC_LO/HI ─▶ comparator_p x2 on SENSE_SRC   VTH_SNK_LO/HI ─▶ comparator_n x2 on SENSE_SNK
      │                                 └──────────▶ megmira_seq ◀── CLK, RST_N, BIST_EN, TEST_EN, TEST_SEL, TEST_ROUTE
      │                                                   └──▶ gate controls, BIST_DONE, BIST_SO
+   ref_check (copy of the core current against its own window) ──▶ REF_OK
 
 Ports
 -----
@@ -62,6 +70,7 @@ BIST_EN                                         input      runs the self-test on
 TEST_EN, TEST_SEL[2:0], TEST_ROUTE              input      manual test mode; TEST_SEL 0 to 3 select the sinks, 4 to 7 the sources
 BIST_DONE                                       output     self-test finished
 BIST_SO                                         output     pass/fail word, output 0 first, repeated until reset once BIST_DONE is high
+REF_OK                                          output     high while R_REF holds the core current in its window; low with EN low
 ==============================================  =========  ======================================================================
 
 Operating conditions
@@ -193,16 +202,26 @@ Self-test                             to its sense resistor  lane           open
 TEST_EN, TEST_SEL and TEST_ROUTE pass together through two-stage synchronisers, and a new
 request is taken only when the synchronised value reads the same on two successive cycles, so
 a select bit that arrives late across a clock edge never selects a third output. A lane gate
-opens only after the pad or sense gate of the same output has closed, and a shared node (the
-test pad, or one polarity's sense node) takes a new output only after the previous one has
-left it, so an output never floats and two outputs never share a node.
+opens only after the pad or sense gate of the same output has been closed for four cycles,
+and the pad or sense gate opens only four cycles after the lane gate has closed again, which
+covers the slowest turn-on of a switch (0.27 us at ss). A shared node (the test pad, or one
+polarity's sense node) takes a new output only after the previous one has left it, so an
+output never floats and two outputs never share a node.
 
-In manual mode a new TEST_SEL reaches the pad or sense gate of the new output on the 7th
-rising clock edge after it is applied, and the output that leaves is back on its lane on the
-5th (logic bench of CI). In pad mode (TEST_ROUTE high) the tester holds TEST_PAD 1.1 V from
-the selected output's own rail, 1.1 V for a sink and VDD - 1.1 V for a source, where the
-mirror rows are judged. That leaves at least 0.36 V above the compliance edges below for the
-drop across the pad gate.
+In sense mode (TEST_ROUTE low) the polarity's pad-to-sense gate closes first. The output's
+sense gate follows three cycles later, once the pad's charge has left through the sense
+resistor, and only if the sense node has been free of any output for three cycles. On
+leaving, the sense gate opens first and the pad-to-sense gate three cycles later. The logic
+bench of CI checks this order at every cycle.
+
+In manual mode a new TEST_SEL reaches the pad gate of the new output on the 10th rising
+clock edge after it is applied, and the output that leaves is back on its lane on the 5th
+(logic bench of CI). In pad mode (TEST_ROUTE high) the tester forces TEST_PAD to the selected
+output's lane voltage, so the output's current moves between its lane and the pad with
+little change of its drain. The tester should be forcing before the pad gate closes and keep
+forcing until the output is back on its lane (lower TEST_EN or change TEST_ROUTE first), and
+should move its forced level slowly while no output is on the pad: a step of the pad couples
+into every output through the off pad gates.
 
 The sense voltage of a source is V(SENSE_SRC), that of a sink VDD - V(SENSE_SNK). Both are
 near 0.5 V at 20 uA. The tester reads output 0 of each polarity at TEST_PAD in manual mode

@@ -264,7 +264,9 @@ Antennas
    run once on each drawn block outside CI. It reported no violation on bias_core,
    decap_n, decap_p, mirror_n or mirror_p. The same commands on a scratch cell with a
    2 mm local-interconnect wire on a minimum NMOS gate reported one violation (ratio 14227
-   against 400), so the check does see a gate on a long wire.
+   against 400), so the check does see a gate on a long wire. The same commands on the
+   GDS of test_mux, sense_res, comparator_p, comparator_n and ref_check of this release
+   reported no violation either.
 
 Test path (test_mux, sense_res, comparators)
 --------------------------------------------
@@ -277,7 +279,12 @@ Sink lane gate against ripple
 
 Leakage of short PMOS gates
    Scratch bench, ff, 100 C: a pfet_01v8_lvt of L 0.35 um leaked 0.37 uA with W of 2 um.
-   At L 0.5 um it leaks 54 to 60 nA.
+   At L 0.5 um it leaks 54 to 60 nA. The test_mux bench then found a sink output's pad and
+   sense gates together at 103.8 nA at ff on the schematic, against the 100 nA of its row,
+   each pmos leaking 52 nA with the sense node resting at VDD. Those pmos (and the sink
+   pad-to-sense gate's) are 0.6 um long now, 25.7 nA each, which raises the sink sense gate
+   from 12.5 to 14.1 kOhm at ss, 0 C. A regular-threshold pfet of the same size leaks 3 pA
+   but does not conduct at ss with the node at 1.06 V.
 
 Slow sense gates
    Scratch bench, ss: regular-threshold minimum sense gates reached 31 kOhm on the sink
@@ -302,6 +309,145 @@ Comparator offset
    Scratch bench, 30 mismatch draws at tt: comparator_p had a sigma of 4.1 mV with an 8 um by
    2 um pair. A 16 um pair gives 3.0 mV, and comparator_n gives 3.0 mV, about 9 mV at 3 sigma
    against the 15 mV budget.
+
+Drawn test path and reference check
+-----------------------------------
+
+layout/sense_res.tcl draws each sense resistor as the middle bar of three 52 um bars of
+res_high_po_0p69 from the kit's generator, the outer two dummies with both ends on the
+guard ring. The sink resistor sits in an n-well whose n+ ring is VDD, its own body as in
+the sheet, and the source resistor in a p+ ring on VSS, which also ties the block's
+substrate. layout/comparator_p.tcl and layout/comparator_n.tcl draw the input pair and the
+loads each as one common-centroid row (dummy M1 M2 M2 M1 dummy, and dummy M3 M4 M5 M5 M4
+M3 dummy), with comparator_p's pair in its own n-well on TAIL, so the sheets give M1 to M5
+two fingers each. layout/test_mux.tcl places the three channels of each output at its pin.
+
+Switches that throw the outputs they leave alone
+   Scratch selftest runs at tt with the test path as its schematic and the pad-to-sense
+   gate closing on the same edge as the output's sense gate (as before this release): an
+   unselected output moved by 4.8 % (sink 1 as sink 0 went to its sense node), 6.3 %
+   (source 1 as source 0 did) and 5.9 % in the self-test, and the selected sink's own lane
+   peaked at 219 uA. Every transmission gate was driven by a minimum inverter from the
+   sequencer's buffers and switched in about 0.1 ns, so the output's drain met a node that
+   sat at another voltage at once (the sense node at its rail with the comparators' inputs,
+   or TEST_PAD with the pad and the tester's 2 pF), and the step reached the other outputs
+   of its polarity through their shared gate lines.
+
+   Attempt 1, sequence only: the pad-to-sense gate closing three cycles ahead of the sense
+   gate left 5.9 % at tt, at the start of the self-test slots. Attempt 2, a scratch 100 ns
+   RC on the gates of the sense and pad-to-sense switches only: 3.3 % at tt, now at the
+   lane and pad switches' edges. Attempt 3, the same RC on every switch: 0.93 % at tt.
+   The fix draws that with kit devices: each switch has a driver of two weak inverters
+   (pfet 0.42 um by 6 um and nfet 0.42 um by 16 um, the second one's pfet 2 um long) with a
+   0.3 pF MOS capacitor on each switch gate, so a switch turns on in 0.13 to 0.27 us and
+   off in 0.16 to 0.46 us over the corners (scratch deck of one driver). With it the
+   scratch runs gave 1.59 % at tt, at a reset that struck during a manual request.
+
+Drawing test_mux
+   The kit's generator puts a multi-finger device's gate contacts on alternate sides at L
+   0.15 um, which traps the middle drain column, so each lane nmos is drawn with one finger
+   (8 um for a sink, 12 um for a source), which adds 1.4 fF to the sink node on the
+   schematic. The first extraction gave each sink node 25.94 fF at tt (25.58 at ss, 25.15 at
+   ff) against the 25 fF of its row. Metal1 now covers only the gap end of each switch's
+   contact columns, and the output strap and riser are 0.2 um and 0.3 um wide, for 24.36 fF
+   at tt. Of the wiring, 2.1 fF couples to the lane pin and 1.6 fF to VSS. Magic's full rules
+   first found 47 latch-up spacing errors (LU.2), the source row's switch nmos more than 15 um
+   from a tap, so each row's p+ ring now runs right above its switches.
+
+Make before break lost at the slow corner
+   Scratch selftest run at ss with the slow switches and one cycle between a pad gate
+   closing and the lane gate opening: the sinks moved by 3.1 % and the sources by 2.6 %
+   while an output went to the pad. The pad switch's nmos gate took 0.5 us to rise at ss
+   (its pfet, whose source sits at the 0.9 V lane voltage, barely conducts), so the lane
+   opened first and the output's drain fell from 0.84 V to 0.51 V. The second inverter's
+   pfet is now 2 um long (0.27 us at ss), and the sequencer holds both paths of an output
+   for four cycles on every manual change. The self-test keeps its one cycle, because there
+   the sense switch's pfet conducts from the rail at once (at most 1.4 % at ss).
+
+Tester and reset in the glitch deck
+   Scratch selftest runs: with the tester changing its forced level 0.15 us after an output
+   left the pad, that output's pad switch had not yet opened and the step moved the other
+   sources by 4.1 % at tt and 6.6 % at ff. Releasing the pad 1.3 us after TEST_EN fell and
+   forcing the next level 0.2 us later moved them by 5.0 % at tt, 3.1 % at ss and 6.8 % at
+   ff once test_mux was drawn (selftest deck on the drawn test path), because the pad,
+   left at the source's lane voltage, stepped to the sink's in 0.2 ns and coupled into every
+   output through the off pad switches and their wiring. The tester in the fixture now
+   settles its forced level with a time constant of 0.2 us, and the deck keeps it forcing
+   from the first pad request to the last, moving the level only while no output is on the
+   pad. An asynchronous reset that strikes
+   while an output sits on its sense node moves every switch of that output at once, and
+   the other sources moved by 2.04 % at ff in a scratch run (1.68 % at tt, 1.02 % at ss), so
+   the deck lowers TEST_EN a microsecond before each reset. The datasheet states the reset
+   case.
+
+The selected lane's own recovery
+   The glitch figure leaves out the selected output from 5 ns before its first gate moves
+   until its own lane has taken its current back. With 0.3 us allowed after its gates
+   returned, the last source of the self-test still read 11 % low at that moment in a
+   scratch run at tt, because its lane switch now turns on slowly. The figure allows 1 us.
+
+Reference check
+   REF_OK comes from ref_check, which copies the core current with a pfet_01v8_lvt of 2 um
+   by 2 um on PG (about 0.42 uA at 20 uA) and compares it, through an nmos mirror, with two
+   currents from a reference of its own: a self-biased current of about 0.6 uA on a
+   res_high_po_0p35 resistor of about 90 kOhm, with a weak pull-up that starts it. The
+   reference rises with temperature as the core does, so the thresholds follow the corner.
+   A NOR with EN and two inverters give REF_OK. Every logic gate is 0.5 um long.
+
+   The first sizing put the lower threshold near 5.5 uA of core current at tt, because the
+   narrow copy carries more than its width ratio, and with R_REF open REF_OK did not stay
+   low (it fell 19.9 us after EN). A five-unit reference mirror now sets the lower source at
+   two units and the upper at seven. The EN-low current of the detector was 0.146 uA at ff
+   with 0.15 um logic, and 3.2 nA with 0.5 um. The first planted fault, the upper source ten
+   times too large, was still caught by the short case at every corner, because the short's
+   margin is more than ten times, so the fault moved to the lower source.
+
+Open R_REF seen through a coarse time step
+   With R_REF open the core does not wander slowly, as the 20 ns maximum step of the first
+   REF_OK deck showed, but oscillates with a period of about 0.46 us (scratch runs at 1, 2,
+   4 and 10 ns steps agree). The copy then peaks at 0.42 uA for about 50 ns against the
+   lower trip at 0.236 uA, and over a 400 us open run at tt at a 2 ns step the "under" node
+   fell from 1.78 V to 1.10 V, where the deck had shown 1.56 V. A MOS capacitor on "under"
+   (MUC, about 170 fF) holds it at 1.71 V or more over the same run, and at 1.56 V (ss) and
+   1.89 V (ff) over 60 us. The REF_OK deck now steps at 5 ns at most. The detector also parks
+   "under" high and its copy node low while EN is low (MUD, MCD), so REF_OK starts on the
+   fault side; before, it rose for 0.28 us after EN with R_REF open or shorted. Parking
+   "under" through MUD first raised the EN-low current at ff from 3.2 to 6.5 nA, because MUN
+   mirrored what MCP leaks at 100 C, and MCD brought it back to 3.35 nA.
+
+Threshold sweep too short for the planted fault
+   With the lower source halved, the REF_OK deck's threshold sweep, which stopped at
+   10 kOhm, found no lower edge, and the failed measure voided the run instead of failing
+   the row. The sweep runs to 40 kOhm.
+
+Drawing ref_check
+   The first layout had 12 DRC errors: guard rings of devices with different finger counts
+   placed against each other have their side contacts out of step, so each ring now stands
+   1 um from the next, and a device given its total width to the generator, which takes the
+   width of one finger. Drawn, the detector carries 43 fF of wiring on "under" and 33 fF on
+   its copy node, which slows REF_OK: with the drawn block in the macro the open case falls
+   within 0.90 to 1.12 us in operation and REF_OK rises within 2.17 us of EN at ff, against
+   5 us (scratch runs of the REF_OK deck).
+
+Vectors lost between operating points
+   model bench, tt: the bisection for REF_OK's edges in model/outputs.sp stopped with 'RHS
+   "middle" invalid'. Each ``op`` makes a new plot, and vectors made after the first one
+   are not seen from the next. The bisection's vectors are made before the first ``op``,
+   in the constant plot, as the deck's other loop vectors are.
+
+A comparison read as a redirect
+   Scratch selftest deck: ``let sel = (v(a) > half) + ...`` wrote files named ``half)``,
+   because ngspice takes ``>`` in a command line as an output redirect. The deck uses
+   ``gt`` and ``lt``.
+
+Comparator configurations
+   The first comparator decks printed offset_mv once for each threshold, and a row with
+   samples needs one value a sample, so each run was refused. The high threshold's offset
+   is printed as offset_high_mv, and the row judges the low one. With a lone maximum the
+   row ignored the negative end of a signed offset (-11.15 mV in a schematic run), so the
+   row has a minimum of -15 mV as well. A first comparator_n script filed its drain straps
+   under device names rather than nets, which broke a metal2 track (4 errors in Magic's
+   DRC); both blocks are clean now.
 
 Stability benches
 -----------------

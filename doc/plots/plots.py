@@ -362,6 +362,10 @@ def draw_layout(plt, cell):
     save(figure, cell, dpi=130)
 
 
+LAYOUTS = ["bias_core", "mirror_n", "mirror_p", "decap_n", "decap_p", "test_mux", "sense_res",
+           "comparator_p", "comparator_n", "ref_check"]
+
+
 def draw(names):
     import matplotlib
     matplotlib.use("Agg")
@@ -373,12 +377,9 @@ def draw(names):
         "startup": draw_startup,
         "ripple": draw_ripple,
         "mismatch": draw_mismatch,
-        "mirror_n": lambda p: draw_layout(p, "mirror_n"),
-        "mirror_p": lambda p: draw_layout(p, "mirror_p"),
-        "bias_core": lambda p: draw_layout(p, "bias_core"),
-        "decap_n": lambda p: draw_layout(p, "decap_n"),
-        "decap_p": lambda p: draw_layout(p, "decap_p"),
     }
+    for cell in LAYOUTS:
+        drawers[cell] = lambda p, cell=cell: draw_layout(p, cell)
     unknown = [name for name in names if name not in drawers]
     if unknown:
         raise RunError("no plot named %s" % ", ".join(unknown))

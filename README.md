@@ -22,11 +22,11 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 | View | State | Shown by |
 |---|---|---|
 | Schematic | every leaf block in xschem, typed out by the scripts in xschem/; the top level in SPICE; megmira_seq cosimulated in Icarus | tests/run (each sheet equals its script's output); every bench |
-| Layout | bias_core, mirror_n, mirror_p, decap_n and decap_p drawn in Magic by one script each in layout/, with common-centroid rows, dummies and guard rings; test_mux, sense_res and the two comparators are not drawn, and the macro is not placed | `make layout` |
-| DRC | the five drawn blocks: no error in Magic's full rules or in KLayout's deck; density rules not run; Magic's antenna check, run once outside CI, finds no violation | `signoff run` on each block's own configuration in CI |
-| LVS | the five drawn blocks match their schematics; a missing drain strap planted in mirror_n is caught | the same runs |
-| Extraction | the five drawn blocks, capacitance only, simulated in their own benches and in every whole-macro bench; the test path stays schematic | the same runs, and `signoff run signoff/megmira.toml` |
-| Model | megmira_model.sv in model/, with its parameters fitted from block simulations at each corner by model/extract.py, R_REF as an input, the supply followed down to its dropout, and an error on unknown inputs; within 0.03 % of the transistors at tt; megmira_seq passes its self-checking bench around it | the model and logic benches in `signoff run signoff/megmira.toml`; tests/run (fit and error cases, the model's own checks in Icarus) |
+| Layout | every leaf of megmira_analog (bias_core, mirror_n, mirror_p, decap_n, decap_p, test_mux, sense_res, comparator_p, comparator_n and ref_check), drawn in Magic by one script each in layout/, with common-centroid rows, dummies and guard rings; the macro is not placed, so the routes between blocks are still estimates in the top level | `make layout` |
+| DRC | the ten drawn blocks: no error in Magic's full rules or in KLayout's deck; density rules not run; Magic's antenna check, run once outside CI, finds no violation on any of them | `signoff run` on each block's own configuration in CI |
+| LVS | the ten drawn blocks match their schematics device for device; a missing drain strap planted in mirror_n is caught | the same runs |
+| Extraction | the ten drawn blocks, capacitance only, simulated in their own benches and in every whole-macro bench | the same runs, and `signoff run signoff/megmira.toml` |
+| Model | megmira_model.sv in model/, with its parameters fitted from block simulations at each corner by model/extract.py, R_REF as an input, REF_OK as an output, the supply followed down to its dropout, and an error on unknown inputs; megmira_seq passes its self-checking bench around it | the model and logic benches in `signoff run signoff/megmira.toml`; tests/run (fit and error cases, the model's own checks in Icarus) |
 | Flow | megmira_seq through the stock OpenROAD flow on sky130hd, routed with no violation and with positive setup and hold slack at a slow and a fast corner with a 5 % derate; megmira_seq leaves no output unknown in or after reset | the flow and logic benches in `signoff run signoff/megmira.toml` |
 | Datasheet | doc/datasheet.rst, with its plots in doc/plots/ | `make plots` (outside CI) |
 
