@@ -15,7 +15,7 @@ declare -A expected=(
   [main]="iout_ua:8"
   [gm]="gm_ratio:1"
   [stability]="core_ua:1 core_loop_gain:1 phase_margin_deg:2"
-  [selftest]="vs_snk_v:1 vs_src_v:1 word_nominal:1 word_snk_above:1 word_snk_below:1 word_src_above:1 word_src_below:1 word_fault:1 pass_bits:1 done_cycles:1"
+  [selftest]="vs_snk_v:1 vs_src_v:1 word_nominal:1 word_snk_above_src_below:1 word_snk_below_src_above:1 word_fault:1 pass_bits:1 done_cycles:1"
 )
 
 # each run in its own folder, which signoff empties first

@@ -16,7 +16,7 @@ vbist bist_s 0 pwl(0 0 22.6u 0 22.601u {vdd})
 * next reset, so that no output is selected when reset strikes
 vten ten_s 0 pwl(0 {vdd} 17u {vdd} 17.001u 0 18.6u 0 18.601u {vdd} 20.6u {vdd} 20.601u 0
 + 23.7u 0 23.701u {vdd} 36u {vdd} 36.001u 0 37.7u 0 37.701u {vdd} 50u {vdd} 50.001u 0 51.7u 0 51.701u {vdd}
-+ 64u {vdd} 64.001u 0 65.7u 0 65.701u {vdd} 78u {vdd} 78.001u 0 79.7u 0 79.701u {vdd} 92u {vdd} 92.001u 0 93.7u 0 93.701u {vdd})
++ 64u {vdd} 64.001u 0 65.7u 0 65.701u {vdd})
 vts0 ts0_s 0 0
 vts1 ts1_s 0 0
 vts2 ts2_s 0 pwl(0 0 10u 0 10.001u {vdd} 18.6u {vdd} 18.601u 0 22u 0 22.001u {vdd})
@@ -33,9 +33,7 @@ vrst rst_s 0 pwl(0 0 5.075u 0 5.076u {vdd}
 + 23u {vdd} 23.001u 0 23.575u 0 23.576u {vdd}
 + 37u {vdd} 37.001u 0 37.575u 0 37.576u {vdd}
 + 51u {vdd} 51.001u 0 51.575u 0 51.576u {vdd}
-+ 65u {vdd} 65.001u 0 65.575u 0 65.576u {vdd}
-+ 79u {vdd} 79.001u 0 79.575u 0 79.576u {vdd}
-+ 93u {vdd} 93.001u 0 93.575u 0 93.576u {vdd})
++ 65u {vdd} 65.001u 0 65.575u 0 65.576u {vdd})
 
 * tester thresholds, set in .control from the readings
 vsl vsl_s 0 0.9
@@ -62,9 +60,7 @@ stop when time = 22.5u
 stop when time = 36.5u
 stop when time = 50.5u
 stop when time = 64.5u
-stop when time = 78.5u
-stop when time = 92.5u
-tran 5n 106u
+tran 5n 78u
 
 * the tester forces each output's own lane voltage, read before the first request
 meas tran level_src avg v(isrc0) from=4.5u to=5u
@@ -93,27 +89,26 @@ let high[1] = 1.6
 let low[2] = 0.4
 let high[2] = 0.7
 
-* run plan: sink window, source window, fault current
-let snk_window = vector(6) * 0
-let src_window = vector(6) * 0
-let fault = vector(6) * 0
+* run plan: sink window, source window, fault current; the two window runs each move one
+* window above and the other below, so every comparator must trip once
+let snk_window = vector(4) * 0
+let src_window = vector(4) * 0
+let fault = vector(4) * 0
 let snk_window[1] = 1
+let src_window[1] = 2
 let snk_window[2] = 2
-let src_window[3] = 1
-let src_window[4] = 2
-let fault[5] = 15u
-let expected = vector(6) * 0
+let src_window[2] = 1
+let fault[3] = 15u
+let expected = vector(4) * 0
 let expected[0] = 255
-let expected[1] = 240
-let expected[2] = 240
-let expected[3] = 15
-let expected[4] = 15
-let expected[5] = 221
+let expected[1] = 0
+let expected[2] = 0
+let expected[3] = 221
 
 * sourcing a script stops a paused transient from resuming, so every run is
 * simulated first and the words are decoded afterwards
 let run = 0
-while run < 6
+while run < 4
   let n = snk_window[run]
   let s = src_window[run]
   let vnl = supply - high[n] * vs_snk
@@ -131,11 +126,11 @@ while run < 6
   let run = run + 1
 end
 
-let word = vector(6) * 0
+let word = vector(4) * 0
 let half = supply / 2
 let period = 100n
 let run = 0
-while run < 6
+while run < 4
   let tstart = 23.2u + 14u * run
   source benches/measure/word.ngs
   let word[run] = bits
@@ -147,20 +142,15 @@ end
 
 * words with output 0 as the least significant bit
 let word_nominal = word[0]
-let word_snk_above = word[1]
-let word_snk_below = word[2]
-let word_src_above = word[3]
-let word_src_below = word[4]
-let word_fault = word[5]
+let word_snk_above_src_below = word[1]
+let word_snk_below_src_above = word[2]
+let word_fault = word[3]
 echo "word_nominal = $&word_nominal"
-echo "word_snk_above = $&word_snk_above"
-echo "word_snk_below = $&word_snk_below"
-echo "word_src_above = $&word_src_above"
-echo "word_src_below = $&word_src_below"
+echo "word_snk_above_src_below = $&word_snk_above_src_below"
+echo "word_snk_below_src_above = $&word_snk_below_src_above"
 echo "word_fault = $&word_fault"
 
 * unselected outputs against their quiet values, up to the run with fault currents
-let half = supply / 2
 let k = 0
 while k < 4
   let i_snk{$&k} = (v(xls{$&k}.l) - v(isnk{$&k})) / 1k

@@ -96,38 +96,42 @@ Every row below holds at that operating point.
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit b65e62a with an
-empty HOME, in which every configuration ended SIGNOFF PASS. In every whole-macro bench
-bias_core, mirror_n, mirror_p, decap_n and decap_p are simulated as drawn and extracted
-(capacitance only) and the test path (test_mux, sense_res and the comparators) as its
-schematic, which the View column calls extracted. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C,
-resistors and capacitors high) and ff (1.98 V, 100 C, low). Each bench prints every output,
-and a range gives the least and the greatest.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit @CICOMMIT@ with
+an empty HOME, in which every configuration ended SIGNOFF PASS. In every whole-macro bench
+every leaf of the macro is simulated as drawn and extracted (capacitance only), with the
+routes between blocks as estimates in the top level. Corners: tt (1.8 V, 27 C), ss (1.62 V,
+0 C, resistors and capacitors high) and ff (1.98 V, 100 C, low). Each bench prints every
+output, and a range gives the least and the greatest.
 
 ===============================================  ===============  ==============  ==============  ==============  =========
 Parameter                                        Limit            tt              ss              ff              View
 ===============================================  ===============  ==============  ==============  ==============  =========
 Output current, typical (main_typical)           19 to 21 uA      19.99 to 20.03                                  extracted
-Output current (main)                            15 to 30 uA      19.99 to 20.03  18.65 to 18.67  23.90 to 24.02  extracted
+Output current (main)                            15 to 30 uA      19.99 to 20.03  18.65 to 18.67  23.92 to 24.02  extracted
 gm of the replica over 1/R_REF (gm)              0.85 to 1.15     1.007           1.010           1.008           extracted
 Change from 1.62 V to 1.98 V (supply)            at most 1.5 %    0.26 to 0.30 %  0.30 to 0.36 %  0.19 to 0.25 %  extracted
-Ripple, 2 ns after each edge (ripple)            at most 2 %      0.53 to 0.98 %  0.42 to 0.75 %  0.50 to 0.82 %  extracted
-Output resistance, 100 C, 1.62 V (rout)          at least 5 MOhm                  67.6 to 74.6                    extracted
-Mismatch against the group mean, 50 samples      at most 4 %      1.47 % worst                                    extracted
+Ripple, 2 ns after each edge (ripple)            at most 2 %      0.45 to 1.03 %  0.36 to 0.92 %  0.40 to 0.82 %  extracted
+Output resistance, 100 C, 1.62 V (rout)          at least 5 MOhm                  67.6 to 79.4                    extracted
+Mismatch against the group mean, 50 samples      at most 4 %      1.62 % worst                                    extracted
 Start-up after the supply ramp (startup)         at most 5 us     0               0               0               extracted
-Restart after EN (startup_enable)                at most 5 us     1.08 to 1.26    1.48 to 1.70    1.07 to 1.10    extracted
-Quiescent power, delivered currents out (power)  at most 0.9 mW   0.274 mW                                        extracted
+Restart after EN (startup_enable)                at most 5 us     1.08 to 1.26    1.50 to 1.70    1.07 to 1.10    extracted
+Quiescent power, delivered currents out (power)  at most 0.9 mW   0.279 mW                                        extracted
 Self-test pass bits (selftest_pass)              at least 8       8               8               8               extracted
 Self-test cycles to the word's last bit          at most 128      114             114             114             extracted
+Unselected outputs, test path (glitch)           at most 2 %      @GLTT@          @GLSS@          @GLFF@          extracted
 Wilson phase margin, N and P (stability_wilson)  at least 60 deg  78.7, 81.3      79.5, 81.8      78.1, 82.2      extracted
 Core loop gain (stability_core)                  at most 0.9      0.618           0.620           0.611           extracted
-Model against the transistors (model)            at most 2 %      0.023 to 0.028  0.012 to 0.016  0.022 to 0.183  model
+REF_OK low with R_REF open or shorted            at most 5 us     1.22            1.08            0.96            extracted
+REF_OK high at 2.76 and 3.06 kOhm (ref_ok_good)  1                1               1               1               extracted
+ref_check with EN low (ref_ok_disabled)          at most 0.01 uA  0.00006         0.00004         0.0034          extracted
+Model against the transistors (model)            at most 2 %      0.024 to 0.028  0.013 to 0.016  0.022 to 0.083  model
 Model core current (model_core_current)          19 to 21 uA      19.98                                           model
-Logic bench failures and checks                  0, at least 8    0, 17                                           model
+Model REF_OK against the transistors             0 R_REF values   0               0               0               model
+Logic bench failures and checks                  0, at least 8    0, 18                                           model
 Unknown outputs after reset (logic_reset)        0                0                                               RTL
 Route violations (flow_routed)                   0                0                                               routed
-Setup slack, slow and fast corner                at least 0 ns    78.00, 79.29                                    routed
-Hold slack, slow and fast corner                 at least 0 ns    0.554, 0.107                                    routed
+Setup slack, slow and fast corner                at least 0 ns    77.85, 79.20                                    routed
+Hold slack, slow and fast corner                 at least 0 ns    0.523, 0.108                                    routed
 ===============================================  ===============  ==============  ==============  ==============  =========
 
 The start-up figure counts from the supply passing 1.62 V, for ramps of 10 us and 1 ms to
@@ -144,28 +148,39 @@ R_REF of 1.006, 1.010 and 1.005 at tt, ss and ff, with each feed into a load of 
 like the mirror input that it drives. Each line of decap_n and decap_p comes within 1.0 % to
 1.4 % of the same line of its schematic at every corner (NA 5.52 pF, NB 1.84 pF, PA 9.21 pF,
 PB 3.68 pF at tt). The mirrors alone copy their input within 0.0012 to 0.0064 % (mirror_n)
-and 0.0054 to 0.088 % (mirror_p) with every output held 1.1 V from its rail.
+and 0.0054 to 0.088 % (mirror_p) with every output held 1.1 V from its rail. Each extracted
+sense resistor equals its schematic at every corner (ratio 1.000). Over 50 fixed-seed samples
+at tt the trip point of comparator_p lies within -9.1 to 8.4 mV of INM at 3 sigma about its
+mean, and that of comparator_n within -9.5 to 8.0 mV (at most 15 mV). test_mux keeps each
+sink node at 24.4 fF (tt), 24.0 fF (ss) and 23.6 fF (ff) inside the block (at most 25 fF), and
+one output's pad and sense gates leak 51.1 nA (sink) and 7.9 nA (source) at ff and 100 C (at
+most 100 nA). ref_check alone, its copy device fed from a swept current, trips at a core
+current of 10.8, 8.8 and 16.2 uA (lower, 5 to 17 uA) and 49.8, 39.4 and 73.7 uA (upper, 30 to
+150 uA) at tt, ss and ff.
 
 Supply current and headroom
 ---------------------------
 
-Outside CI, ``signoff sim benches/datasheet.toml operating --corner C`` (extracted view)
-gives the supply current with EN high and low and the quiescent power, and ``feed --corner C
+Outside CI, ``signoff sim benches/datasheet.toml operating --corner C`` (extracted view,
+every leaf drawn, commit c5fba5c, whose circuits are those of this release) gives
+the supply current with EN high and low and the quiescent power, and ``feed --corner C
 --schematic`` the headroom of each feed of the core (VDS - VDSAT of its worst device), which
-needs the schematic's device names.
+needs the schematic's device names and was run on commit b65e62a, whose core and mirrors are
+those of this release.
 
 ===================================================  ===========  ===========  ===========
 Figure                                               tt           ss           ff
 ===================================================  ===========  ===========  ===========
-Supply current, EN high, outputs into their lanes    312 uA       290 uA       376 uA
-Quiescent power, delivered currents taken out        0.274 mW     0.229 mW     0.365 mW
-Supply current, EN low                               0.025 uA     0.019 uA     1.36 uA
+Supply current, EN high, outputs into their lanes    315 uA       293 uA       379 uA
+Quiescent power, delivered currents taken out        0.279 mW     0.232 mW     0.371 mW
+Supply current, EN low                               0.022 uA     0.019 uA     0.95 uA
 P feed headroom                                      0.073 V      0.072 V      0.086 V
 N feed headroom                                      0.126 V      0.084 V      0.150 V
 ===================================================  ===========  ===========  ===========
 
 The quiescent power at tt equals the power row of CI. With EN low at ff and 100 C the supply
-current is the leakage of the devices that EN turns off.
+current is the leakage of the devices that EN turns off. ref_check adds 2.3 to 4.1 uA with EN
+high.
 
 Output compliance
 -----------------
@@ -173,7 +188,10 @@ Output compliance
 Each output keeps its current within 1 % while its voltage stays farther from its own rail
 than the figure below. Outside CI, ``signoff sim benches/datasheet.toml compliance --corner C``
 (extracted view) holds every output 1.1 V from its rail and then moves it towards the rail at
-1 V in 60 us, and takes the voltage where its current has fallen by 1 %.
+1 V in 60 us, and takes the voltage where its current has fallen by 1 %. It was run on commit
+b65e62a, before the test path was drawn. The output stacks have not changed since, and the
+lane operating points below agree with this release's operating deck to 0.01 V; the
+compliance edges were not run again.
 
 =====================================  ===========  ===========  ===========
 Figure                                 tt           ss           ff
@@ -256,17 +274,67 @@ The 107 cycles are checked exactly by the logic bench, the 114 cycles are counte
 selftest bench on transistors, and the phases come from the sequencer's RTL.
 
 The whole self-test takes 10.7 us at 10 MHz. The selftest bench runs it on transistors at
-every corner with the sequencer cosimulated, and it also runs windows set above and below
-the sense voltage and an output with 15 uA diverted, which give the words 240, 15 and 221
-(output 0 as the least significant bit), exactly the expected failing bits. It reads each
+every corner with the sequencer cosimulated. It also runs the sink window above the sense
+voltage with the source window below it, the reverse, and an output of each polarity with
+15 uA diverted, which give the words 0, 0 and 221 (output 0 as the least significant bit),
+exactly the expected failing bits, so each of the four comparators trips once. It reads each
 word after BIST_DONE, as a tester would.
+
+Test path and the other outputs
+-------------------------------
+
+The selftest bench of CI walks the manual modes with a tester on TEST_PAD through 50 Ohm and
+2 pF (high impedance in sense mode, forcing the selected output's lane voltage in pad mode,
+its level settling with a time constant of 0.2 us) and then runs the self-test four times.
+Through every TEST_EN, TEST_SEL and TEST_ROUTE change and the first three self-tests (the
+fourth diverts current from outputs 1 and 5 on purpose), no output that is
+not selected leaves its quiet value by more than 1.28 % at tt, 0.93 % at ss and
+1.33 % at ff (row glitch, at most 2 %, extracted view). An output counts as selected from
+5 ns before its first switch moves until 1 us after its switches are back, which covers its
+own lane's recovery. The selected output's own lane peaks at 25.3 uA at tt, 22.2 uA at ss
+and 30.1 uA at ff when its lane switch closes again, against 219 uA with the fast switches
+of the earlier release.
+
+An asynchronous reset that strikes while an output sits on its sense node moves every
+switch of that output at once. In a scratch run of the selftest deck at ff, with the test
+path as its schematic, the other sources then moved by 2.04 % (1.68 % at tt, 1.02 % at
+ss). A tester that restarts the self-test should lower TEST_EN first.
+
+Reference check
+---------------
+
+REF_OK is high while the core current lies between two thresholds that ref_check sets from
+its own reference, and low outside them and while EN is low. Its thresholds, found by the
+REF_OK bench's sweep of R_REF in CI (extracted view), and its timing are:
+
+=======================================================  ==========  ==========  ==========
+Figure                                                   tt          ss          ff
+=======================================================  ==========  ==========  ==========
+R_REF above which REF_OK falls (open side)               5.28 kOhm   6.18 kOhm   4.13 kOhm
+R_REF below which REF_OK falls (shorted side)            1.53 kOhm   1.73 kOhm   1.33 kOhm
+Core current at the lower threshold                      9.80 uA     7.68 uA     15.49 uA
+Core current at the upper threshold                      47.0 uA     36.6 uA     71.5 uA
+REF_OK low after R_REF opens in operation                1.22 us     1.08 us     0.96 us
+REF_OK high after EN rises, R_REF at 2.76 or 3.06 kOhm   1.72 us     1.69 us     2.23 us
+Supply current of ref_check, EN high                     3.04 uA     2.41 uA     4.06 uA
+Supply current of ref_check, EN low                      0.06 nA     0.04 nA     3.4 nA
+=======================================================  ==========  ==========  ==========
+
+After a short in operation REF_OK falls within 0.08 to 0.09 us, and the time after EN is the
+later of the two good values of R_REF. With R_REF open or shorted from the start, REF_OK stays
+low from EN rising on (rows
+ref_ok_fault, at most 5 us, and ref_ok_good, at every corner in CI). With R_REF open the
+core oscillates with a period of about 0.46 us around a few microamperes, and a MOS capacitor
+on the detector's lower decision keeps the short peaks from raising REF_OK. The model switches
+REF_OK at the same R_REF values, fitted at each corner by the model bench.
 
 Layout
 ------
 
-The reference, the steering tree and its decoupling are drawn in Magic by one script a block
-in layout/, with the kit's device generators. The test path is not drawn yet, so the macro
-has no outline of its own, and the area below counts the drawn blocks alone (66,000 um2).
+Every leaf of the analog macro is drawn in Magic by one script a block in layout/, with the
+kit's device generators. The leaves are not yet placed in one outline, so the area below
+counts the drawn blocks alone (93,600 um2), and the routes between them are estimates in the
+top level.
 
 =========  ===================  =========  ======================================================
 Cell       Size                 Area       Contents
@@ -276,6 +344,11 @@ mirror_n   139.2 um x 40.6 um   5656 um2   Wilson master and four sink stacks, n
 mirror_p   233.4 um x 93.6 um   21837 um2  Wilson master and four source stacks, pfet_01v8_lvt
 decap_n    69.9 um x 101.1 um   7071 um2   MIMs of NA (5.5 pF) and NB (1.8 pF) to VSS
 decap_p    103.0 um x 101.1 um  10414 um2  MIMs of PA (9.1 pF) and PB (3.6 pF) to VDD
+test_mux   245.3 um x 56.4 um   13837 um2  26 switches with their slow drivers, sinks above, sources below
+sense_res  14.8 um x 57.9 um    855 um2    two 25 kOhm res_high_po bars, each between two dummies
+comp_p     59.5 um x 25.2 um    1497 um2   comparator_p, pmos pair in its own n-well on TAIL
+comp_n     54.0 um x 19.7 um    1062 um2   comparator_n
+ref_check  120.6 um x 74.7 um   9012 um2   reference check, its 80 um poly resistor with dummies
 =========  ===================  =========  ======================================================
 
 In bias_core, M1 sits between the four units of M2 in one row with dummies at both ends, and
@@ -290,8 +363,11 @@ VSS. bias_core has a p+ ring on VSS around its NMOS rows, with a tap bar between
 n-well over every PMOS. mirror_p has an n+ ring on VDD around its n-wells and a p+ ring on VSS
 around that. Each output leaves the array
 on its own metal 2 track. Every block passes Magic's full DRC rules and KLayout's deck with no
-error and matches its schematic in LVS (CI). Antenna and density rules are not run by CI;
-Magic's antenna check, run once outside CI, found no violation in any of the five.
+error and matches its schematic in LVS (CI). In test_mux each output's pad, lane and sense
+switches sit side by side at its pin, which keeps each sink node at 23.6 to 24.4 fF inside the
+block (row sink_node of test_mux, at most 25 fF). In each comparator the input pair and the
+loads form common-centroid rows with dummies. Antenna and density rules are not run by CI;
+Magic's antenna check, run once outside CI, found no violation in any drawn block.
 
 =========  ===========================================================
 Cell       Pins
@@ -301,6 +377,12 @@ mirror_n   VDD, VSS, ENB, NA, NB, NB1, SNK0 to SNK3, TAIL0, TAIL1
 mirror_p   VDD, VSS, EN, PA, PB, PB1, SRC0 to SRC3, TAIL0, TAIL1
 decap_n    VSS, NA, NB
 decap_p    VDD, VSS, PA, PB
+test_mux   VDD, VSS, SNK0 to SNK3, SRC0 to SRC3, ISNK0 to ISNK3, ISRC0 to ISRC3, SENSE_SNK,
+           SENSE_SRC, TEST_PAD, LANE0 to LANE7, PADG0 to PADG7, SENSEG0 to SENSEG7,
+           SNSPAD_SNK, SNSPAD_SRC
+sense_res  VDD, VSS, SENSE_SNK, SENSE_SRC
+comp_p/n   VDD, VSS, INP, INM, TAIL, OUT
+ref_check  VDD, VSS, EN, PG, REF_OK
 =========  ===========================================================
 
 NB1, PB1 and PG1 bring out a gate line on each side of a loop, so that the stability bench
@@ -327,17 +409,16 @@ Temperature
    with no temperature coefficient.
 
 R_REF open or shorted
-   With RREF left open (1 GOhm on the board) the core has no settled state. The main deck at
-   tt reads 6.66 to 6.69 uA at every output 19 to 20 us after the supply ramp, a scratch run
-   of 400 us saw the outputs wander between 4.4 and 6.1 uA, and the operating point is
-   3.8 uA. With RREF shorted to ground (1 Ohm) every output runs at 270 to 272 uA, both feeds
-   leave saturation, and the quiescent power rises to 8.6 mW (``signoff sim
-   benches/datasheet.toml main --corner tt_rref_open``, ``main --corner tt_rref_short`` and
-   ``power --corner tt_rref_short``, extracted view). The self-test sets its windows from the
+   REF_OK tells both cases (see Reference check). With RREF left open (1 GOhm on the board)
+   the core has no settled state. The main deck at tt reads 6.66 to 6.69 uA at every output
+   19 to 20 us after the supply ramp and the operating point is 3.8 uA, while at a time step
+   of 2 ns or less the core oscillates with a period of about 0.46 us. With RREF shorted to
+   ground (1 Ohm) every output runs at 270 to 272 uA, both feeds leave saturation, and the
+   quiescent power rises to 8.6 mW (``signoff sim benches/datasheet.toml main --corner
+   tt_rref_open``, ``main --corner tt_rref_short`` and ``power --corner tt_rref_short``,
+   extracted view, on the circuits of commit b65e62a). The self-test sets its windows from the
    sense voltage that the tester reads, so it compares the outputs with output 0 of their
-   polarity and not with an absolute value. It was not run with RREF open or shorted. The
-   tester should check the sense voltage that it reads at TEST_PAD, near 0.5 V at 20 uA,
-   which 6.7 uA through the 25 kOhm sense resistor would put near 0.17 V.
+   polarity and not with an absolute value. It was not run with RREF open or shorted.
 
 VDD edges
    2 ns after each edge of the 50 mV, 100 MHz wave the sinks move with VDD and the sources
@@ -378,7 +459,11 @@ current follows :math:`F_p = (2.91\,\mathrm{k\Omega} / R_{REF})^{e}` with e from
 1.27, bounded by what the macro gives at its operating point with R_REF open (3.8 uA at tt)
 and shorted (276 uA for the sinks and 273 uA for the sources at tt). It routes each output to
 its lane, TEST_PAD or its sense resistor as the gate controls of megmira_seq say, and gives
-the two sense voltages and the four comparator decisions. Its defaults are the tt fit. The
+the two sense voltages and the four comparator decisions. REF_OK is high while the core
+current :math:`I_{core}(\ldots) F_{sink}(R_{REF})` lies between I_REF_LOW and I_REF_HIGH,
+which the model bench takes at the R_REF where the transistors' REF_OK falls, so the model
+switches where the macro does at that corner (row model_ref_ok, every R_REF of the sweep). It
+switches at once, where the transistors take up to about 1.2 us. Its defaults are the tt fit. The
 model bench fits every parameter from block simulations at the corner that it runs in and
 compares the model with the whole macro on transistors there, at 1.60 V, at VDD_DROP and with
 R_REF open and shorted as well.
@@ -405,10 +490,12 @@ RREF_SHORT_SNK, _SRC   13.8, 13.65     each polarity with R_REF shorted, likewis
 T_START_SUPPLY         0               delay after VDD reaches VDD_DROP
 T_START_EN             1.1 us          delay after EN rises
 R_SENSE_SRC, _SNK      25 kOhm         sense resistors at 27 C, with their own coefficients
+I_REF_LOW, I_REF_HIGH  10 uA, 40 uA    core currents at which REF_OK falls
 =====================  ==============  ====================================================
 
-The model leaves out the leakage of test_mux's off gates, which takes 0.18 % from the sinks
-at ff and 100 C, the overshoot after EN, and the wandering of the outputs with R_REF open. Its
+The model leaves out the leakage of test_mux's off gates, which takes 51 nA (0.21 %) from a sink
+at ff and 100 C, the overshoot after EN, the slow turn of the test switches, and the
+oscillation of the outputs with R_REF open. Its
 low-supply and R_REF fits are taken at the corner's own temperature only.
 
 Plots

@@ -380,6 +380,16 @@ Tester and reset in the glitch deck
    the deck lowers TEST_EN a microsecond before each reset. The datasheet states the reset
    case.
 
+Selftest deck and CI time
+   The first CI run of this release (``.ci/run`` on a clean clone of commit c5fba5c) passed
+   in 1697 s, near the 30 minutes that CI aims at: the selftest deck took 633 to 787 s a
+   corner on the drawn test path and started only after about 9.5 minutes, because the
+   runs start in the order of the rows. The deck's four window runs (each window above and
+   below, one polarity at a time) became two, each with one window above and the other
+   below, which still makes each of the four comparators trip once and gives the words 0
+   and 0. The deck simulates 78 us in place of 106 us, and the glitch figure covers the
+   first three self-tests.
+
 The selected lane's own recovery
    The glitch figure leaves out the selected output from 5 ns before its first gate moves
    until its own lane has taken its current back. With 0.3 us allowed after its gates
@@ -547,27 +557,34 @@ model's own defaults are the tt fit, rounded, with every gain at 1.
 
 The bench prints the model's core current (``core_current_ua``), the fitted parameters, both
 sets of currents and ``iout_error_pct`` for each output, and the model against the transistors
-at 1.60 V, at VDD_DROP and with R_REF open and shorted, each output. The figures below come
-from the model bench of CI on commit b65e62a, with bias_core, the mirrors and the decaps
-extracted and the test path as schematic. The block decks use the same netlists.
+at 1.60 V, at VDD_DROP and with R_REF open and shorted, each output, and the R_REF at which
+REF_OK falls on either side with the core currents that the model takes there. The figures
+below come from the model bench of CI on commit @CICOMMIT@, with every leaf extracted. The
+block decks use the same netlists.
 
 =======================================  ===============  ===============  ===============
 Figure                                   tt               ss               ff
 =======================================  ===============  ===============  ===============
 core_current_ua                          19.980           20.011           19.949
-model error, sinks                       0.023 %          0.012 %          0.183 %
+model error, sinks                       0.024 %          0.013 %          0.083 %
 model error, sources                     0.028 %          0.016 %          0.022 %
 core fit residual                        0.033 %          0.078 %          0.078 %
 dropout supply VDD_DROP                  1.389 V          1.475 V          1.348 V
-model error at 1.60 V                    0.055 %          0.008 %          0.13 to 0.30 %
-model error at VDD_DROP                  0.058 to 0.088 % 0.005 to 0.023 % 0.13 to 0.33 %
-R_REF exponent e                         1.244            1.232            1.270
-model error, R_REF open or shorted       0.024 to 0.028 % 0.013 to 0.017 % 0.023 to 0.19 %
+model error at 1.60 V                    0.054 to 0.056 % 0.009 %          0.13 to 0.19 %
+model error at VDD_DROP                  0.058 to 0.087 % 0.004 to 0.023 % 0.13 to 0.22 %
+R_REF exponent e                         1.244            1.232            1.269
+model error, R_REF open or shorted       0.025 to 0.028 % 0.013 to 0.017 % 0.022 to 0.085 %
+REF_OK falls above, below                5.28, 1.51 kOhm  6.20, 1.72 kOhm  4.12, 1.31 kOhm
+I_REF_LOW, I_REF_HIGH                    9.51, 45.4 uA    7.35, 35.8 uA    15.3, 65.3 uA
+REF_OK differs from the transistors      0 of 7 R_REF     0 of 7           0 of 7
 startup_enable_us                        1.18             1.71             1.10
 startup_supply_us                        0                0                0
 sense resistors                          25.02 kOhm       28.03 kOhm       21.68 kOhm
-run time                                 56 s             44 s             45 s
 =======================================  ===============  ===============  ===============
+
+I_REF_HIGH lies below the core current at the upper edge in the REF_OK deck (47.0 uA at tt),
+because the model reaches 1.51 kOhm through its power law fitted over 2.76 to 3.06 kOhm. It
+still switches at the same R_REF, which is what the row model_ref_ok judges.
 
 The comparisons at 1.60 V, at VDD_DROP and with R_REF open and shorted use points of the same
 sweeps that the fits take, so they show that the model carries each fit through to its
@@ -577,8 +594,8 @@ low-supply and R_REF fits are taken at the corner's own temperature only.
 
 The core current is that of the corner's process at 1.8 V and 27 C, so it stays near 20 uA
 while the outputs move to 18.7 uA at ss and 24.0 uA at ff with the corner's own supply and
-temperature. At ff the sinks run 0.18 % (about 44 nA) below the model on transistors. In the
-same whole-macro deck at ff, run once more with the sense node saved, the sink sense resistor
+temperature. At ff the sinks run 0.08 % (about 20 nA) below the model on transistors. In the
+same whole-macro deck at ff of the earlier release, run once more with the sense node saved, before the sink pmos gates were lengthened, the sink sense resistor
 carried 285 nA and TEST_PAD sat at 0.81 V, a current that can only reach the outputs through
 the off sense, pad and pad-to-sense gates of test_mux. The gain decks drive the lane loads
 straight from the mirrors, so the model leaves this leakage out.
@@ -795,19 +812,25 @@ Logic bench
    no two outputs on one shared node                no sample with two outputs on TEST_PAD or
                                                     on one polarity's sense node, or both
                                                     sense nodes on the pad
+   sense order                                      in manual mode a sense gate closes only
+                                                    after its polarity's pad-to-sense gate has
+                                                    been closed three cycles and its sense node
+                                                    free of outputs three cycles, and the
+                                                    pad-to-sense gate opens no sooner than
+                                                    three cycles after the last sense gate
    ===============================================  ==========================================
 
    Between the two walks through the outputs, the requests change every one to three
    cycles for 200 steps from a fixed-seed shift register, TEST_EN included. Each check adds
    one to ``checks`` and, when it fails or its condition is unknown, one to ``failures``.
    The figures are printed only after the last check, with a failure added when fewer than
-   the 17 planned checks were made, so a bench that stops early (its watchdog stops it at
+   the 18 planned checks were made, so a bench that stops early (its watchdog stops it at
    20 ms of simulated time) prints no figure and the command exits non-zero. The counters
    run on small benches with a known count in tests/cases/logic. The bench also prints the
-   manual-mode latency: a new TEST_SEL reaches the pad gate of the new output on the 7th
+   manual-mode latency: a new TEST_SEL reaches the pad gate of the new output on the 10th
    rising clock edge, and the lane gate of the output that leaves closes on the 5th.
 
-   ``signoff sim signoff/megmira.toml logic`` on this release's sequencer gives 17 checks,
+   ``signoff sim signoff/megmira.toml logic`` on this release's sequencer gives 18 checks,
    0 failures and 0 unknown outputs in the reset test.
 
 Sequencer mutants

@@ -171,7 +171,7 @@ the model. These cases and those above carry this document's own numbers.
      - The model bench lists all nine leaf cells and no parent, and includes the top
        level in its own whole-macro deck.
      - model row at tt and the stretch row model_corners in CI: each output within 0.028 %
-       at tt, 0.016 % at ss and 0.183 % at ff (design notes)
+       at tt, 0.016 % at ss and 0.083 % at ff (design notes)
    * - 18
      - One fault entry cannot show both gm and a model figure moving.
      - low
@@ -206,8 +206,8 @@ Once the specification was signed off, the landed layout, model, logic and docum
 reviewed again, and the plan for the work beyond the specification was read. The findings
 are numbered as in that review (Megmira design review, section "Review of the signed-off
 macro and of the work beyond the specification"). CI below means ``.ci/run`` on a clean
-clone of commit b65e62a with an empty HOME, which ended with every configuration SIGNOFF
-PASS in 18.7 minutes.
+clone of commit @CICOMMIT@ with an empty HOME, which ended with every configuration SIGNOFF
+PASS in @CIMIN@ minutes.
 
 .. list-table::
    :header-rows: 1
@@ -222,10 +222,12 @@ PASS in 18.7 minutes.
      - Closing the pad-to-sense gate and an output's sense gate on one edge throws the
        output's drain.
      - high
-     - Pad-to-sense gate first, the output's sense gate three cycles later, and the
-       reverse on leaving.
-     - Not in this release. It comes with the drawing of the test path, together with the
-       glitch row that the selftest deck will print.
+     - Pad-to-sense gate first, the output's sense gate three cycles later and only on a
+       sense node free of outputs for three cycles, and the reverse on leaving. Every
+       switch now turns on over 0.1 to 0.3 us, and a manual change holds both paths of
+       the output for four cycles.
+     - logic bench in CI, check of the sense order at every cycle (18 checks, 0
+       failures); glitch row from the selftest deck at every corner in CI: @GLITCH@
    * - 18
      - The three TEST_SEL bits were synchronised one by one, so a change from 3 to 4 could
        read as 7 for one cycle.
@@ -233,7 +235,7 @@ PASS in 18.7 minutes.
      - TEST_EN, TEST_ROUTE and TEST_SEL are taken only after two equal synchronised
        samples.
      - logic bench, case with one select bit late across a clock edge, both routes and
-       both ways: no gate of a third output moves (CI, 17 checks, 0 failures)
+       both ways: no gate of a third output moves (CI, 18 checks, 0 failures)
    * - 19
      - C2, the estimate of the core MIM's bottom plate, would be counted twice once
        bias_core is drawn, and route estimates would leave the whole-macro rows after
@@ -248,13 +250,15 @@ PASS in 18.7 minutes.
      - medium
      - Each extracted line is compared with its own schematic at the same corner, within
        5 %.
-     - decap_n and decap_p rows in CI: every line within 1.0 to 1.4 % of its schematic at
-       tt, ss and ff. The sense_res row comes with the drawing of the test path.
+     - decap_n and decap_p rows in CI: every line within @DECAP@ of its schematic at
+       tt, ss and ff; sense_res row in CI: each extracted resistor at @SENSE@ of its
+       schematic at every corner
    * - 21
      - CI would pass 30 minutes with the configurations one after another.
      - medium
      - The whole macro runs on seven cores beside the drawn blocks, which run one after
-       another on the eighth.
+       another on the eighth. REF_OK has a short deck of the core and its detector, the
+       glitch figure comes from the selftest deck, and each leaf's row runs on that leaf.
      - CI time above; each configuration's time in the design notes
    * - 22
      - mirror_p tied no substrate of its own.
@@ -271,7 +275,7 @@ PASS in 18.7 minutes.
      - high
      - The model follows a supply sweep made in the same run down to its dropout supply,
        where the first output has left 1 % of its 1.62 V value.
-     - rows model_low_supply and model_dropout at every corner in CI: at most 0.056 % at tt, 0.009 % at ss and 0.30 % at ff at 1.60 V, and 0.088 %, 0.023 % and 0.33 % at the dropout supply
+     - rows model_low_supply and model_dropout at every corner in CI: at most 0.056 % at tt, 0.009 % at ss and 0.19 % at ff at 1.60 V, and 0.087 %, 0.023 % and 0.22 % at the dropout supply
    * - 25
      - Unknown inputs gave zero current silently in the model.
      - high
@@ -314,8 +318,11 @@ PASS in 18.7 minutes.
    * - 31
      - The self-test moves the outputs that it does not test.
      - high
-     - The sense node is to meet each output near the output's own voltage.
-     - Not in this release. It comes with the glitch-free test path and its glitch row.
+     - Each switch turns on slowly (two weak inverters and a MOS capacitor on each of its
+       gates), so the output meets the sense node over 0.1 to 0.3 us and its lane takes up
+       the difference, in place of holding the sense node near the lane voltage. The
+       selected lane's own peak stays within @PEAK@.
+     - glitch row from the selftest deck at every corner in CI: @GLITCH@
 
 Changes after the review
 ------------------------
@@ -350,3 +357,16 @@ covers it.
    * - decap_p has a VSS port, for the bottom-plate estimate of its MIMs, and keeps it for
        its own substrate tie now that the estimate has gone with the drawing.
      - Case 14. stability at every corner.
+   * - Every test switch has a slow driver of its own (two weak inverters and a MOS
+       capacitor on each gate) in place of a minimum inverter, and the sequencer holds both
+       paths of an output for four cycles on a manual change, where the plan had one.
+     - Findings 17 and 31. The glitch row at every corner; the logic bench; ripple at every
+       corner with the lane switches driven slowly.
+   * - The sink pad and sense switches' pmos are 0.6 um long, and each lane nmos is drawn
+       with one finger.
+     - The test_mux leakage row at ff (the schematic gave 103.8 nA against 100 nA) and the
+       kit generator's gate contacts at L 0.15 um. test_mux's own rows.
+   * - ref_check, a tenth leaf, drives a new output REF_OK.
+     - The reference check of the plan's modes. Rows ref_ok_fault, ref_ok_good,
+       ref_ok_disabled and model_ref_ok at every corner, the planted fault
+       ref_check_low_source, and ref_check's own threshold rows.

@@ -7,7 +7,7 @@ import sys
 # the deck's own schedule: quiet outputs before the first reset release, then every manual
 # request and the nominal self-test runs, up to the run whose fault currents move outputs 1 and 5
 QUIET = (4.5e-6, 5.0e-6)
-WINDOW = (5.0e-6, 92.5e-6)
+WINDOW = (5.0e-6, 64.5e-6)
 
 # an output counts as selected from just before its first gate moves until its own lane
 # has taken its current back, which takes about 0.3 us at tt once its lane gate closes

@@ -1,6 +1,6 @@
 # Megmira
 
-Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devices) for the SerDes lanes of an optical-link chip. A constant-gm beta multiplier on a precision off-chip resistor sets one 20 uA current. A steering tree of modified Wilson mirrors copies it into four 20 uA sinks and four 20 uA sources, decoupled by MIM capacitors so that each output holds within 2 % while lane logic shakes VDD by 50 mV at 100 MHz. A transmission-gate test mux, two window comparators and a SystemVerilog sequencer let a production tester reach and check every output. No trim is used.
+Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devices) for the SerDes lanes of an optical-link chip. A constant-gm beta multiplier on a precision off-chip resistor sets one 20 uA current. A steering tree of modified Wilson mirrors copies it into four 20 uA sinks and four 20 uA sources, decoupled by MIM capacitors so that each output holds within 2 % while lane logic shakes VDD by 50 mV at 100 MHz. A transmission-gate test mux, two window comparators and a SystemVerilog sequencer let a production tester reach and check every output, with slow switches that leave the outputs it does not test alone. A reference check raises REF_OK while R_REF holds the core current in a window, so an open or shorted R_REF is seen on chip. No trim is used.
 
 ```
  RREF pad ── R_REF (off chip) ── board ground
@@ -15,6 +15,7 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
    │      VTH_SRC_LO/HI ─▶ comparator_p x2 on SENSE_SRC   VTH_SNK_LO/HI ─▶ comparator_n x2 on SENSE_SNK
    │                                   └──────────▶ megmira_seq ◀── CLK, RST_N, BIST_EN, TEST_EN, TEST_SEL, TEST_ROUTE
    │                                                     └──▶ gate controls, BIST_DONE, BIST_SO
+ ref_check: copy of the core current against its own window ──▶ REF_OK
 ```
 
 ## Status of the views
@@ -32,47 +33,59 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b65e62a with an empty HOME, which took 18.7 minutes. An earlier run on commit 57e7af5, whose circuits and layouts are the same, took 15.6 minutes and printed the same figures. All six configurations ended SIGNOFF PASS: signoff/megmira.toml with every row met and its four planted faults caught, and signoff/bias_core.toml, decap_n.toml, decap_p.toml, mirror_n.toml and mirror_p.toml. In the whole-macro rows, bias_core, mirror_n, mirror_p, decap_n and decap_p are simulated as drawn and extracted and the test path (test_mux, sense_res and the comparators) as its schematic, which the View column calls extracted (signoff's own table labels these rows "on the schematic", because some blocks are still schematic). The benches printed each of the eight outputs; a range gives the least and the greatest. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit @CICOMMIT@ with an empty HOME, in a new temporary folder, which took @CIMIN@ minutes. All eleven configurations ended SIGNOFF PASS: signoff/megmira.toml with every row met and its five planted faults caught, and the configurations of the ten drawn blocks. In the whole-macro rows every leaf of the macro is simulated as drawn and extracted, with the routes between blocks as estimates in the top level. The benches printed each of the eight outputs; a range gives the least and the greatest. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
 
 | Row | Limit | tt | ss | ff | View | Status |
 |---|---|---|---|---|---|---|
 | main_typical, output current | 19 to 21 uA | 19.99 to 20.03 | | | extracted | met |
-| main, output current | 15 to 30 uA | 19.99 to 20.03 | 18.65 to 18.67 | 23.90 to 24.02 | extracted | met |
+| main, output current | 15 to 30 uA | 19.99 to 20.03 | 18.65 to 18.67 | 23.92 to 24.02 | extracted | met |
 | gm, replica gm times R_REF | 0.85 to 1.15 | 1.007 | 1.010 | 1.008 | extracted | met |
 | supply, change from 1.62 V to 1.98 V | at most 1.5 % | 0.26 to 0.30 | 0.30 to 0.36 | 0.19 to 0.25 | extracted | met |
 | supply_stretch | at most 0.5 % | as above | as above | as above | extracted | met |
-| ripple, 2 ns after each edge | at most 2 % | 0.53 to 0.98 | 0.42 to 0.75 | 0.50 to 0.82 | extracted | met |
-| rout, ss, 100 C, 1.62 V | at least 5 MOhm | | 67.6 to 74.6 | | extracted | met |
-| rout_stretch | at least 20 MOhm | | 67.6 to 74.6 | | extracted | met |
-| mismatch, 50 samples, against group mean | at most 4 % | 1.47 worst | | | extracted | met |
+| ripple, 2 ns after each edge | at most 2 % | 0.45 to 1.03 | 0.36 to 0.92 | 0.40 to 0.82 | extracted | met |
+| rout, ss, 100 C, 1.62 V | at least 5 MOhm | | 67.6 to 79.4 | | extracted | met |
+| rout_stretch | at least 20 MOhm | | 67.6 to 79.4 | | extracted | met |
+| mismatch, 50 samples, against group mean | at most 4 % | 1.62 worst | | | extracted | met |
 | startup, 10 us and 1 ms ramps to 1.62 V and 1.98 V | at most 5 us | 0 | 0 | 0 | extracted | met |
-| startup_enable, EN low then high at a steady supply | at most 5 us | 1.08 to 1.26 | 1.48 to 1.70 | 1.07 to 1.10 | extracted | met |
-| power, quiescent | at most 0.9 mW | 0.274 | | | extracted | met |
+| startup_enable, EN low then high at a steady supply | at most 5 us | 1.08 to 1.26 | 1.50 to 1.70 | 1.07 to 1.10 | extracted | met |
+| power, quiescent | at most 0.9 mW | 0.279 | | | extracted | met |
 | selftest_pass | at least 8 bits | 8 | 8 | 8 | extracted | met |
 | selftest_cycles, to the last bit of the word read after BIST_DONE | at most 128 | 114 | 114 | 114 | extracted | met |
+| glitch, worst move of an unselected output through the test path | at most 2 % | @GLTT@ | @GLSS@ | @GLFF@ | extracted | met |
 | stability_wilson, phase margin | at least 60 deg | 78.7, 81.3 | 79.5, 81.8 | 78.1, 82.2 | extracted | met |
 | stability_core, loop gain | at most 0.9 | 0.618 | 0.620 | 0.611 | extracted | met |
+| ref_ok_fault, REF_OK low with R_REF open or shorted, from EN and in operation | at most 5 us | 0 to 1.22 | 0 to 1.08 | 0 to 0.96 | extracted | met |
+| ref_ok_good, REF_OK high at 2.76 and 3.06 kOhm | 1 | 1 | 1 | 1 | extracted | met |
+| ref_ok_disabled, ref_check's supply current with EN low | at most 0.01 uA | 0.00006 | 0.00004 | 0.0034 | extracted | met |
 | bias_core gm, the core alone | 0.95 to 1.05 | 1.006 | 1.010 | 1.005 | extracted (bias_core alone) | met |
 | decap_n line capacitance against its schematic | 0.95 to 1.05 | 1.012 | 1.011 | 1.014 | extracted (decap_n alone) | met |
 | decap_p line capacitance against its schematic | 0.95 to 1.05 | 1.013 | 1.011 | 1.014 | extracted (decap_p alone) | met |
-| mirror_n error, each sink against the input, 1.1 V from VSS | at most 1 % | 0.0011 | 0.0064 | 0.0059 | extracted (mirror_n alone) | met |
-| mirror_p error, each source against the input, 1.1 V from VDD | at most 1 % | 0.0054 | 0.0123 | 0.0880 | extracted (mirror_p alone) | met |
-| model, against the transistors | at most 2 % at tt | 0.023 to 0.028 | 0.012 to 0.016 | 0.022 to 0.183 | model against extracted | met (ss and ff printed by model_corners) |
+| mirror_n error, each sink against the input, 1.1 V from VSS | at most 1 % | 0.0012 | 0.0064 | 0.0060 | extracted (mirror_n alone) | met |
+| mirror_p error, each source against the input, 1.1 V from VDD | at most 1 % | 0.0055 | 0.0123 | 0.0880 | extracted (mirror_p alone) | met |
+| sense_res, each resistor against its schematic | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted (sense_res alone) | met |
+| comparator_p offset, 50 samples, 3 sigma about the mean | -15 to 15 mV | -9.1 to 8.4 | | | extracted (comparator_p alone) | met |
+| comparator_n offset, 50 samples, 3 sigma about the mean | -15 to 15 mV | -9.5 to 8.0 | | | extracted (comparator_n alone) | met |
+| test_mux leakage, one output's pad and sense gates, off | at most 100 nA | | | 51.1 (sink), 7.9 (source) | extracted (test_mux alone) | met |
+| test_mux sink node inside the block | at most 25 fF | 24.4 | 24.0 | 23.6 | extracted (test_mux alone) | met |
+| ref_check lower threshold, core current | 5 to 17 uA | 10.8 | 8.8 | 16.2 | extracted (ref_check alone) | met |
+| ref_check upper threshold, core current | 30 to 150 uA | 49.8 | 39.4 | 73.7 | extracted (ref_check alone) | met |
+| model, against the transistors | at most 2 % at tt | 0.024 to 0.028 | 0.013 to 0.016 | 0.022 to 0.083 | model against extracted | met (ss and ff printed by model_corners) |
 | model_core_current, the model's core current | 19 to 21 uA | 19.98 | | | model, from the extracted bias_core | met |
-| model_low_supply, at 1.60 V | at most 2 % | 0.056 | 0.009 | 0.304 | model against extracted | met |
-| model_dropout, at the fitted dropout supply | at most 2 % | 0.088 | 0.023 | 0.334 | model against extracted | met |
-| model_rref_open and model_rref_short | at most 2 % | 0.028 | 0.017 | 0.193 | model against extracted | met |
-| logic_bench, logic_checks | 0 failures, at least 8 checks | 0, 17 | | | RTL around the model | met |
+| model_low_supply, at 1.60 V | at most 2 % | 0.056 | 0.009 | 0.190 | model against extracted | met |
+| model_dropout, at the fitted dropout supply | at most 2 % | 0.087 | 0.023 | 0.219 | model against extracted | met |
+| model_rref_open and model_rref_short | at most 2 % | 0.028 | 0.017 | 0.085 | model against extracted | met |
+| model_ref_ok, R_REF values where the model's REF_OK differs | 0 | 0 | 0 | 0 | model against extracted | met |
+| logic_bench, logic_checks | 0 failures, at least 8 checks | 0, 18 | | | RTL around the model | met |
 | logic_reset, unknown outputs in and after reset | 0 | 0 | | | RTL | met |
 | flow_routed, route violations | 0 | 0 | | | routed layout | met |
-| flow setup slack, slow and fast | at least 0 ns | 78.00, 79.29 | | | routed layout | met |
-| flow hold slack, slow and fast | at least 0 ns | 0.554, 0.107 | | | routed layout | met |
+| flow setup slack, slow and fast | at least 0 ns | 77.85, 79.20 | | | routed layout | met |
+| flow hold slack, slow and fast | at least 0 ns | 0.523, 0.108 | | | routed layout | met |
 
-The rows from bias_core down to mirror_p are the drawn blocks' own rows, and the model rows below model_core_current are the project's own, on top of the specification. The decap figures give the worst line of each block. A startup figure of 0 means that every output was already within 1 % of its final value when the supply ramp passed 1.62 V. The self-test reads sense voltages of 0.50 V (both polarities) at tt, 0.52 V at ss and 0.54 V at ff. The drawn blocks measure 22398 um2 (bias_core), 5656 um2 (mirror_n), 21837 um2 (mirror_p), 7071 um2 (decap_n) and 10414 um2 (decap_p).
+The rows from bias_core down to ref_check are the drawn blocks' own rows, and glitch, the ref_ok rows and the model rows below model_core_current are the project's own, on top of the specification. The decap figures give the worst line of each block. A startup figure of 0 means that every output was already within 1 % of its final value when the supply ramp passed 1.62 V. A ref_ok_fault figure of 0 means that REF_OK never rose after EN with R_REF open or shorted. The self-test reads sense voltages of 0.50 V (both polarities) at tt, 0.52 V at ss and 0.54 V at ff. The drawn blocks measure 22398 um2 (bias_core), 5656 um2 (mirror_n), 21837 um2 (mirror_p), 7071 um2 (decap_n), 10414 um2 (decap_p), 13837 um2 (test_mux), 855 um2 (sense_res), 1497 um2 (comparator_p), 1062 um2 (comparator_n) and 9012 um2 (ref_check).
 
 Mismatch moves every output together as well as apart. Over the 50 samples at tt the mean of the sinks lies between 18.74 and 20.95 uA and that of the sources between 18.67 and 21.51 uA (from `make plots`), because the core and the Wilson masters carry their own mismatch, so an untrimmed part can leave the 19 to 21 uA window that the specification sets for the nominal device.
 
-Four planted faults, each a patch in tests/faults/ applied to a copy, stand in six [[fault]] entries, and CI found each entry caught: the two lines of decap_n exchanged at their pins in sheet and layout (must fail stability_wilson), M2 of the core with two of its four units in sheet and layout (must fail gm, in a second entry the model's core current, and gm of signoff/bias_core.toml), the sequencer's output counter stopping at 6 (must fail the logic bench), and a sink drain strap left out of the mirror_n script (must fail LVS).
+Five planted faults, each a patch in tests/faults/ applied to a copy, stand in seven [[fault]] entries, and CI found each entry caught: the two lines of decap_n exchanged at their pins in sheet and layout (must fail stability_wilson), M2 of the core with two of its four units in sheet and layout (must fail gm, in a second entry the model's core current, and gm of signoff/bias_core.toml), the sequencer's output counter stopping at 6 (must fail the logic bench), a sink drain strap left out of the mirror_n script (must fail LVS), and the lower threshold's source of ref_check with one unit of its two in sheet and layout (must fail ref_ok_fault).
 
 Runs outside CI, among them the compliance, supply-current and feed-headroom decks of the datasheet and the crossings of the passives against the transistors (`make crossings`), are listed with their figures in the datasheet and the design notes, each with its command.
 
@@ -86,7 +99,7 @@ These commands cover the normal work:
 |---|---|
 | `make main` | builds the netlists and the cosimulation image, then runs the main bench at tt and prints the eight output currents |
 | `make test` | builds everything, runs the project's own checks (tests/run), then `signoff run` on each configuration in signoff/, the whole macro on every core but one beside the drawn blocks, prints every log and signoff/pending, and fails on SIGNOFF FAIL |
-| `make layout` | draws bias_core, mirror_n, mirror_p, decap_n and decap_p in Magic into build/layout/ |
+| `make layout` | draws every leaf in Magic into build/layout/ |
 | `make crossings` | runs main, gm, stability and selftest once each with the passives at the other end from the transistors, at both ends of the supply, outside CI |
 | `make plots` | simulates the datasheet curves through `signoff sim` and draws them into doc/plots/, outside CI (about 20 minutes on 2 cores) |
 
@@ -109,6 +122,7 @@ The project needs these tools, all part of the machine image it runs on: `signof
 | BIST_EN | digital in | runs the self-test once after reset release |
 | TEST_EN, TEST_SEL[2:0], TEST_ROUTE | digital in | manual test mode; TEST_SEL 0 to 3 are the sinks, 4 to 7 the sources; a running self-test overrides all three until BIST_DONE |
 | BIST_DONE, BIST_SO | digital out | self-test finished, held until reset; pass/fail word, output 0 first, repeated until reset once BIST_DONE is high |
+| REF_OK | digital out | high while R_REF holds the core current inside the reference check's window; low with R_REF open or shorted, and with EN low |
 
 ## Repository
 
