@@ -2,7 +2,7 @@ CELLS := bias_core mirror_n mirror_p decap_n decap_p test_mux sense_res comparat
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 REFERENCES := build/xschem/decap_n_reference.spice build/xschem/decap_p_reference.spice build/xschem/sense_res_reference.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl layout/%_parts.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists cosim layout main crossings test unit signoff clean
@@ -22,6 +22,8 @@ build/xschem/%_reference.spice: build/xschem/%.spice
 
 # each script runs in its own folder, so kit cells of two scripts never race
 layout: $(LAYOUTS)
+
+build/layout/comparator_n.gds build/layout/comparator_p.gds: layout/comparator_parts.tcl
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout/$*

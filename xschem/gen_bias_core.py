@@ -1,7 +1,7 @@
 # types out bias_core.sch, each branch a column with every pin labelled: python3 gen_bias_core.py OUTDIR
 import sys
 
-from sheet import Sheet
+from sheet import Sheet, spot
 
 N, NR, P, PR = "nfet_01v8_lvt", "nfet_01v8", "pfet_01v8_lvt", "pfet_01v8"
 
@@ -65,23 +65,8 @@ GROUPS = [
  ]),
 ]
 
-PITCH_X, PITCH_Y = 700, 200
-
-
-def spot(column, row):
-    return int(column * PITCH_X), int(row * PITCH_Y)
-
-
 sheet = Sheet(__file__)
-for index, port in enumerate(PORTS):
-    sheet.port(-600, index * 40, port)
-
-for title, devices in GROUPS:
-    x, y = spot(min(d[0] for d in devices), min(d[1] for d in devices))
-    sheet.title(x - 60, y - 140, title)
-    for column, row, name, model, drain, gate, source, bulk, width, length, fingers, note in devices:
-        x, y = spot(column, row)
-        sheet.fet(x, y, name, model, drain, gate, source, bulk, width, length, fingers, note)
+sheet.branches(PORTS, GROUPS)
 
 # decoupling on the pmos gate line, its bottom plate on vdd
 x, y = spot(2, 0)

@@ -1,7 +1,7 @@
 # types out ref_check.sch: python3 gen_ref_check.py OUTDIR
 import sys
 
-from sheet import Sheet
+from sheet import Sheet, spot
 
 N, P, PL = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 
@@ -57,23 +57,8 @@ GROUPS = [
  ]),
 ]
 
-PITCH_X, PITCH_Y = 700, 200
-
-
-def spot(column, row):
-    return int(column * PITCH_X), int(row * PITCH_Y)
-
-
 sheet = Sheet(__file__)
-for index, port in enumerate(PORTS):
-    sheet.port(-600, index * 40, port)
-
-for title, devices in GROUPS:
-    x, y = spot(min(d[0] for d in devices), min(d[1] for d in devices))
-    sheet.title(x - 60, y - 140, title)
-    for column, row, name, model, drain, gate, source, bulk, width, length, fingers, note in devices:
-        x, y = spot(column, row)
-        sheet.fet(x, y, name, model, drain, gate, source, bulk, width, length, fingers, note)
+sheet.branches(PORTS, GROUPS)
 
 # degeneration of the reference, body on VSS
 x, y = spot(1, 3)
