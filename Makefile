@@ -52,17 +52,19 @@ unit: all
 	bash tests/run
 
 # configurations side by side: the whole macro, whose benches and faults take longest, on
-# every core but one, and the drawn blocks, a minute or two in all, one after another on the last
+# every core, and the drawn blocks, five minutes in all, one after another beside it at a
+# lower priority, so that they take a core only while the macro leaves one idle
 LEAVES := $(filter-out signoff/megmira.toml,$(CONFIGS))
 
 signoff: all
 	@mkdir -p build/logs; \
-	cores=$$(nproc); macro=$$(( cores > 1 ? cores - 1 : 1 )); \
+	macro=$$(nproc); \
 	run() { start=$$(date +%s); signoff run $$1 -j $$2 > build/logs/$$(basename $$1 .toml).log 2>&1; \
 	  status=$$?; echo "$$(basename $$1 .toml): $$(( $$(date +%s) - start )) s, exit $$status" \
 	    >> build/logs/$$(basename $$1 .toml).log; return $$status; }; \
 	( run signoff/megmira.toml $$macro ) & macro_pid=$$!; \
-	( status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & leaves_pid=$$!; \
+	( renice -n 10 -p $$(sh -c 'echo $$PPID') >/dev/null; \
+	  status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & leaves_pid=$$!; \
 	status=0; wait $$macro_pid || status=1; wait $$leaves_pid || status=1; \
 	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; \

@@ -96,7 +96,7 @@ Every row below holds at that operating point.
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit @CICOMMIT@ with
+The figures below come from one run of ``.ci/run`` on a clean clone of commit c0af9bf with
 an empty HOME, in which every configuration ended SIGNOFF PASS. In every whole-macro bench
 every leaf of the macro is simulated as drawn and extracted (capacitance only), with the
 routes between blocks as estimates in the top level. Corners: tt (1.8 V, 27 C), ss (1.62 V,
@@ -118,7 +118,7 @@ Restart after EN (startup_enable)                at most 5 us     1.08 to 1.26  
 Quiescent power, delivered currents out (power)  at most 0.9 mW   0.279 mW                                        extracted
 Self-test pass bits (selftest_pass)              at least 8       8               8               8               extracted
 Self-test cycles to the word's last bit          at most 128      114             114             114             extracted
-Unselected outputs, test path (glitch)           at most 2 %      @GLTT@          @GLSS@          @GLFF@          extracted
+Unselected outputs, test path (glitch)           at most 2 %      0.92 %          0.93 %          1.05 %          extracted
 Wilson phase margin, N and P (stability_wilson)  at least 60 deg  78.7, 81.3      79.5, 81.8      78.1, 82.2      extracted
 Core loop gain (stability_core)                  at most 0.9      0.618           0.620           0.611           extracted
 REF_OK low with R_REF open or shorted            at most 5 us     1.22            1.08            0.96            extracted
@@ -288,8 +288,8 @@ The selftest bench of CI walks the manual modes with a tester on TEST_PAD throug
 its level settling with a time constant of 0.2 us) and then runs the self-test four times.
 Through every TEST_EN, TEST_SEL and TEST_ROUTE change and the first three self-tests (the
 fourth diverts current from outputs 1 and 5 on purpose), no output that is
-not selected leaves its quiet value by more than 1.28 % at tt, 0.93 % at ss and
-1.33 % at ff (row glitch, at most 2 %, extracted view). An output counts as selected from
+not selected leaves its quiet value by more than 0.92 % at tt, 0.93 % at ss and
+1.05 % at ff (row glitch, at most 2 %, extracted view). An output counts as selected from
 5 ns before its first switch moves until 1 us after its switches are back, which covers its
 own lane's recovery. The selected output's own lane peaks at 25.3 uA at tt, 22.2 uA at ss
 and 30.1 uA at ff when its lane switch closes again, against 219 uA with the fast switches
@@ -502,8 +502,11 @@ Plots
 -----
 
 The plots are drawn by doc/plots/plots.py from its own runs through ``signoff sim``
-(``make plots``, outside CI, which needs matplotlib), on the circuits and layouts of commit
-57e7af5, and each names its runs and view.
+(``make plots``, outside CI, which needs matplotlib), and each names its runs and view. The
+curves come from the circuits and layouts of commit 57e7af5, with the test path as its
+schematic and without ref_check; they were not simulated again for this release. The layout
+plots of test_mux, sense_res, the comparators and ref_check were drawn from this release's
+GDS (``python3 doc/plots/plots.py draw NAME``).
 
 .. image:: plots/supply.png
 .. image:: plots/temperature.png
@@ -515,3 +518,8 @@ The plots are drawn by doc/plots/plots.py from its own runs through ``signoff si
 .. image:: plots/mirror_p.png
 .. image:: plots/decap_n.png
 .. image:: plots/decap_p.png
+.. image:: plots/test_mux.png
+.. image:: plots/sense_res.png
+.. image:: plots/comparator_p.png
+.. image:: plots/comparator_n.png
+.. image:: plots/ref_check.png

@@ -559,7 +559,7 @@ The bench prints the model's core current (``core_current_ua``), the fitted para
 sets of currents and ``iout_error_pct`` for each output, and the model against the transistors
 at 1.60 V, at VDD_DROP and with R_REF open and shorted, each output, and the R_REF at which
 REF_OK falls on either side with the core currents that the model takes there. The figures
-below come from the model bench of CI on commit @CICOMMIT@, with every leaf extracted. The
+below come from the model bench of CI on commit c0af9bf, with every leaf extracted. The
 block decks use the same netlists.
 
 =======================================  ===============  ===============  ===============
@@ -646,53 +646,61 @@ Node names taken for control variables
 CI time
 -------
 
-``.ci/run`` on a clean clone of commit b65e62a with an empty HOME took 1119 s (18.7 minutes),
-with every configuration SIGNOFF PASS. An earlier run on commit 57e7af5, whose circuits and
-layouts are the same, took 936 s (15.6 minutes) and printed the same figures, so the time
-of one run moves by about 20 % with the load of the machine. A third run, on a clone of
-commit 2fb4292 (documents only since b65e62a) in a temporary folder with nothing beside it,
-took 973 s and printed the same figures. There every configuration's lock check was not
-applicable, because no locked limits lie beside such a clone. ``make test`` builds the
-sheets, layouts and the cosimulation image, runs tests/run (119 cases passed, about 12 s),
-then runs signoff/megmira.toml on seven cores beside the five drawn blocks, which run one
-after another on the eighth. Before this, the configurations ran one after another, and CI
-with only the mirrors drawn took 13 minutes.
+``.ci/run`` on a clean clone of commit c0af9bf in a new temporary folder with an empty HOME
+took 1576 s (26.3 minutes), with every configuration SIGNOFF PASS. The lock check was not
+applicable there, because no locked limits lie beside such a clone. The first run of this
+release, on commit c5fba5c with the longer selftest deck, took 1697 s. ``make test`` builds
+the sheets, layouts and the cosimulation image, runs tests/run (130 cases passed), then
+runs signoff/megmira.toml beside the ten drawn blocks, which run one after
+another. In these two runs the macro had seven cores and the blocks the eighth; the Makefile
+now gives the macro every core and runs the blocks beside it at a lower priority.
 
 ==========================  ======  ===================================================
 Configuration               Time    Notes
 ==========================  ======  ===================================================
-megmira                     1104 s  every bench at its corners (987 s), then the four
-                                    faults (117 s)
-bias_core                   31 s    with the fault core_m2_half
-decap_n                     5 s
-decap_p                     7 s
-mirror_n                    11 s    with the fault mirror_n_strap
+megmira                     1545 s  every bench at its corners (about 1260 s), then the
+                                    five faults side by side (282 s, set by
+                                    ref_check_low_source, which reruns the REF_OK deck
+                                    at each corner in turn)
+bias_core                   47 s    with the fault core_m2_half
+comparator_n                41 s    50 mismatch samples
+comparator_p                36 s    50 mismatch samples
+decap_n                     6 s
+decap_p                     6 s
+mirror_n                    12 s    with the fault mirror_n_strap
 mirror_p                    46 s    most of it Magic's full DRC
+ref_check                   38 s
+sense_res                   7 s
+test_mux                    13 s
 ==========================  ======  ===================================================
 
 Each whole-macro bench at each corner, from the times of its run folder in the run on
-b65e62a (simulation only; the command benches from the first to the last file they wrote):
+c0af9bf (simulation only, with the seven runs sharing the cores):
 
 ==========================  ========================================================
 Bench                       Time
 ==========================  ========================================================
-selftest                    516 s (tt), 505 s (ss), 590 s (ff)
-ripple                      276 s, 280 s, 295 s
-startup                     47 to 61 s for each 10 us ramp, 92 to 110 s for each
-                            1 ms ramp (four cases a corner)
-mismatch                    11 to 20 s for each of the 50 samples at tt
-model                       56 s, 44 s, 45 s
-gm                          31 s, 33 s, 35 s
-main                        17 s, 20 s, 16 s
-rout                        26 s (ss, 100 C)
-power                       23 s (tt)
+selftest                    594 s (tt), 536 s (ss), 611 s (ff)
+ripple                      453 s, 448 s, 459 s
+startup                     66 to 178 s for each of the twelve cases
+mismatch                    19 to 29 s for each of the 50 samples at tt
+ref_ok                      82 s, 96 s, 98 s
+model                       76 s, 81 s, 72 s
+gm                          73 s, 65 s, 77 s
+supply                      78 s, 74 s, 69 s
+main                        40 s, 42 s, 44 s
+rout                        44 s (ss, 100 C)
+power                       29 s (tt)
 stability                   2 s a corner
-flow                        110 s
+flow                        160 s
 logic                       about 1 s
 ==========================  ========================================================
 
-The selftest bench, one ngspice run with the sequencer cosimulated for about 100 us of
-simulated time, sets the length of the megmira configuration.
+The runs start in the order of the rows, so the selftest deck, the longest, starts about
+10 minutes into the macro's run, behind ripple, mismatch and startup, and sets its length
+together with the faults that follow. Each bench runs far slower with seven runs sharing the
+machine than alone: ripple took 276 s a corner in the previous release's CI, and the REF_OK
+deck takes 30 s in ngspice alone.
 
 Crossings run outside CI
 ------------------------

@@ -206,8 +206,8 @@ Once the specification was signed off, the landed layout, model, logic and docum
 reviewed again, and the plan for the work beyond the specification was read. The findings
 are numbered as in that review (Megmira design review, section "Review of the signed-off
 macro and of the work beyond the specification"). CI below means ``.ci/run`` on a clean
-clone of commit @CICOMMIT@ with an empty HOME, which ended with every configuration SIGNOFF
-PASS in @CIMIN@ minutes.
+clone of commit c0af9bf with an empty HOME, which ended with every configuration SIGNOFF
+PASS in 26.3 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,7 @@ PASS in @CIMIN@ minutes.
        switch now turns on over 0.1 to 0.3 us, and a manual change holds both paths of
        the output for four cycles.
      - logic bench in CI, check of the sense order at every cycle (18 checks, 0
-       failures); glitch row from the selftest deck at every corner in CI: @GLITCH@
+       failures); glitch row from the selftest deck at every corner in CI: 0.92 % at tt, 0.93 % at ss, 1.05 % at ff against 2 %
    * - 18
      - The three TEST_SEL bits were synchronised one by one, so a change from 3 to 4 could
        read as 7 for one cycle.
@@ -250,16 +250,17 @@ PASS in @CIMIN@ minutes.
      - medium
      - Each extracted line is compared with its own schematic at the same corner, within
        5 %.
-     - decap_n and decap_p rows in CI: every line within @DECAP@ of its schematic at
-       tt, ss and ff; sense_res row in CI: each extracted resistor at @SENSE@ of its
+     - decap_n and decap_p rows in CI: every line within 1.0 to 1.4 % of its schematic at
+       tt, ss and ff; sense_res row in CI: each extracted resistor at a ratio of 1.000 of its
        schematic at every corner
    * - 21
      - CI would pass 30 minutes with the configurations one after another.
      - medium
-     - The whole macro runs on seven cores beside the drawn blocks, which run one after
-       another on the eighth. REF_OK has a short deck of the core and its detector, the
+     - The whole macro runs on every core, with the drawn blocks one after another beside
+       it at a lower priority. REF_OK has a short deck of the core and its detector, the
        glitch figure comes from the selftest deck, and each leaf's row runs on that leaf.
-     - CI time above; each configuration's time in the design notes
+     - CI time above (26.3 minutes, seven cores for the macro); each configuration's and
+       each bench's time in the design notes
    * - 22
      - mirror_p tied no substrate of its own.
      - high
@@ -321,8 +322,8 @@ PASS in @CIMIN@ minutes.
      - Each switch turns on slowly (two weak inverters and a MOS capacitor on each of its
        gates), so the output meets the sense node over 0.1 to 0.3 us and its lane takes up
        the difference, in place of holding the sense node near the lane voltage. The
-       selected lane's own peak stays within @PEAK@.
-     - glitch row from the selftest deck at every corner in CI: @GLITCH@
+       selected lane's own peak stays within 22 to 30 uA over the corners in CI (219 uA at tt before).
+     - glitch row from the selftest deck at every corner in CI: 0.92 % at tt, 0.93 % at ss, 1.05 % at ff against 2 %
 
 Changes after the review
 ------------------------

@@ -33,7 +33,7 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit @CICOMMIT@ with an empty HOME, in a new temporary folder, which took @CIMIN@ minutes. All eleven configurations ended SIGNOFF PASS: signoff/megmira.toml with every row met and its five planted faults caught, and the configurations of the ten drawn blocks. In the whole-macro rows every leaf of the macro is simulated as drawn and extracted, with the routes between blocks as estimates in the top level. The benches printed each of the eight outputs; a range gives the least and the greatest. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c0af9bf with an empty HOME, in a new temporary folder, which took 26.3 minutes. All eleven configurations ended SIGNOFF PASS: signoff/megmira.toml with every row met and its five planted faults caught, and the configurations of the ten drawn blocks. In the whole-macro rows every leaf of the macro is simulated as drawn and extracted, with the routes between blocks as estimates in the top level. The benches printed each of the eight outputs; a range gives the least and the greatest. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
 
 | Row | Limit | tt | ss | ff | View | Status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit @C
 | power, quiescent | at most 0.9 mW | 0.279 | | | extracted | met |
 | selftest_pass | at least 8 bits | 8 | 8 | 8 | extracted | met |
 | selftest_cycles, to the last bit of the word read after BIST_DONE | at most 128 | 114 | 114 | 114 | extracted | met |
-| glitch, worst move of an unselected output through the test path | at most 2 % | @GLTT@ | @GLSS@ | @GLFF@ | extracted | met |
+| glitch, worst move of an unselected output through the test path | at most 2 % | 0.92 | 0.93 | 1.05 | extracted | met |
 | stability_wilson, phase margin | at least 60 deg | 78.7, 81.3 | 79.5, 81.8 | 78.1, 82.2 | extracted | met |
 | stability_core, loop gain | at most 0.9 | 0.618 | 0.620 | 0.611 | extracted | met |
 | ref_ok_fault, REF_OK low with R_REF open or shorted, from EN and in operation | at most 5 us | 0 to 1.22 | 0 to 1.08 | 0 to 0.96 | extracted | met |
@@ -98,7 +98,7 @@ These commands cover the normal work:
 | Command | What it does |
 |---|---|
 | `make main` | builds the netlists and the cosimulation image, then runs the main bench at tt and prints the eight output currents |
-| `make test` | builds everything, runs the project's own checks (tests/run), then `signoff run` on each configuration in signoff/, the whole macro on every core but one beside the drawn blocks, prints every log and signoff/pending, and fails on SIGNOFF FAIL |
+| `make test` | builds everything, runs the project's own checks (tests/run), then `signoff run` on each configuration in signoff/, the whole macro on every core and the drawn blocks beside it at a lower priority, prints every log and signoff/pending, and fails on SIGNOFF FAIL |
 | `make layout` | draws every leaf in Magic into build/layout/ |
 | `make crossings` | runs main, gm, stability and selftest once each with the passives at the other end from the transistors, at both ends of the supply, outside CI |
 | `make plots` | simulates the datasheet curves through `signoff sim` and draws them into doc/plots/, outside CI (about 20 minutes on 2 cores) |
