@@ -654,6 +654,9 @@ the sheets, layouts and the cosimulation image, runs tests/run (130 cases passed
 runs signoff/megmira.toml beside the ten drawn blocks, which run one after
 another. In these two runs the macro had seven cores and the blocks the eighth; the Makefile
 now gives the macro every core and runs the blocks beside it at a lower priority.
+A last run on a clean clone of commit f7887ea, which gives the macro every core and changes
+only documents besides, passed in 1523 s (25.4 minutes, the macro 1498 s, its faults 281 s)
+with the same figures; the blocks at their lower priority took 870 s in all beside it.
 
 ==========================  ======  ===================================================
 Configuration               Time    Notes

@@ -33,7 +33,7 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit c0af9bf with an empty HOME, in a new temporary folder, which took 26.3 minutes. All eleven configurations ended SIGNOFF PASS: signoff/megmira.toml with every row met and its five planted faults caught, and the configurations of the ten drawn blocks. In the whole-macro rows every leaf of the macro is simulated as drawn and extracted, with the routes between blocks as estimates in the top level. The benches printed each of the eight outputs; a range gives the least and the greatest. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c0af9bf with an empty HOME, in a new temporary folder, which took 26.3 minutes. A last run on a clean clone of commit f7887ea, which gives the macro every core and changes only documents besides, passed in 25.4 minutes with the same figures. All eleven configurations ended SIGNOFF PASS: signoff/megmira.toml with every row met and its five planted faults caught, and the configurations of the ten drawn blocks. In the whole-macro rows every leaf of the macro is simulated as drawn and extracted, with the routes between blocks as estimates in the top level. The benches printed each of the eight outputs; a range gives the least and the greatest. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
 
 | Row | Limit | tt | ss | ff | View | Status |
 |---|---|---|---|---|---|---|
