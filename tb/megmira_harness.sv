@@ -155,6 +155,11 @@ module megmira_harness #(
     end
   end
 
+  // neither reset nor a self-test
+  logic       not_manual;
+
+  assign not_manual = testing || rst_n !== 1'b1;
+
   // manual sense order: the pad-to-sense gate of a polarity closes three
   // cycles ahead of any sense gate of that polarity and opens three cycles
   // after the last one, whose node has then rested three cycles with no output

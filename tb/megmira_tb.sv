@@ -3,8 +3,9 @@
 module megmira_tb;
   import checks::*;
 
-  localparam int PLANNED = 18;
+  localparam int PLANNED = 21;
   localparam int DONE_CYCLES = 107;
+  localparam int CHANGES = 100;
   localparam real I_NOMINAL = 20e-6;
 
   logic clk = 1'b0;
@@ -13,6 +14,17 @@ module megmira_tb;
   megmira_harness nominal (.clk(clk));
   megmira_harness #(.GAIN2(0.7), .GAIN5(1.3)) failing (.clk(clk));
   megmira_harness #(.GAIN1(1.3), .GAIN6(0.7)) override (.clk(clk));
+  megmira_harness #(.GAIN1(0.7), .GAIN5(1.3)) asymmetric (.clk(clk));
+
+  // both paths of every output in every copy, outside reset and the self-test
+  gate_overlap #(.OUTPUTS(32)) overlap (
+      .clk(clk),
+      .lane({asymmetric.lane, override.lane, failing.lane, nominal.lane}),
+      .pad({asymmetric.padg, override.padg, failing.padg, nominal.padg}),
+      .sense({asymmetric.senseg, override.senseg, failing.senseg, nominal.senseg}),
+      .excluded({{8{asymmetric.not_manual}}, {8{override.not_manual}},
+                 {8{failing.not_manual}}, {8{nominal.not_manual}}})
+  );
 
   logic [7:0] word;
   int         cycles;
@@ -23,6 +35,9 @@ module megmira_tb;
   int         unheld = 0;
   int         so_outside = 0;
   int         late_moves = 0;
+  int         debounce_moves = 0;
+  logic       debounce_served;
+  int         word_errors;
   int         pad_latency, lane_latency;
 
   // stops before the figures are printed, so a hung bench gives no figure
@@ -90,10 +105,15 @@ module megmira_tb;
         unheld += !failing.held || failing.word_ahead !== word;
         so_outside += failing.so_outside;
       end
-      default: begin
+      2: begin
         override.selftest(200, word, cycles, done);
         unheld += !override.held || override.word_ahead !== word;
         so_outside += override.so_outside;
+      end
+      default: begin
+        asymmetric.selftest(200, word, cycles, done);
+        unheld += !asymmetric.held || asymmetric.word_ahead !== word;
+        so_outside += asymmetric.so_outside;
       end
     endcase
     runs++;
@@ -121,6 +141,50 @@ module megmira_tb;
                  from, to, route, seen, $time);
       end
     end
+  endtask
+
+  // from normal mode, TEST_EN and TEST_SEL[2] 1 ns before an edge and
+  // TEST_SEL[1:0] 1 ns after it, so that the synchronisers read output 7 on
+  // the pad for one cycle on the way to output 4; no gate of any output but 4
+  // may move, at any time
+  localparam logic [7:0] OTHERS = 8'b1110_1111;
+
+  logic       debounce_watch = 1'b0;
+  logic [23:0] debounce_before;
+
+  always @(nominal.lane, nominal.padg, nominal.senseg) begin
+    if (debounce_watch) begin
+      logic [23:0] now;
+      now = {nominal.lane & OTHERS, nominal.padg & OTHERS, nominal.senseg & OTHERS};
+      if (now !== debounce_before) begin
+        debounce_moves++;
+        $display("  from normal mode to output 4 on the pad: gates of other outputs %b to %b at %0t",
+                 debounce_before, now, $time);
+        debounce_before = now;
+      end
+    end
+  end
+
+  task automatic debounce();
+    nominal.test_en = 1'b0;
+    nominal.test_route = 1'b1;
+    nominal.test_sel = 3'd3;
+    nominal.wait_cycles(20);
+    if (nominal.lane !== 8'hff || nominal.padg !== 8'd0 || nominal.senseg !== 8'd0
+        || {nominal.snspad_snk, nominal.snspad_src} !== 2'b00) begin
+      debounce_moves++;
+      $display("  normal mode not settled before the debounce case: lane %b padg %b senseg %b",
+               nominal.lane, nominal.padg, nominal.senseg);
+    end
+    debounce_before = {nominal.lane & OTHERS, nominal.padg & OTHERS, nominal.senseg & OTHERS};
+    debounce_watch = 1'b1;
+    #49;
+    nominal.test_en = 1'b1;
+    nominal.test_sel = 3'd7;
+    #2 nominal.test_sel = 3'd4;
+    nominal.wait_cycles(20);
+    debounce_watch = 1'b0;
+    debounce_served = nominal.padg === ~OTHERS && nominal.lane === OTHERS;
   endtask
 
   // manual-mode latency: rising clock edges from a new TEST_SEL to the pad
@@ -159,6 +223,9 @@ module megmira_tb;
     check("a select bit late across a clock edge moves no gate of a third output", late_moves == 0);
     latency();
     shuffle(200);
+    debounce();
+    check("from normal mode, a request read as output 7 for one cycle moves no gate but output 4's",
+          debounce_moves == 0 && debounce_served);
     nominal.test_en = 1'b0;
 
     selftest_of(0, word, cycles, done);
@@ -203,23 +270,46 @@ module megmira_tb;
     check("manual request served after BIST_DONE",
           override.padg === 8'b0000_1000 && override.lane === 8'b1111_0111);
 
+    // sink 1 low and source 1 high: a word that reads differently backwards
+    asymmetric.power_up();
+    asymmetric.read_windows();
+    selftest_of(3, word, cycles, done);
+    word_errors = done ? 0 : 8;
+    for (int k = 0; k < 8 && done; k++) begin
+      logic expected;
+      expected = k != 1 && k != 5;
+      if (word[k] !== expected) begin
+        word_errors++;
+        $display("  output %0d read %b on BIST_SO, %b expected", k, word[k], expected);
+      end
+    end
+    check("sink 1 low and source 1 high give 11011101, output 0 first on BIST_SO, bit by bit",
+          word_errors == 0);
+
     check("BIST_DONE held and the word repeated after it, the same word as ahead of it",
-          runs == 4 && unheld == 0);
-    check("BIST_SO low before the shift", runs == 4 && so_outside == 0);
+          runs == 5 && unheld == 0);
+    check("BIST_SO low before the shift", runs == 5 && so_outside == 0);
     check("make before break: no output with every gate open",
-          nominal.floating + failing.floating + override.floating == 0
-          && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100);
+          nominal.floating + failing.floating + override.floating + asymmetric.floating == 0
+          && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100
+          && asymmetric.samples > 100);
     check("make before break: no gate opens on the edge that closes the other",
-          nominal.broken + failing.broken + override.broken == 0
-          && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100);
+          nominal.broken + failing.broken + override.broken + asymmetric.broken == 0
+          && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100
+          && asymmetric.samples > 100);
     check("sense order: pad-to-sense gate three cycles ahead of the sense gate, and after it on leaving",
           nominal.out_of_order + override.out_of_order == 0 && nominal.sense_entries >= 16);
     check("make before break: no two outputs on one shared node",
-          nominal.shared + failing.shared + override.shared == 0
-          && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100);
+          nominal.shared + failing.shared + override.shared + asymmetric.shared == 0
+          && nominal.samples > 1000 && failing.samples > 100 && override.samples > 100
+          && asymmetric.samples > 100);
+    check("make before break: two gates of an output closed together at least 4 cycles on every manual change",
+          overlap.changes >= CHANGES && overlap.unknown == 0 && overlap.cycles() >= 4);
 
     $display("pad_latency_cycles = %0d", pad_latency);
     $display("lane_latency_cycles = %0d", lane_latency);
+    $display("  overlap measured over %0d gate openings, shortest %.1f ns", overlap.changes, overlap.shortest);
+    overlap.report();
     report(PLANNED);
     $finish;
   end

@@ -1,0 +1,19 @@
+// sources: tb/overlap.sv
+// figures: overlap_cycles
+// expect: overlap_cycles = 2
+`timescale 1ns / 1ps
+module bench;
+  logic clk = 1'b0;
+  logic [0:0] lane = 1'b1, pad = 1'b0, sense = 1'b0, excluded = 1'b0;
+  always #50 clk = ~clk;
+  gate_overlap #(.OUTPUTS(1)) overlap (.*);
+  initial begin
+    repeat (20) @(posedge clk);
+    pad <= 1'b1;
+    repeat (2) @(posedge clk);
+    pad <= 1'b0;
+    repeat (3) @(negedge clk);
+    overlap.report();
+    $finish;
+  end
+endmodule
