@@ -82,7 +82,7 @@ set p2b_y 50.5
 set p2a_y 75.5
 set p1_y 100.0
 set ring_left -26.0
-set ring_right 57.0
+set ring_right 59.0
 set ring_bottom -12.0
 set ring_top 36.0
 set middle_tap 12.0
@@ -90,7 +90,8 @@ set vdd_rail 113.6
 set bottom_edge -16.0
 set top_edge 114.6
 
-# n1: m1 amid the four m2 units, dummies at both ends, then the n feed and the quarter device
+# n1: m1 amid the four m2 units, the n feed in two halves outside them, dummies at both
+# ends, then the quarter device; every unit in the same orientation
 set track(RREF) -4.0
 set track(nb) -2.8
 set track(na) -1.6
@@ -98,10 +99,11 @@ set track(nf) -0.4
 set track(nm) 0.8
 set track(n1_vss) 2.0
 set n1_gate 10.62
-array set n1_role {DN0 dummy M2A m2 M2B m2 M1 m1 M2C m2 M2D m2 DN6 dummy MFN feed}
+array set n1_role {DN0 dummy MFNA feed M2A m2 M2B m2 M1 m1 M2C m2 M2D m2 MFNB feed DN8 dummy}
 set slot 0
-foreach name {DN0 M2A M2B M1 M2C M2D DN6 MFN} {
-    mos $name sky130_fd_pr__nfet_01v8_lvt [expr {3.0 + 5.8 * $slot}] $n1_y 20 2 2 top
+foreach name {DN0 MFNA M2A M2B M1 M2C M2D MFNB DN8} {
+    set fingers [expr {$n1_role($name) eq "feed" ? 1 : 2}]
+    mos $name sky130_fd_pr__nfet_01v8_lvt [expr {3.0 + 5.8 * $slot}] $n1_y 20 2 $fingers top
     switch $n1_role($name) {
         dummy { dummy $name VSS $track(n1_vss) }
         m2 {
@@ -110,16 +112,21 @@ foreach name {DN0 M2A M2B M1 M2C M2D DN6 MFN} {
             tie $name 1 nb $track(nb)
             gate $name ngate 0.5
         }
-        m1 - feed {
+        m1 {
             tie $name 0 VSS $track(n1_vss)
             tie $name 2 VSS $track(n1_vss)
-            tie $name 1 [expr {$name eq "M1" ? "na" : "nf"}] $track([expr {$name eq "M1" ? "na" : "nf"}])
+            tie $name 1 na $track(na)
+            gate $name ngate 0.5
+        }
+        feed {
+            tie $name 0 VSS $track(n1_vss)
+            tie $name 1 nf $track(nf)
             gate $name ngate 0.5
         }
     }
     incr slot
 }
-mos MN3 sky130_fd_pr__nfet_01v8_lvt 48.8 $n1_y 10 2 1 top
+mos MN3 sky130_fd_pr__nfet_01v8_lvt 55.2 $n1_y 10 2 1 top
 tie MN3 0 VSS $track(n1_vss)
 tie MN3 1 nm $track(nm)
 gate MN3 ngate [expr {$n1_gate - $gate_y(MN3)}]
@@ -319,7 +326,9 @@ foreach net [array names bus] {
 # pg decoupling: 2 x 2 mim cells right of the nmos rows, bottom plates on vdd
 set mim_x 87.0
 set mim_y 10.0
-device C1 sky130_fd_pr__cap_mim_m3_1 $mim_x $mim_y w 22.5 l 22.5 nx 2 ny 2
+# top plate contacts over the middle fifth of each cell, as in the decap columns, so that
+# the metal4 over the bottom plate adds no wire capacitance to the device
+device C1 sky130_fd_pr__cap_mim_m3_1 $mim_x $mim_y w 22.5 l 22.5 nx 2 ny 2 ccov 20
 # the generator joins each column of cells: top plates on metal4 strips, bottom plates
 # through via3 onto metal4 strips at the right of each column; the two columns are joined here
 set top_bar [expr {$mim_y + 25.5}]

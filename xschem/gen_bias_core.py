@@ -46,7 +46,8 @@ GROUPS = [
   (5.75, 0, "MFP4", P, "pf", "PG1", "VDD", "VDD", 40, 2, 2, "P feed unit 4 of 4"),
   (5.75, 1, "MFPC", P, "PFEED", "pcasc", "pf", "VDD", 320, 4, 16, "P feed cascode, copy of MPC1"),
   (6.75, 2, "MFNC", N, "NFEED", "ncasc", "nf", "VSS", 80, 2, 4, "N feed cascode, copy of MC1"),
-  (6.75, 3, "MFN", N, "nf", "ngate", "VSS", "VSS", 40, 2, 2, "N feed, copy of M1"),
+  (6.75, 3, "MFNA", N, "nf", "ngate", "VSS", "VSS", 20, 2, 1, "N feed half, copy of one finger of M1"),
+  (7.25, 3, "MFNB", N, "nf", "ngate", "VSS", "VSS", 20, 2, 1, "other half, on the far side of M1"),
  ]),
  ("enable", [
   (0, 5, "MEP1", PR, "PG", "EN", "VDD", "VDD", 1, 0.15, 1, "off pull-up"),
