@@ -174,11 +174,12 @@ set edge_left -3.3
 set pad_link [expr {$right + 0.9}]
 
 # outer tracks of each row: the ring right above its tallest switch nmos, which keeps every
-# nmos within latch-up reach of a tap outside the well, then the buses and the pins
-array set outer {1 {24.6 25.4 23.7 26.2} -1 {28.6 29.4 27.7 30.2}}
+# nmos within latch-up reach of a tap outside the well, then the buses and the pins; a vss
+# track runs between the pad bus and the sense bus, which would otherwise couple about 20 fF
+array set outer {1 {24.6 26.2 23.7 27.0 25.4} -1 {28.6 30.2 27.7 31.0 29.4}}
 
 foreach row_dir {1 -1} {
-    lassign $outer($row_dir) pad_t sense_t ring_t pin_t
+    lassign $outer($row_dir) pad_t sense_t ring_t pin_t shield_t
     array set edge_t [list ring $ring_t pin $pin_t]
     set dir $row_dir
     set mirror 0
@@ -218,6 +219,13 @@ foreach row_dir {1 -1} {
     # buses, vdd tap and well of the row
     hwire metal2 [Y $pad_t] $edge_left [expr {$pad_link + 0.2}] 0.4
     hwire metal2 [Y $sense_t] $edge_left $right 0.4
+
+    # shield between them, down to the ring at both ends
+    hwire metal2 [Y $shield_t] [expr {$ring_left - 0.16}] [expr {$ring_right + 0.16}] 0.4
+    foreach x [list $ring_left $ring_right] {
+        vwire metal1 $x [Y $ring_t] [Y $shield_t] 0.3
+        via1 $x [Y $shield_t]
+    }
     rect nwell -1.3 [Y $well_low] [expr {$right + 0.3}] [Y $well_high]
     foreach {layer half} {nsd 0.205 nsc 0.085 li 0.165 mcon 0.085 metal1 0.145} {
         rect $layer [expr {-0.8 - $half}] [expr {[Y $tap_vdd] - $half}] [expr {$right - 0.3 + $half}] [expr {[Y $tap_vdd] + $half}]
