@@ -42,6 +42,13 @@ rsrc SRC PIN 1k
 cpin PIN 0 2p
 .ends vth_src
 
+* digital output on its pad and tester pin
+.subckt pin_load PIN
+cpad PIN 0 2p
+rpin PIN T 50
+ctester T 0 5p
+.ends pin_load
+
 * tester pin on test_pad: pad capacitance, then 50 ohm to the tester's own 2 pf, which
 * forces level while force is high and is otherwise high impedance; the forced level
 * settles with a time constant of 0.2 us. both controls rest low through 1 gohm, so a

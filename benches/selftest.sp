@@ -7,33 +7,31 @@ vsup vsup 0 pwl(0 0 2u {vdd})
 * tester drives, 10 MHz clock
 ven en_s vsup 0
 vclk clk_s 0 pulse(0 {vdd} 3u 1n 1n 49n 100n)
-vbist bist_s 0 pwl(0 0 22.6u 0 22.601u {vdd})
+vbist bist_s 0 pwl(0 0 15.6u 0 15.601u {vdd})
 
-* manual mode: sink 0 then source 0 to their sense nodes, source 0 then sink 0 to the
-* pad; each output leaves the pad through TEST_EN while the tester still forces its lane
-* voltage. TEST_EN rises again during each self-test, which overrides it until BIST_DONE,
-* so source 0 goes to its sense node after BIST_DONE, and falls a microsecond before the
-* next reset, so that no output is selected when reset strikes
-vten ten_s 0 pwl(0 {vdd} 17u {vdd} 17.001u 0 18.6u 0 18.601u {vdd} 20.6u {vdd} 20.601u 0
-+ 23.7u 0 23.701u {vdd} 36u {vdd} 36.001u 0 37.7u 0 37.701u {vdd} 50u {vdd} 50.001u 0 51.7u 0 51.701u {vdd}
-+ 64u {vdd} 64.001u 0 65.7u 0 65.701u {vdd})
+* manual mode: sink 0, then source 0, to their sense nodes for the tester's readings.
+* TEST_EN rises again during each self-test, which overrides it until BIST_DONE, so source
+* 0 goes to its sense node after BIST_DONE; it falls a microsecond before the next reset,
+* and a reset during a selection is left to the walk deck
+vten ten_s 0 pwl(0 {vdd} 15u {vdd} 15.001u 0 16.7u 0 16.701u {vdd}
++ 29u {vdd} 29.001u 0 30.7u 0 30.701u {vdd} 43u {vdd} 43.001u 0 44.7u 0 44.701u {vdd}
++ 57u {vdd} 57.001u 0 58.7u 0 58.701u {vdd})
 vts0 ts0_s 0 0
 vts1 ts1_s 0 0
-vts2 ts2_s 0 pwl(0 0 10u 0 10.001u {vdd} 18.6u {vdd} 18.601u 0 22u 0 22.001u {vdd})
-vtr tr_s 0 pwl(0 0 15u 0 15.001u {vdd} 22u {vdd} 22.001u 0)
+vts2 ts2_s 0 pwl(0 0 10u 0 10.001u {vdd})
+vtr tr_s 0 0
 
-* tester on test_pad, forcing from just before the first pad request until the last output
-* has left, its level moved between the two while no output is on the pad
-vpadforce pad_force 0 pwl(0 0 15u 0 15.001u 1 21.9u 1 21.901u 0)
+* tester on test_pad, high impedance throughout
+vpadforce pad_force 0 0
 vpadlevel pad_level 0 0
 
 * reset released in the low half of a clock cycle, once for the manual
 * readings and once for each self-test run
 vrst rst_s 0 pwl(0 0 5.075u 0 5.076u {vdd}
-+ 23u {vdd} 23.001u 0 23.575u 0 23.576u {vdd}
-+ 37u {vdd} 37.001u 0 37.575u 0 37.576u {vdd}
-+ 51u {vdd} 51.001u 0 51.575u 0 51.576u {vdd}
-+ 65u {vdd} 65.001u 0 65.575u 0 65.576u {vdd})
++ 16u {vdd} 16.001u 0 16.575u 0 16.576u {vdd}
++ 30u {vdd} 30.001u 0 30.575u 0 30.576u {vdd}
++ 44u {vdd} 44.001u 0 44.575u 0 44.576u {vdd}
++ 58u {vdd} 58.001u 0 58.575u 0 58.576u {vdd})
 
 * tester thresholds, set in .control from the readings
 vsl vsl_s 0 0.9
@@ -41,9 +39,11 @@ vsh vsh_s 0 0.9
 vnl vnl_s 0 0.9
 vnh vnh_s 0 0.9
 
-* fault currents, which keep 15 uA of output 1 of each polarity away from its sense resistor in the last run
-ifsnk vdd xdut.xana.snk1 0
-ifsrc xdut.xana.src1 0 0
+* fault currents in the last run, which keep 15 uA of output 1 of each polarity away from its
+* sense resistor while that output is on it; level in uA
+vfault fault_level 0 0
+bfsnk vdd xdut.xana.snk1 i = v(fault_level) * 1u * (v(xdut.senseg1) > {vdd / 2} ? 1 : 0)
+bfsrc xdut.xana.src1 0 i = v(fault_level) * 1u * (v(xdut.senseg5) > {vdd / 2} ? 1 : 0)
 
 .control
 set num_threads=1
@@ -54,21 +54,11 @@ save v(vdd) v(test_pad) v(rst_n) v(bist_so) v(bist_done)
 + v(xdut.padg0) v(xdut.padg1) v(xdut.padg2) v(xdut.padg3) v(xdut.padg4) v(xdut.padg5) v(xdut.padg6) v(xdut.padg7)
 + v(xdut.senseg0) v(xdut.senseg1) v(xdut.senseg2) v(xdut.senseg3) v(xdut.senseg4) v(xdut.senseg5) v(xdut.senseg6) v(xdut.senseg7)
 
-stop when time = 6u
-stop when time = 18.4u
-stop when time = 22.5u
-stop when time = 36.5u
-stop when time = 50.5u
-stop when time = 64.5u
-tran 5n 78u
-
-* the tester forces each output's own lane voltage, read before the first request
-meas tran level_src avg v(isrc0) from=4.5u to=5u
-meas tran level_snk avg v(isnk0) from=4.5u to=5u
-alter vpadlevel dc = $&level_src
-resume
-alter vpadlevel dc = $&level_snk
-resume
+stop when time = 15.5u
+stop when time = 29.5u
+stop when time = 43.5u
+stop when time = 57.5u
+tran 5n 71u
 
 * manual readings, sink then source
 meas tran supply avg v(vdd) from=9u to=10u
@@ -98,7 +88,7 @@ let snk_window[1] = 1
 let src_window[1] = 2
 let snk_window[2] = 2
 let src_window[2] = 1
-let fault[3] = 15u
+let fault[3] = 15
 let expected = vector(4) * 0
 let expected[0] = 255
 let expected[1] = 0
@@ -120,8 +110,7 @@ while run < 4
   alter vnh dc = $&vnh
   alter vsl dc = $&vsl
   alter vsh dc = $&vsh
-  alter ifsnk dc = $&ifault
-  alter ifsrc dc = $&ifault
+  alter vfault dc = $&ifault
   resume
   let run = run + 1
 end
@@ -131,7 +120,7 @@ let half = supply / 2
 let period = 100n
 let run = 0
 while run < 4
-  let tstart = 23.2u + 14u * run
+  let tstart = 16.2u + 14u * run
   source benches/measure/word.ngs
   let word[run] = bits
   if run = 0
@@ -150,7 +139,7 @@ echo "word_snk_above_src_below = $&word_snk_above_src_below"
 echo "word_snk_below_src_above = $&word_snk_below_src_above"
 echo "word_fault = $&word_fault"
 
-* unselected outputs against their quiet values, up to the run with fault currents
+* unselected outputs against their quiet values
 let k = 0
 while k < 4
   let i_snk{$&k} = (v(xls{$&k}.l) - v(isnk{$&k})) / 1k

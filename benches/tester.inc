@@ -29,6 +29,8 @@ xdts0 ts0_s test_sel0 vdd 0 drive
 xdts1 ts1_s test_sel1 vdd 0 drive
 xdts2 ts2_s test_sel2 vdd 0 drive
 xdtr tr_s test_route vdd 0 drive
-cbd bist_done 0 1f
-cbs bist_so 0 1f
-cro ref_ok 0 1f
+
+* digital outputs into their pads and tester pins
+xpdone bist_done pin_load
+xpso bist_so pin_load
+xpok ref_ok pin_load

@@ -10,6 +10,9 @@ import glitch  # noqa: E402
 
 STEP = 1e-9
 END = 100e-6
+QUIET = (4.5e-6, 5.0e-6)
+WINDOW = (5.0e-6, 64.5e-6)
+TO_END = (5.0e-6, None)
 failures = 0
 
 
@@ -51,12 +54,12 @@ def near(value, expected):
 vectors = quiet()
 poke(vectors, 1, 30e-6, 19.4e-6)
 poke(vectors, 5, 40e-6, 20.2e-6)
-worst, where, _ = glitch.worst_deviation(vectors)
+worst, where, _ = glitch.worst_deviation(vectors, QUIET, WINDOW)
 check("worst of two unselected moves, larger first", near(worst, 3.0) and where[0] == "i_snk1")
 vectors = quiet()
 poke(vectors, 1, 30e-6, 20.2e-6)
 poke(vectors, 5, 40e-6, 19.4e-6)
-worst, where, _ = glitch.worst_deviation(vectors)
+worst, where, _ = glitch.worst_deviation(vectors, QUIET, WINDOW)
 check("worst of two unselected moves, larger last", near(worst, 3.0) and where[0] == "i_src1")
 
 # the selected output's own peak, inside its selection and its settling, is not a glitch
@@ -65,7 +68,7 @@ select(vectors, 0, 20e-6, 21e-6)
 poke(vectors, 0, 20.5e-6, 200e-6)
 poke(vectors, 0, 21e-6 + glitch.SETTLE - 20e-9, 60e-6)
 poke(vectors, 2, 20.5e-6, 20.3e-6)
-worst, where, peak = glitch.worst_deviation(vectors)
+worst, where, peak = glitch.worst_deviation(vectors, QUIET, WINDOW)
 check("selected output and its settling left out", near(worst, 1.5) and where[0] == "i_snk2")
 check("selected output's own peak", near(peak, 200e-6))
 
@@ -73,29 +76,44 @@ check("selected output's own peak", near(peak, 200e-6))
 vectors = quiet()
 select(vectors, 0, 20e-6, 21e-6)
 poke(vectors, 0, 21e-6 + glitch.SETTLE + 50e-9, 21e-6)
-worst, where, _ = glitch.worst_deviation(vectors)
+worst, where, _ = glitch.worst_deviation(vectors, QUIET, WINDOW)
 check("a move after the settling counts", near(worst, 5.0) and where[0] == "i_snk0")
 
 # moves outside the window, and a quiet value taken from its own window
 vectors = quiet()
 poke(vectors, 3, 2e-6, 10e-6)
 poke(vectors, 3, 95e-6, 10e-6)
-worst, _, _ = glitch.worst_deviation(vectors)
+worst, _, _ = glitch.worst_deviation(vectors, QUIET, WINDOW)
 check("moves outside the window left out", near(worst, 0.0))
+
+# a window to the end of the run takes the last moves too
+vectors = quiet()
+poke(vectors, 3, 99e-6, 19.5e-6)
+worst, where, _ = glitch.worst_deviation(vectors, QUIET, TO_END)
+check("a window to the end of the run reaches its last moves", near(worst, 2.5) and where[0] == "i_snk3")
+
+# times as the decks write them
+check("deck times read with their suffix",
+      near(glitch.seconds("64.5u"), 64.5e-6) and near(glitch.seconds("5n"), 5e-9) and near(glitch.seconds("2e-6"), 2e-6))
+try:
+    glitch.seconds("5x")
+    check("a garbled time is refused", False)
+except ValueError:
+    check("a garbled time is refused", True)
 
 # a run that ends early, and a dead output, cannot give a figure
 vectors = quiet()
 for name in vectors:
     vectors[name] = vectors[name][:len(vectors[name]) // 2]
 try:
-    glitch.worst_deviation(vectors)
+    glitch.worst_deviation(vectors, QUIET, WINDOW)
     check("a run that ends early is refused", False)
 except ValueError:
     check("a run that ends early is refused", True)
 vectors = quiet()
 vectors["i_src3"] = [0.0] * len(vectors["time"])
 try:
-    glitch.worst_deviation(vectors)
+    glitch.worst_deviation(vectors, QUIET, WINDOW)
     check("an output with no quiet current is refused", False)
 except ValueError:
     check("an output with no quiet current is refused", True)

@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-"""python3 benches/measure/glitch.py [RAW]: worst move of an unselected output in the selftest deck"""
+"""python3 benches/measure/glitch.py --quiet START STOP --from START [--to STOP] [RAW]:
+worst move of an unselected output, against its mean between the quiet times"""
+import argparse
 import os
 import struct
-import sys
-
-# the deck's own schedule: quiet outputs before the first reset release, then every manual
-# request and the nominal self-test runs, up to the run whose fault currents move outputs 1 and 5
-QUIET = (4.5e-6, 5.0e-6)
-WINDOW = (5.0e-6, 64.5e-6)
 
 # an output counts as selected from just before its first gate moves until its own lane
 # has taken its current back, which takes about 0.3 us at tt once its lane gate closes
@@ -83,11 +79,15 @@ def excluded(time, selected):
     return marks
 
 
-def worst_deviation(vectors, quiet=QUIET, window=WINDOW):
+def worst_deviation(vectors, quiet, window):
     """Worst unselected deviation in percent with its output and time, and the
-    selected outputs' own peak current."""
+    selected outputs' own peak current; a window without its end runs to the end of the run."""
     time = vectors["time"]
-    if len(time) < 2 or time[-1] < window[1]:
+    if len(time) < 2 or time[-1] <= window[0]:
+        raise ValueError("the run ends before %g s" % window[0])
+    if window[1] is None:
+        window = (window[0], time[-1])
+    elif time[-1] < window[1]:
         raise ValueError("the run ends before %g s" % window[1])
     worst, where, peak = 0.0, None, 0.0
     for k, output in enumerate(OUTPUTS):
@@ -108,9 +108,24 @@ def worst_deviation(vectors, quiet=QUIET, window=WINDOW):
     return worst, where, peak
 
 
+SUFFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def seconds(text):
+    """A time as the decks write it (5u, 64.5u, 2e-6)."""
+    scale = SUFFIXES.get(text[-1:], 1.0)
+    return float(text[:-1] if text[-1:] in SUFFIXES else text) * scale
+
+
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "glitch.raw")
-    worst, where, peak = worst_deviation(read_raw(path))
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--quiet", nargs=2, required=True, type=seconds)
+    parser.add_argument("--from", dest="start", required=True, type=seconds)
+    parser.add_argument("--to", dest="stop", type=seconds)
+    parser.add_argument("raw", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "glitch.raw"))
+    arguments = parser.parse_args()
+    worst, where, peak = worst_deviation(read_raw(arguments.raw), tuple(arguments.quiet),
+                                         (arguments.start, arguments.stop))
     if where:
         print("glitch: worst unselected output %s at %.4f us" % (where[0], where[1] * 1e6))
     print("glitch_pct = %.4g" % worst)
