@@ -52,22 +52,27 @@ unit: all
 	bash tests/run
 
 # configurations side by side: the whole macro, whose benches and faults take longest, on
-# every core, and the drawn blocks, five minutes in all, one after another beside it at a
-# lower priority, so that they take a core only while the macro leaves one idle
-LEAVES := $(filter-out signoff/megmira.toml,$(CONFIGS))
+# every core; the long decks that are no locked row (the manual walk, the open reference),
+# beside it from the start; and the drawn blocks, one after another at a lower priority, so
+# that they take a core only while the others leave one idle. the results tables of the
+# documents must equal this run
+BESIDE := $(filter $(CONFIGS),signoff/walk.toml signoff/ref_ok_open.toml)
+LEAVES := $(filter-out signoff/megmira.toml $(BESIDE),$(CONFIGS))
 
 signoff: all
 	@mkdir -p build/logs; \
-	macro=$$(nproc); \
 	run() { start=$$(date +%s); signoff run $$1 -j $$2 > build/logs/$$(basename $$1 .toml).log 2>&1; \
 	  status=$$?; echo "$$(basename $$1 .toml): $$(( $$(date +%s) - start )) s, exit $$status" \
 	    >> build/logs/$$(basename $$1 .toml).log; return $$status; }; \
-	( run signoff/megmira.toml $$macro ) & macro_pid=$$!; \
+	pids=""; \
+	( run signoff/megmira.toml $$(nproc) ) & pids="$$pids $$!"; \
+	for config in $(BESIDE); do ( run $$config 3 ) & pids="$$pids $$!"; done; \
 	( renice -n 10 -p $$(sh -c 'echo $$PPID') >/dev/null; \
-	  status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & leaves_pid=$$!; \
-	status=0; wait $$macro_pid || status=1; wait $$leaves_pid || status=1; \
+	  status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & pids="$$pids $$!"; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== results tables"; python3 doc/tables.py check || status=1; \
 	exit $$status
 
 test: all unit signoff

@@ -12,25 +12,25 @@ vbist bist_s 0 0
 * requests: sinks 0 and 3 to their sense node, sinks 0 and 3 and sources 0 and 3 to the
 * pad, sources 0 and 3 to their sense node; the last stays selected when reset strikes
 vten ten_s 0 pwl(0 0 6u 0 6.001u {vdd} 7.5u {vdd} 7.501u 0 9u 0 9.001u {vdd} 10.5u {vdd} 10.501u 0
-+ 12u 0 12.001u {vdd} 13.5u {vdd} 13.501u 0 15u 0 15.001u {vdd} 16.5u {vdd} 16.501u 0
-+ 18.5u 0 18.501u {vdd} 20u {vdd} 20.001u 0 21.5u 0 21.501u {vdd} 23u {vdd} 23.001u 0
-+ 25u 0 25.001u {vdd} 26.5u {vdd} 26.501u 0 28u 0 28.001u {vdd} 30.2u {vdd} 30.201u 0)
-vts0 ts0_s 0 pwl(0 0 8.5u 0 8.501u {vdd} 11u {vdd} 11.001u 0 14.5u 0 14.501u {vdd} 17u {vdd} 17.001u 0
-+ 21u 0 21.001u {vdd} 24u {vdd} 24.001u 0 27.5u 0 27.501u {vdd})
-vts1 ts1_s 0 pwl(0 0 8.5u 0 8.501u {vdd} 11u {vdd} 11.001u 0 14.5u 0 14.501u {vdd} 17u {vdd} 17.001u 0
-+ 21u 0 21.001u {vdd} 24u {vdd} 24.001u 0 27.5u 0 27.501u {vdd})
-vts2 ts2_s 0 pwl(0 0 17.5u 0 17.501u {vdd})
-vtr tr_s 0 pwl(0 0 11.5u 0 11.501u {vdd} 24u {vdd} 24.001u 0)
++ 13.5u 0 13.501u {vdd} 15u {vdd} 15.001u 0 16.5u 0 16.501u {vdd} 18u {vdd} 18.001u 0
++ 20u 0 20.001u {vdd} 21.5u {vdd} 21.501u 0 23u 0 23.001u {vdd} 24.5u {vdd} 24.501u 0
++ 26.5u 0 26.501u {vdd} 28u {vdd} 28.001u 0 29.5u 0 29.501u {vdd} 31.7u {vdd} 31.701u 0)
+vts0 ts0_s 0 pwl(0 0 8.5u 0 8.501u {vdd} 12.5u {vdd} 12.501u 0 16u 0 16.001u {vdd} 18.5u {vdd} 18.501u 0
++ 22.5u 0 22.501u {vdd} 25.5u {vdd} 25.501u 0 29u 0 29.001u {vdd})
+vts1 ts1_s 0 pwl(0 0 8.5u 0 8.501u {vdd} 12.5u {vdd} 12.501u 0 16u 0 16.001u {vdd} 18.5u {vdd} 18.501u 0
++ 22.5u 0 22.501u {vdd} 25.5u {vdd} 25.501u 0 29u 0 29.001u {vdd})
+vts2 ts2_s 0 pwl(0 0 19u 0 19.001u {vdd})
+vtr tr_s 0 pwl(0 0 13u 0 13.001u {vdd} 25.5u {vdd} 25.501u 0)
 
 * tester on test_pad: high impedance while a sense node is on the pad, forcing from just
 * before the first pad request until the last output has left. it starts forcing at the
 * voltage that the idle pad holds, moves to the sinks' lane voltage, then to the sources'
 * once sink 3 has left
-vpadforce pad_force 0 pwl(0 0 11.5u 0 11.501u 1 24.5u 1 24.501u 0)
+vpadforce pad_force 0 pwl(0 0 13u 0 13.001u 1 26u 1 26.001u 0)
 vpadlevel pad_level 0 0
 
 * reset during the last selection, released in the low half of a clock cycle
-vrst rst_s 0 pwl(0 0 5.075u 0 5.076u {vdd} 30u {vdd} 30.001u 0 30.575u 0 30.576u {vdd})
+vrst rst_s 0 pwl(0 0 5.075u 0 5.076u {vdd} 31.5u {vdd} 31.501u 0 32.075u 0 32.076u {vdd})
 
 * windows out of reach, so the comparators stay still
 vsl vsl_s 0 0
@@ -47,15 +47,15 @@ save v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isrc0) v(isrc1) v(isrc2) v(isrc3)
 + v(xdut.senseg0) v(xdut.senseg1) v(xdut.senseg2) v(xdut.senseg3) v(xdut.senseg4) v(xdut.senseg5) v(xdut.senseg6) v(xdut.senseg7)
 + v(vdd) v(test_pad)
 
-stop when time = 10.8u
-stop when time = 11.6u
-stop when time = 18.2u
-tran 5n 33u
+stop when time = 12.3u
+stop when time = 13.1u
+stop when time = 19.7u
+tran 5n 34.5u
 
 * each polarity's own lane voltage, read before the first request
 meas tran level_snk avg v(isnk0) from=4.5u to=5u
 meas tran level_src avg v(isrc0) from=4.5u to=5u
-meas tran level_idle avg v(test_pad) from=10.6u to=10.8u
+meas tran level_idle avg v(test_pad) from=12.1u to=12.3u
 alter vpadlevel dc = $&level_idle
 resume
 alter vpadlevel dc = $&level_snk

@@ -1,6 +1,5 @@
 # every process corner at both ends of the supply and of the temperature range, outside ci;
 # the passives follow their process corner as in sign-off
-include = "signoff/megmira.toml"
 
 [[corner]]
 name = "tt_1v62_0c"
