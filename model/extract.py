@@ -29,6 +29,18 @@ R_REF_SHORT = 1.0
 # the core must have started: a beta multiplier also has a state with no current
 LEAST_CORE_CURRENT = 1e-6
 
+# the model's fitted parameters, in the order of its parameter list, and its defaults: the fit at tt
+PARAMETERS = ("I_CORE", "GAIN0", "GAIN1", "GAIN2", "GAIN3", "GAIN4", "GAIN5", "GAIN6", "GAIN7",
+              "R_REF_NOM", "SUPPLY_COEF", "TEMP_COEF", "TEMP_COEF2", "SUPPLY_TEMP_COEF",
+              "VDD_DROP", "SNK_DROP_COEF", "SNK_DROP_SLOPE", "SRC_DROP_COEF", "SRC_DROP_SLOPE",
+              "RREF_EXP", "RREF_OPEN_SNK", "RREF_OPEN_SRC", "RREF_SHORT_SNK", "RREF_SHORT_SRC", "T_START",
+              "R_SENSE_SRC", "R_SENSE_SRC_TC", "R_SENSE_SRC_TC2", "R_SENSE_SNK", "R_SENSE_SNK_TC", "R_SENSE_SNK_TC2",
+              "I_REF_LOW", "I_REF_HIGH", "REF_OK_RISE_TAU", "T_REF_OK_UNDER", "T_REF_OK_OVER", "T_REF_OK_RETURN")
+TYPICAL_CORNER = "tt"
+TYPICAL_FIT = MODEL / "megmira_model_tt.params"
+DEFAULTS = MODEL / "megmira_model_defaults.svh"
+DEFAULTS_TOLERANCE = 1e-6
+
 
 class BenchError(Exception):
     pass
@@ -335,8 +347,8 @@ def fit_gains(core_text, mirror_text):
 
 
 def fit_startup(text):
-    """T_START_SUPPLY = settle time after the ramp passes 1.62 V, T_START_EN = settle time after EN
-    rises. The model counts T_START_SUPPLY from VDD_DROP, which a ramp passes earlier"""
+    """T_START = settle time after EN rises at a steady supply, which the model counts from EN and
+    the supply both good. The settle time after the ramp passes 1.62 V comes back as a figure"""
     found = figures(text, ["supply_settle_us", "enable_settle_us"])
     supply = lines_of(found, "supply_settle_us", 1, 1)[0][0]
     enable = lines_of(found, "enable_settle_us", 1, 1)[0][0]
@@ -344,7 +356,112 @@ def fit_startup(text):
     for name, value in (("supply", supply), ("enable", enable)):
         if value < 0 or value >= 1000:
             raise BenchError("outputs never settled after the %s step (%g us)" % (name, value))
-    return {"T_START_SUPPLY": supply * 1e-6, "T_START_EN": enable * 1e-6}
+    return {"T_START": enable * 1e-6}, supply
+
+
+REF_OK_EVENTS = ("enable", "short", "release", "open")
+
+
+def ref_ok_delays(text):
+    """REF_OK's delay after EN rises, R_REF is shorted, released and opened, in s, from the lines
+    'ref_ok_event_s' and 'ref_ok_edge_s' (four times each, in that order); REF_OK must have been
+    low before EN and each edge must come after its own event and before the next one"""
+    found = figures(text, ["ref_ok_disabled_level", "ref_ok_event_s", "ref_ok_edge_s"])
+    level = lines_of(found, "ref_ok_disabled_level", 1, 1)[0][0]
+    events = lines_of(found, "ref_ok_event_s", 1, len(REF_OK_EVENTS))[0]
+    edges = lines_of(found, "ref_ok_edge_s", 1, len(REF_OK_EVENTS))[0]
+    if not 0 <= level < 1:
+        raise BenchError("REF_OK high before EN rose (%g of half the supply)" % level)
+    if any(later <= earlier for earlier, later in zip(events, events[1:])) or events[0] <= 0:
+        raise BenchError("REF_OK stimulus out of order: %s" % events)
+    delays = {}
+    for k, name in enumerate(REF_OK_EVENTS):
+        following = events[k + 1] if k + 1 < len(events) else math.inf
+        if not events[k] < edges[k] < following:
+            raise BenchError("REF_OK: no edge after the %s step (event %g s, edge %g s)" % (name, events[k], edges[k]))
+        delays[name] = edges[k] - events[k]
+    return delays
+
+
+def ref_ok_range(text):
+    """REF_OK's delay after EN at each end of the R_REF range, in s, from lines 'ref_ok_range_s = ohm
+    EN rising, REF_OK rising'"""
+    delays = {}
+    for ohm, enabled, rose in lines_of(figures(text, ["ref_ok_range_s"]), "ref_ok_range_s", len(R_REF_RANGE), 3):
+        if ohm in delays:
+            raise BenchError("REF_OK: rise after EN at %g Ohm printed twice" % ohm)
+        if not 0 < enabled < rose:
+            raise BenchError("REF_OK: no rise after EN at %g Ohm (EN %g s, REF_OK %g s)" % (ohm, enabled, rose))
+        delays[ohm] = rose - enabled
+    if sorted(delays) != sorted(R_REF_RANGE):
+        raise BenchError("REF_OK: rise after EN not at both ends of %g to %g Ohm" % R_REF_RANGE)
+    return delays
+
+
+def fit_ref_ok_timing(text, current, threshold):
+    """REF_OK's delays as the model takes them. After EN the detector's copy of the core current
+    charges towards the lower threshold, so REF_OK rises REF_OK_RISE_TAU ln(I / (I - I_REF_LOW))
+    after EN, and REF_OK_RISE_TAU comes from the rise at the core current of the fit. REF_OK falls
+    once the core current is over the window (R_REF shorted) or under it (R_REF open), and rises
+    once it is back inside"""
+    delays = ref_ok_delays(text)
+    if not 0 < threshold < current:
+        raise BenchError("core current %g A not above the lower threshold %g A" % (current, threshold))
+    return {"REF_OK_RISE_TAU": delays["enable"] / math.log(current / (current - threshold)),
+            "T_REF_OK_OVER": delays["short"], "T_REF_OK_RETURN": delays["release"], "T_REF_OK_UNDER": delays["open"]}
+
+
+def delay_errors(model_text, transistor_text):
+    """magnitude of model against transistors for each REF_OK delay, in us, to 1 ns"""
+    model = ref_ok_delays(model_text)
+    transistors = ref_ok_delays(transistor_text)
+    return {name: round(abs(model[name] - transistors[name]) * 1e6, 3) for name in REF_OK_EVENTS}
+
+
+def params_text(parameters, corner, supply, celsius):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing or len(parameters) != len(PARAMETERS):
+        raise BenchError("parameters missing or extra: %s" % (missing or sorted(set(parameters) - set(PARAMETERS))))
+    lines = ["# written by model/extract.py, the model bench, at %s (%g V, %g C)" % (corner, supply, celsius)]
+    lines += ["%s = %.10g" % (name, parameters[name]) for name in PARAMETERS]
+    return "\n".join(lines) + "\n"
+
+
+def read_params(text):
+    """every parameter of the model once, from lines 'NAME = value'; '#' starts a comment line"""
+    values = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) in values:
+            raise BenchError("parameters: unreadable or repeated line '%s'" % line.strip())
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError("parameters: unreadable value in '%s'" % line.strip())
+        if not math.isfinite(value):
+            raise BenchError("parameters: value out of range in '%s'" % line.strip())
+        values[match.group(1)] = value
+    if set(values) != set(PARAMETERS):
+        raise BenchError("parameters missing or extra: %s" % sorted(set(values) ^ set(PARAMETERS)))
+    return values
+
+
+def defaults_text(parameters, source):
+    """the model's defaults as macros, from the parameters that the model bench wrote at tt"""
+    lines = ["// generated by model/extract.py --defaults %s, the model bench's fit at %s; regenerate, do not edit"
+             % (source, TYPICAL_CORNER),
+             "`ifndef MEGMIRA_MODEL_DEFAULTS", "`define MEGMIRA_MODEL_DEFAULTS"]
+    lines += ["`define MEGMIRA_%s %.10g" % (name, parameters[name]) for name in PARAMETERS]
+    lines += ["`endif"]
+    return "\n".join(lines) + "\n"
+
+
+def defaults_differences(fitted, recorded):
+    """parameters of this fit that differ from the recorded one by more than DEFAULTS_TOLERANCE"""
+    return [name for name in PARAMETERS
+            if abs(fitted[name] - recorded[name]) > DEFAULTS_TOLERANCE * max(abs(fitted[name]), abs(recorded[name]))]
 
 
 def currents(text):
@@ -396,6 +513,7 @@ class Bench:
             self.netlist = os.environ["SIGNOFF_NETLIST"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
         except (KeyError, ValueError) as problem:
             raise BenchError("signoff environment incomplete: %s" % problem)
         self.kit = self.folder / "kit_cells.spice"
@@ -420,19 +538,18 @@ class Bench:
             raise BenchError("%s: ngspice failed (%s)" % (name, failures[0] if failures else "exit %d" % result.returncode))
         return text
 
-    def model(self, parameters, name="model", vdd=None, r_ref=R_REF_NOM):
-        """the model in Icarus, ramped as in the main deck, at this corner's temperature"""
+    def model(self, parameters, name="model", vdd=None, r_ref=R_REF_NOM, stimulus=()):
+        """the model in Icarus, ramped as in the main deck or as stimulus asks, at this corner's temperature"""
         run = self.folder / name
         run.mkdir(exist_ok=True)
-        (run / "megmira_model.params").write_text("".join("%s = %.10g\n" % item for item in parameters.items()))
         settings = dict(parameters, VDD=self.vdd if vdd is None else vdd, TEMP=self.temp, R_REF=r_ref)
-        command = ["iverilog", "-g2012", "-s", "megmira_model_run", "-o", "model.vvp"]
+        command = ["iverilog", "-g2012", "-I", str(ROOT), "-s", "megmira_model_run", "-o", "model.vvp"]
         command += ["-Pmegmira_model_run.%s=%.10g" % item for item in settings.items()]
         command += [str(MODEL / "megmira_model_run.sv"), str(MODEL / "megmira_model.sv")]
         compiled = subprocess.run(command, cwd=run, capture_output=True, text=True)
         if compiled.returncode != 0:
             raise BenchError("icarus compile failed: %s" % (compiled.stdout + compiled.stderr).strip())
-        result = subprocess.run(["vvp", "-n", "model.vvp"], cwd=run, capture_output=True, text=True)
+        result = subprocess.run(["vvp", "-n", "model.vvp"] + list(stimulus), cwd=run, capture_output=True, text=True)
         text = result.stdout + result.stderr
         (run / "run.log").write_text(text)
         if result.returncode != 0:
@@ -458,7 +575,8 @@ def run_bench():
     mirror_text = bench.spice("mirrors", MODEL / "mirrors.sp", {"feed_p": corner[1], "feed_n": corner[2]})
     gains = fit_gains(core_text, mirror_text)
     sense = fit_sense(bench.spice("sense", MODEL / "sense.sp"))
-    startup = fit_startup(bench.spice("startup", MODEL / "startup.sp"))
+    startup, supply_settle_us = fit_startup(bench.spice("startup", MODEL / "startup.sp"))
+    timing_text = bench.spice("ref_ok", MODEL / "ref_ok.sp")
     outputs_text = bench.spice("outputs", MODEL / "outputs.sp")
     low, low_residual = fit_low_supply(outputs_text)
     reference, reference_residual = fit_reference(outputs_text)
@@ -466,6 +584,9 @@ def run_bench():
     parameters = dict(core_parameters, **gains, **low, **reference, **startup, **sense)
     check, edges = fit_ref_check(outputs_text, parameters, bench.vdd, bench.temp)
     parameters.update(check)
+    parameters.update(fit_ref_ok_timing(timing_text, core_current(parameters, bench.vdd, bench.temp),
+                                        parameters["I_REF_LOW"]))
+    (bench.folder / "megmira_model.params").write_text(params_text(parameters, bench.corner, bench.vdd, bench.temp))
     model_text = bench.model(parameters)
     transistor_text = bench.spice("macro", ROOT / "benches/main.sp")
     differences = errors(model_text, transistor_text)
@@ -481,20 +602,41 @@ def run_bench():
     open_errors = errors_against(open_text, swept[R_REF_OPEN])
     short_errors = errors_against(short_text, swept[R_REF_SHORT])
 
-    # REF_OK of the model against the transistors at every R_REF of the sweep
+    # REF_OK of the model against the transistors at every R_REF of the sweep, and its delays
     mismatches = 0
     for ohm, level in sorted(ref_ok_points(outputs_text).items()):
         name = "model_ref_ok_%d" % round(ohm)
         known = {R_REF_NOM: model_text, R_REF_OPEN: open_text, R_REF_SHORT: short_text}
         text = known[ohm] if ohm in known else bench.model(parameters, name, r_ref=ohm)
         mismatches += model_ref_ok(text) != level
+    model_timing_text = bench.model(parameters, "model_ref_ok_timing", stimulus=["+ref_ok"])
+    model_delays = ref_ok_delays(model_timing_text)
+    transistor_delays = ref_ok_delays(timing_text)
+    delay_error = delay_errors(model_timing_text, timing_text)
+
+    # REF_OK's rise after EN at both ends of the R_REF range, which the fit does not use
+    transistor_rise = ref_ok_range(timing_text)
+    transistor_rise[R_REF_NOM] = transistor_delays["enable"]
+    model_rise = {R_REF_NOM: model_delays["enable"]}
+    for ohm in R_REF_RANGE:
+        model_rise[ohm] = ref_ok_delays(bench.model(parameters, "model_ref_ok_timing_%d" % round(ohm), r_ref=ohm,
+                                                    stimulus=["+ref_ok"]))["enable"]
+    rise_ohms = sorted(model_rise)
+
+    # at tt, the fit against the model's defaults
+    stale = None
+    if bench.corner == TYPICAL_CORNER:
+        recorded = read_params(TYPICAL_FIT.read_text())
+        stale = defaults_differences(parameters, recorded)
+        for name in stale:
+            print("model bench: %s fitted %.10g, default %.10g" % (name, parameters[name], recorded[name]), file=sys.stderr)
 
     print("core_current_ua = %.6g" % (parameters["I_CORE"] * 1e6))
     print("core_fit_residual_pct = %.4g" % residual)
     for k in range(OUTPUTS):
         print("output_gain = %.6g" % parameters["GAIN%d" % k])
-    print("startup_supply_us = %.4g" % (startup["T_START_SUPPLY"] * 1e6))
-    print("startup_enable_us = %.4g" % (startup["T_START_EN"] * 1e6))
+    print("startup_supply_us = %.4g" % supply_settle_us)
+    print("startup_enable_us = %.4g" % (startup["T_START"] * 1e6))
     print("sense_src_kohm = %.5g" % (sense["R_SENSE_SRC"] / 1e3))
     print("sense_snk_kohm = %.5g" % (sense["R_SENSE_SNK"] / 1e3))
     print("dropout_supply_v = %.4g" % parameters["VDD_DROP"])
@@ -506,6 +648,21 @@ def run_bench():
     print("ref_ok_low_ua = %.4g" % (parameters["I_REF_LOW"] * 1e6))
     print("ref_ok_high_ua = %.4g" % (parameters["I_REF_HIGH"] * 1e6))
     print("ref_ok_mismatches = %d" % mismatches)
+    for ohm in rise_ohms:
+        print("ref_ok_enable_us = %.4g" % (transistor_rise[ohm] * 1e6))
+    for name in REF_OK_EVENTS[1:]:
+        print("ref_ok_%s_us = %.4g" % (name, transistor_delays[name] * 1e6))
+    for ohm in rise_ohms:
+        print("model_ref_ok_enable_us = %.4g" % (model_rise[ohm] * 1e6))
+    for name in REF_OK_EVENTS[1:]:
+        print("model_ref_ok_%s_us = %.4g" % (name, model_delays[name] * 1e6))
+    for ohm in rise_ohms:
+        print("ref_ok_rise_error_us = %.4g" % round(abs(model_rise[ohm] - transistor_rise[ohm]) * 1e6, 3))
+    print("ref_ok_rise_error_us = %.4g" % delay_error["release"])
+    for name in ("short", "open"):
+        print("ref_ok_fall_error_us = %.4g" % delay_error[name])
+    if stale is not None:
+        print("defaults_mismatches = %d" % len(stale))
     for value in currents(model_text):
         print("model_iout_ua = %.6g" % value)
     for value in currents(transistor_text):
@@ -522,9 +679,19 @@ def run_bench():
         print("rref_short_error_pct = %.4g" % value)
 
 
+def write_defaults(source):
+    """python3 model/extract.py --defaults PARAMS: the defaults file for the fit that PARAMS holds"""
+    sys.stdout.write(defaults_text(read_params(Path(source).read_text()), source))
+
+
 if __name__ == "__main__":
     try:
-        run_bench()
+        if sys.argv[1:2] == ["--defaults"] and len(sys.argv) == 3:
+            write_defaults(sys.argv[2])
+        elif len(sys.argv) == 1:
+            run_bench()
+        else:
+            raise BenchError("usage: python3 model/extract.py [--defaults PARAMS]")
     except (BenchError, OSError) as problem:
         print("model bench failed: %s" % problem, file=sys.stderr)
         sys.exit(1)

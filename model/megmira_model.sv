@@ -1,39 +1,48 @@
 `timescale 1ns / 1ps
+// the defaults are the fit at tt. the path is taken from the project's root, so
+// compile there or give that root with -I
+`include "model/megmira_model_defaults.svh"
+
 module megmira_model #(
-    parameter real I_CORE = 20e-6,                  // A, core current at the nominal supply, temperature and R_REF
-    parameter real GAIN0 = 1.0, GAIN1 = 1.0, GAIN2 = 1.0, GAIN3 = 1.0,   // sink outputs 0-3 over the core current
-    parameter real GAIN4 = 1.0, GAIN5 = 1.0, GAIN6 = 1.0, GAIN7 = 1.0,   // source outputs 4-7 (ISRC0-3)
-    parameter real VDD_NOM = 1.8,                   // V
-    parameter real TEMP_NOM = 27.0,                 // C
-    parameter real R_REF_NOM = 2.91e3,              // Ohm
-    parameter real SUPPLY_COEF = 3.9e-3,            // 1/V
-    parameter real TEMP_COEF = 2.48e-3,             // 1/C
-    parameter real TEMP_COEF2 = 1.4e-6,             // 1/C^2
-    parameter real SUPPLY_TEMP_COEF = -2.9e-5,      // 1/(V C)
-    parameter real VDD_MIN = 1.62,                  // V, specified supply range
-    parameter real VDD_MAX = 1.98,                  // V
-    parameter real TEMP_MIN = 0.0,                  // C, specified temperature range
-    parameter real TEMP_MAX = 100.0,                // C
-    parameter real VDD_DROP = 1.389,                // V, where the first output has left 1 % of its value at VDD_MIN
-    parameter real SNK_DROP_COEF = 2.66e-4,         // 1, sink loss below VDD_MIN
-    parameter real SNK_DROP_SLOPE = 0.064,          // V
-    parameter real SRC_DROP_COEF = 9.3e-3,          // 1, source loss below VDD_MIN
-    parameter real SRC_DROP_SLOPE = 1.09,           // V
-    parameter real RREF_EXP = 1.244,                // 1, exponent of R_REF_NOM / r_ref
-    parameter real RREF_OPEN_SNK = 0.192,           // 1, sinks with R_REF open (1 GOhm) over their nominal current
-    parameter real RREF_OPEN_SRC = 0.192,           // 1, sources likewise
-    parameter real RREF_SHORT_SNK = 13.8,           // 1, sinks with R_REF shorted (1 Ohm) over their nominal current
-    parameter real RREF_SHORT_SRC = 13.65,          // 1, sources likewise
-    parameter real T_START_SUPPLY = 0.0,            // s, after VDD reaches VDD_DROP
-    parameter real T_START_EN = 1.1e-6,             // s, after EN rises
-    parameter real R_SENSE_SRC = 25e3,              // Ohm at TEMP_NOM, to VSS
-    parameter real R_SENSE_SRC_TC = 5.0e-4,         // 1/C
-    parameter real R_SENSE_SRC_TC2 = 1.2e-6,        // 1/C^2
-    parameter real R_SENSE_SNK = 25e3,              // Ohm at TEMP_NOM, to VDD
-    parameter real R_SENSE_SNK_TC = 5.0e-4,         // 1/C
-    parameter real R_SENSE_SNK_TC2 = 1.2e-6,        // 1/C^2
-    parameter real I_REF_LOW = 10e-6,               // A, core current under which REF_OK falls (R_REF open)
-    parameter real I_REF_HIGH = 40e-6               // A, core current over which REF_OK falls (R_REF shorted)
+    parameter real I_CORE = `MEGMIRA_I_CORE,                 // A, core current at the nominal supply, temperature and R_REF
+    parameter real GAIN0 = `MEGMIRA_GAIN0, GAIN1 = `MEGMIRA_GAIN1,   // sink outputs 0-3 over the core current
+    parameter real GAIN2 = `MEGMIRA_GAIN2, GAIN3 = `MEGMIRA_GAIN3,
+    parameter real GAIN4 = `MEGMIRA_GAIN4, GAIN5 = `MEGMIRA_GAIN5,   // source outputs 4-7 (ISRC0-3)
+    parameter real GAIN6 = `MEGMIRA_GAIN6, GAIN7 = `MEGMIRA_GAIN7,
+    parameter real VDD_NOM = 1.8,                            // V
+    parameter real TEMP_NOM = 27.0,                          // C
+    parameter real R_REF_NOM = `MEGMIRA_R_REF_NOM,           // Ohm
+    parameter real SUPPLY_COEF = `MEGMIRA_SUPPLY_COEF,       // 1/V
+    parameter real TEMP_COEF = `MEGMIRA_TEMP_COEF,           // 1/C
+    parameter real TEMP_COEF2 = `MEGMIRA_TEMP_COEF2,         // 1/C^2
+    parameter real SUPPLY_TEMP_COEF = `MEGMIRA_SUPPLY_TEMP_COEF,  // 1/(V C)
+    parameter real VDD_MIN = 1.62,                           // V, specified supply range
+    parameter real VDD_MAX = 1.98,                           // V
+    parameter real TEMP_MIN = 0.0,                           // C, specified temperature range
+    parameter real TEMP_MAX = 100.0,                         // C
+    parameter real VDD_DROP = `MEGMIRA_VDD_DROP,             // V, where the first output has left 1 % of its value at VDD_MIN
+    parameter real SNK_DROP_COEF = `MEGMIRA_SNK_DROP_COEF,   // 1, sink loss below VDD_MIN
+    parameter real SNK_DROP_SLOPE = `MEGMIRA_SNK_DROP_SLOPE, // V
+    parameter real SRC_DROP_COEF = `MEGMIRA_SRC_DROP_COEF,   // 1, source loss below VDD_MIN
+    parameter real SRC_DROP_SLOPE = `MEGMIRA_SRC_DROP_SLOPE, // V
+    parameter real RREF_EXP = `MEGMIRA_RREF_EXP,             // 1, exponent of R_REF_NOM / r_ref
+    parameter real RREF_OPEN_SNK = `MEGMIRA_RREF_OPEN_SNK,   // 1, sinks with R_REF open (1 GOhm) over their nominal current
+    parameter real RREF_OPEN_SRC = `MEGMIRA_RREF_OPEN_SRC,   // 1, sources likewise
+    parameter real RREF_SHORT_SNK = `MEGMIRA_RREF_SHORT_SNK, // 1, sinks with R_REF shorted (1 Ohm) over their nominal current
+    parameter real RREF_SHORT_SRC = `MEGMIRA_RREF_SHORT_SRC, // 1, sources likewise
+    parameter real T_START = `MEGMIRA_T_START,               // s, from EN and the supply both good to the outputs running
+    parameter real R_SENSE_SRC = `MEGMIRA_R_SENSE_SRC,       // Ohm at TEMP_NOM, to VSS
+    parameter real R_SENSE_SRC_TC = `MEGMIRA_R_SENSE_SRC_TC, // 1/C
+    parameter real R_SENSE_SRC_TC2 = `MEGMIRA_R_SENSE_SRC_TC2,  // 1/C^2
+    parameter real R_SENSE_SNK = `MEGMIRA_R_SENSE_SNK,       // Ohm at TEMP_NOM, to VDD
+    parameter real R_SENSE_SNK_TC = `MEGMIRA_R_SENSE_SNK_TC, // 1/C
+    parameter real R_SENSE_SNK_TC2 = `MEGMIRA_R_SENSE_SNK_TC2,  // 1/C^2
+    parameter real I_REF_LOW = `MEGMIRA_I_REF_LOW,           // A, core current under which REF_OK falls (R_REF open)
+    parameter real I_REF_HIGH = `MEGMIRA_I_REF_HIGH,         // A, core current over which REF_OK falls (R_REF shorted)
+    parameter real REF_OK_RISE_TAU = `MEGMIRA_REF_OK_RISE_TAU, // s, time constant of REF_OK's rise after EN and the supply are good
+    parameter real T_REF_OK_UNDER = `MEGMIRA_T_REF_OK_UNDER, // s, from the core current falling under I_REF_LOW to REF_OK low
+    parameter real T_REF_OK_OVER = `MEGMIRA_T_REF_OK_OVER,   // s, from the core current rising over I_REF_HIGH to REF_OK low
+    parameter real T_REF_OK_RETURN = `MEGMIRA_T_REF_OK_RETURN  // s, from the core current back inside the window to REF_OK high
 ) (
     input  real        vdd,            // V
     input  real        temp,           // C
@@ -54,64 +63,59 @@ module megmira_model #(
 );
 
   // start-up
-  // each condition must hold for its start-up time before the outputs run, and
-  // losing it stops them at once, so a pulse shorter than the delay never gets
-  // through. the watchers look at their input at time zero as well, because a
-  // supply or EN set in its declaration never moves afterwards
-  logic    supply_good = 1'b0, enable_good = 1'b0;
-  logic    supply_ready = 1'b0, enable_ready = 1'b0;
-  realtime supply_since = 0.0, enable_since = 0.0;
-  realtime supply_wake = -1.0, enable_wake = -1.0;
+  // the outputs run T_START after EN and the supply are both good, and REF_OK
+  // may rise after its own delay. losing either stops both at once, so an EN
+  // pulse or a supply return shorter than the delay never gets through. the
+  // watcher looks at its inputs at time zero as well, because a supply or EN set
+  // in its declaration never moves afterwards
+  logic powered = 1'b0;
+  int   powered_edges = 0;
+  int   start_wake = 0, ref_ok_wake = 0;
+  logic running = 1'b0, ref_ok_ready = 1'b0;
 
   initial forever begin
-    if ((vdd >= VDD_DROP) != supply_good) begin
-      supply_good = vdd >= VDD_DROP;
-      supply_since = $realtime;
-      supply_ready = 1'b0;
-      if (supply_good) supply_wake <= #(T_START_SUPPLY * 1e9) supply_since;
+    if ((en === 1'b1 && vdd >= VDD_DROP) != powered) begin
+      powered = !powered;
+      powered_edges++;
+      running = 1'b0;
+      ref_ok_ready = 1'b0;
+      if (powered) begin
+        start_wake <= #(T_START * 1e9) powered_edges;
+        ref_ok_wake <= #(ref_ok_rise(vdd, temp, r_ref) * 1e9) powered_edges;
+      end
     end
-    @(vdd);
+    @(vdd or en);
   end
 
-  initial forever begin
-    if ((en === 1'b1) != enable_good) begin
-      enable_good = en === 1'b1;
-      enable_since = $realtime;
-      enable_ready = 1'b0;
-      if (enable_good) enable_wake <= #(T_START_EN * 1e9) enable_since;
-    end
-    @(en);
-  end
-
-  // a wake counts only for the latest rising edge of its condition
-  always @(supply_wake) supply_ready = supply_good && supply_wake == supply_since;
-  always @(enable_wake) enable_ready = enable_good && enable_wake == enable_since;
-
-  logic running;
-  assign running = supply_ready & enable_ready;
+  // a wake counts only for the latest rising edge
+  always @(start_wake) running = powered && start_wake == powered_edges;
+  always @(ref_ok_wake) ref_ok_ready = powered && ref_ok_wake == powered_edges;
 
   // inputs
   // an unknown input stops the run rather than give zero current. inputs are
-  // first judged 1 ps after time zero, once a testbench has set them
+  // first judged 1 ps after time zero, once a testbench has set them. EN counts
+  // only while the supply is up and the gate controls only while the macro is
+  // powered, because an SoC holds the sequencer in reset while both are down
   event    first_look;
   logic    supply_outside = 1'b0, temp_outside = 1'b0;
 
   initial #0.001 -> first_look;
 
   always @(first_look, en, lane, padg, senseg, snspad_snk, snspad_src, vdd, temp, r_ref,
-           supply_ready, enable_ready) begin : judge
+           powered, running, ref_ok_ready) begin : judge
     logic outside;
     if ($realtime > 0.0) begin
-      // one signal to each $isunknown: Icarus 13 gave 1 for a fully known concatenation here
-      if ($isunknown(en)) $fatal(1, "megmira_model: EN is %b", en);
-      if ($isunknown(lane) || $isunknown(padg) || $isunknown(senseg) || $isunknown(snspad_snk) || $isunknown(snspad_src))
-        $fatal(1, "megmira_model: unknown gate control (lane %b, padg %b, senseg %b, snspad_snk %b, snspad_src %b)",
-               lane, padg, senseg, snspad_snk, snspad_src);
       if (vdd != vdd) $fatal(1, "megmira_model: VDD is not a number");
       if (temp != temp) $fatal(1, "megmira_model: temperature is not a number");
       if (r_ref != r_ref) $fatal(1, "megmira_model: R_REF is not a number");
-      if ($isunknown(supply_ready) || $isunknown(enable_ready))
-        $fatal(1, "megmira_model: start-up state unknown (supply %b, EN %b)", supply_ready, enable_ready);
+      if (vdd >= VDD_DROP && $isunknown(en)) $fatal(1, "megmira_model: EN is %b", en);
+      // one signal to each $isunknown: Icarus 13 gave 1 for a fully known concatenation here
+      if (powered && ($isunknown(lane) || $isunknown(padg) || $isunknown(senseg)
+                      || $isunknown(snspad_snk) || $isunknown(snspad_src)))
+        $fatal(1, "megmira_model: unknown gate control (lane %b, padg %b, senseg %b, snspad_snk %b, snspad_src %b)",
+               lane, padg, senseg, snspad_snk, snspad_src);
+      if ($isunknown(running) || $isunknown(ref_ok_ready))
+        $fatal(1, "megmira_model: start-up state unknown (outputs %b, REF_OK %b)", running, ref_ok_ready);
 
       // a supply at 0 V is switched off rather than out of range
       outside = vdd > 0.0 && (vdd < VDD_MIN || vdd > VDD_MAX);
@@ -238,14 +242,56 @@ module megmira_model #(
   end
 
   // reference check
-  // the detector compares the core current itself, before the mirrors' gains,
-  // and switches at once: the transistors take at most 0.4 us
-  real core_now;
+  // the detector compares the core current itself, before the mirrors' gains.
+  // while powered, the current must stay outside the window for T_REF_OK_UNDER
+  // or T_REF_OK_OVER before REF_OK falls, and inside it for T_REF_OK_RETURN
+  // before REF_OK rises again. unpowered, the window is followed at once, so
+  // REF_OK starts from the R_REF that the detector sees at enable
+  localparam int INSIDE = 0, UNDER = 1, OVER = 2;
 
-  always @* begin
-    core_now = running ? core_current(vdd, temp) * reference(1'b1, r_ref) : 0.0;
-    ref_ok = core_now >= I_REF_LOW && core_now <= I_REF_HIGH;
+  function automatic int window_side(input real supply, input real celsius, input real ohm);
+    real current;
+    current = core_current(supply, celsius) * reference(1'b1, ohm);
+    return current < I_REF_LOW ? UNDER : current > I_REF_HIGH ? OVER : INSIDE;
+  endfunction
+
+  // after enable the detector's copy of the core current charges towards
+  // I_REF_LOW, so REF_OK rises later the nearer the current is to that threshold.
+  // below it the window keeps REF_OK low
+  function automatic real ref_ok_rise(input real supply, input real celsius, input real ohm);
+    real current;
+    current = core_current(supply, celsius) * reference(1'b1, ohm);
+    return current > I_REF_LOW ? REF_OK_RISE_TAU * $ln(current / (current - I_REF_LOW)) : 0.0;
+  endfunction
+
+  function automatic real window_delay(input int side);
+    return side == UNDER ? T_REF_OK_UNDER : side == OVER ? T_REF_OK_OVER : T_REF_OK_RETURN;
+  endfunction
+
+  int   side = INSIDE;
+  int   side_changes = 0, side_wake = 0;
+  logic in_window = 1'b0;
+
+  initial begin
+    side = window_side(vdd, temp, r_ref);
+    in_window = side == INSIDE;
+    forever begin
+      @(vdd or temp or r_ref or powered);
+      if (!powered) begin
+        side = window_side(vdd, temp, r_ref);
+        side_changes++;
+        in_window = side == INSIDE;
+      end else if (window_side(vdd, temp, r_ref) != side) begin
+        side = window_side(vdd, temp, r_ref);
+        side_changes++;
+        side_wake <= #(window_delay(side) * 1e9) side_changes;
+      end
+    end
   end
+
+  always @(side_wake) if (side_wake == side_changes) in_window = side == INSIDE;
+
+  assign ref_ok = ref_ok_ready & in_window;
 
   // window comparators
   assign cmp_src_lo = v_sense_src > vth_src_lo;

@@ -43,7 +43,26 @@ def results(stage, sections):
     if stage == "gains":
         return {k: [v] for k, v in extract.fit_gains(sections["core"], sections["mirrors"]).items()}
     if stage == "startup":
-        return {k: [v] for k, v in extract.fit_startup(sections["startup"]).items()}
+        parameters, supply_settle_us = extract.fit_startup(sections["startup"])
+        return dict({k: [v] for k, v in parameters.items()}, supply_settle_us=[supply_settle_us])
+    if stage == "ref_ok_timing":
+        given = {name: values[0][0] for name, values in extract.figures(
+            sections["parameters"], ["current", "threshold"]).items()}
+        fitted = extract.fit_ref_ok_timing(sections["ref_ok"], given["current"], given["threshold"])
+        return {k: [v] for k, v in fitted.items()}
+    if stage == "ref_ok_range":
+        delays = extract.ref_ok_range(sections["ref_ok"])
+        return {"delays": [delays[ohm] for ohm in sorted(delays)]}
+    if stage == "ref_ok_delay_error":
+        found = extract.delay_errors(sections["model"], sections["transistors"])
+        return {"rise_error_us": [found["enable"], found["release"]], "fall_error_us": [found["short"], found["open"]]}
+    if stage == "params":
+        parameters = extract.read_params(sections["params"])
+        return {"values": [parameters[name] for name in extract.PARAMETERS]}
+    if stage == "defaults":
+        fitted = extract.read_params(sections["fitted"])
+        stale = extract.defaults_differences(fitted, extract.read_params(sections["recorded"]))
+        return {"differences": [len(stale)], "first": [extract.PARAMETERS.index(stale[0]) if stale else -1]}
     if stage == "low_supply":
         parameters, residual = extract.fit_low_supply(sections["outputs"])
         return dict({k: [v] for k, v in parameters.items()}, residual_pct=[residual])

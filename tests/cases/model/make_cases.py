@@ -139,3 +139,59 @@ write("reference_one_end.txt", head[:1] + ["* the sweep stops short of the top o
       + ["* expect: error", "== outputs"] + list(reference_points([2910, 2760, 2835, 2985, 1, 1e9])))
 write("reference_open_high.txt", head[:1] + ["* the outputs rise with R_REF open"] + head[1:]
       + ["* expect: error", "== outputs"] + list(reference_points(swept, {1e9: (1.2, 1.2), 1.0: (13.8, 13.6)})))
+
+# the model's parameters as the bench writes them, in the model's order, each value its own
+NAMES = ["I_CORE", "GAIN0", "GAIN1", "GAIN2", "GAIN3", "GAIN4", "GAIN5", "GAIN6", "GAIN7",
+         "R_REF_NOM", "SUPPLY_COEF", "TEMP_COEF", "TEMP_COEF2", "SUPPLY_TEMP_COEF",
+         "VDD_DROP", "SNK_DROP_COEF", "SNK_DROP_SLOPE", "SRC_DROP_COEF", "SRC_DROP_SLOPE",
+         "RREF_EXP", "RREF_OPEN_SNK", "RREF_OPEN_SRC", "RREF_SHORT_SNK", "RREF_SHORT_SRC", "T_START",
+         "R_SENSE_SRC", "R_SENSE_SRC_TC", "R_SENSE_SRC_TC2", "R_SENSE_SNK", "R_SENSE_SNK_TC", "R_SENSE_SNK_TC2",
+         "I_REF_LOW", "I_REF_HIGH", "REF_OK_RISE_TAU", "T_REF_OK_UNDER", "T_REF_OK_OVER", "T_REF_OK_RETURN"]
+VALUES = [(-1) ** k * 1.1 ** k * 10.0 ** (k % 7 - 3) for k in range(len(NAMES))]
+
+
+def params(values, names=NAMES):
+    return ["# written by model/extract.py, the model bench, at tt (1.8 V, 27 C)"] + [
+        "%s = %.10g" % pair for pair in zip(names, values)]
+
+
+head = ["* written by make_cases.py", "* stage: params"]
+recorded = params(VALUES)
+write("params_known.txt", head[:1] + ["* every parameter back in the model's order"] + head[1:] + [
+    "* expect: values = " + " ".join("%.10g" % v for v in VALUES), "== params"] + recorded)
+write("params_missing.txt", head[:1] + ["* one parameter left out"] + head[1:]
+      + ["* expect: error", "== params"] + recorded[:20] + recorded[21:])
+write("params_repeated.txt", head[:1] + ["* one parameter twice"] + head[1:]
+      + ["* expect: error", "== params"] + recorded + [recorded[5]])
+write("params_extra.txt", head[:1] + ["* a name that the model does not have"] + head[1:]
+      + ["* expect: error", "== params"] + recorded + ["T_START_SUPPLY = 0"])
+write("params_garbled.txt", head[:1] + ["* an unreadable value"] + head[1:]
+      + ["* expect: error", "== params"] + recorded[:9] + [recorded[9].split(" = ")[0] + " = 2.9l3"] + recorded[10:])
+
+head = ["* written by make_cases.py", "* stage: defaults"]
+
+
+def changed(factors):
+    return params([v * factors.get(name, 1.0) for name, v in zip(NAMES, VALUES)])
+
+
+write("defaults_equal.txt", head[:1] + ["* a fit within a part in 1e9 of the recorded one"] + head[1:] + [
+    "* expect: differences = 0", "* expect: first = -1", "== fitted"] + changed({"I_REF_HIGH": 1 + 1e-9})
+    + ["== recorded"] + recorded)
+write("defaults_one_higher.txt", head[:1] + ["* one delay fitted a part in 1e5 above its default"] + head[1:] + [
+    "* expect: differences = 1", "* expect: first = %d" % NAMES.index("REF_OK_RISE_TAU"), "== fitted"]
+    + changed({"REF_OK_RISE_TAU": 1 + 1e-5}) + ["== recorded"] + recorded)
+write("defaults_one_lower.txt", head[:1] + ["* the same, the default the higher one"] + head[1:] + [
+    "* expect: differences = 1", "* expect: first = %d" % NAMES.index("REF_OK_RISE_TAU"), "== fitted"]
+    + recorded + ["== recorded"] + changed({"REF_OK_RISE_TAU": 1 + 1e-5}))
+swapped = list(VALUES)
+under, over = NAMES.index("T_REF_OK_UNDER"), NAMES.index("T_REF_OK_OVER")
+swapped[under], swapped[over] = swapped[over], swapped[under]
+write("defaults_swapped.txt", head[:1] + ["* the two fall delays exchanged"] + head[1:] + [
+    "* expect: differences = 2", "* expect: first = %d" % under, "== fitted"] + params(swapped)
+    + ["== recorded"] + recorded)
+write("defaults_doubled.txt", head[:1] + ["* every parameter twice its default"] + head[1:] + [
+    "* expect: differences = %d" % len(NAMES), "* expect: first = 0", "== fitted"]
+    + params([2 * v for v in VALUES]) + ["== recorded"] + recorded)
+write("defaults_missing.txt", head[:1] + ["* the recorded fit without one parameter"] + head[1:]
+      + ["* expect: error", "== fitted"] + recorded + ["== recorded"] + recorded[:30] + recorded[31:])

@@ -10,9 +10,11 @@
 // fatal: snspad_src_x unknown gate control
 // fatal: vdd_nan VDD is not a number
 // fatal: ready_x start-up state unknown
+// fatal: gates_x_at_enable unknown gate control
 // warnings: range 3 VDD
 // warnings: range 2 temperature
 // warnings: steady 0
+// warnings: unpowered 0
 module model_inputs;
 
   real        vdd = 0.0, temp = 27.0, r_ref = 2.91e3;
@@ -21,7 +23,7 @@ module model_inputs;
   logic       snspad_snk = 1'b0, snspad_src = 1'b0;
   real        threshold = 0.9;
   real        i0;
-  logic [8*16:1] name;
+  logic [8*24:1] name;
 
   megmira_model model (
       .vdd(vdd), .temp(temp), .r_ref(r_ref), .en(en),
@@ -32,9 +34,30 @@ module model_inputs;
 
   initial begin
     if (!$value$plusargs("case=%s", name)) $fatal(1, "model_inputs: no +case=NAME");
-    if (name != "en_never") en = 1'b0;
-    #10 vdd = 1.8;
-    if (name != "en_never") en = 1'b1;
+
+    // EN and the gate controls unknown while the supply is down, then the gate
+    // controls unknown with the supply up and EN low
+    if (name == "unpowered" || name == "gates_x_at_enable") begin
+      lane = 'x;
+      padg = 'x;
+      senseg = 'x;
+      snspad_snk = 1'bx;
+      snspad_src = 1'bx;
+      #20 en = 1'b0;
+      #980 vdd = 1.8;
+      #1000 if (name == "unpowered") begin
+        lane = '1;
+        padg = '0;
+        senseg = '0;
+        snspad_snk = 1'b0;
+        snspad_src = 1'b0;
+      end
+      #10 en = 1'b1;
+    end else begin
+      if (name != "en_never") en = 1'b0;
+      #10 vdd = 1.8;
+      if (name != "en_never") en = 1'b1;
+    end
     #2000;
     case (name)
       "en_x": en = 1'bx;
@@ -46,7 +69,8 @@ module model_inputs;
       "snspad_snk_x": snspad_snk = 1'bx;
       "snspad_src_x": snspad_src = 1'bx;
       "vdd_nan": vdd = 0.0 / 0.0;
-      "ready_x": force model.enable_ready = 1'bx;
+      "ready_x": force model.running = 1'bx;
+      "unpowered", "gates_x_at_enable": ;
 
       // three entries below or above the supply range, with steps that stay outside,
       // one switch-off, and two entries outside the temperature range
