@@ -21,14 +21,20 @@ rsup vsup vdd 1
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en + 10n} {vdd})
 xden en_s en vdd 0 drive
 
-* reference, detector and steering tree, as in the top level
-xcore vdd 0 en rref na pa enb pg pg bias_core
+* reference and detector, the feeds into their mirrors' input loads as in the REF_OK bench
+xcore vdd 0 en rref pfeed nfeed enb pg pg bias_core
 xcheck vdd 0 en pg ref_ok ref_check
 cok ref_ok 0 100f
-xmn vdd 0 enb na nb nb snk0 snk1 snk2 snk3 tailn0 tailn1 mirror_n
-xmp vdd 0 en pa pb pb src0 src1 src2 src3 tailp0 tailp1 mirror_p
-xdn 0 na nb decap_n
-xdp vdd 0 pa pb decap_p
+vpf pfeed na 0
+xnat na na nrep 0 sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=4
++ ad=7.25 as=10.875 pd=51.16 ps=76.74
+xrep nrep nrep 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=2 nf=2
++ ad=5.8 as=11.6 pd=40.58 ps=81.16
+vnf pa nfeed 0
+xpat pa pa pm pm sky130_fd_pr__pfet_01v8_lvt W=400 L=2 nf=8
++ ad=58 as=72.5 pd=402.32 ps=502.9
+xpab pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=2.5 nf=8
++ ad=29 as=36.25 pd=202.32 ps=252.9
 
 * board: the script opens the board resistor, and R_REF runs through a switch that
 * opens it, with a second switch across the pad that shorts it
@@ -39,20 +45,6 @@ vopen ctl_open 0 pwl(0 1 {t_open} 1 {t_open + 10n} 0)
 sshort rref 0 ctl_short 0 board_switch
 vshort ctl_short 0 pwl(0 0 {t_short} 0 {t_short + 10n} 1 {t_release} 1 {t_release + 10n} 0)
 .model board_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-
-* lanes straight on the outputs, tails into resistors near a comparator's common source
-xls0 snk0 vdd lane_snk
-xls1 snk1 vdd lane_snk
-xls2 snk2 vdd lane_snk
-xls3 snk3 vdd lane_snk
-xlr0 src0 0 lane_src
-xlr1 src1 0 lane_src
-xlr2 src2 0 lane_src
-xlr3 src3 0 lane_src
-rtn0 vdd tailn0 200k
-rtn1 vdd tailn1 200k
-rtp0 tailp0 0 100k
-rtp1 tailp1 0 100k
 
 .control
 set num_threads=1
