@@ -1,6 +1,6 @@
-CELLS := bias_core mirror_n mirror_p decap_n decap_p test_mux sense_res comparator_p comparator_n ref_check
+CELLS := bias_core mirror_n mirror_p decap_n decap_p test_mux sense_res comparator_p comparator_n ref_check control_filter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-REFERENCES := build/xschem/decap_n_reference.spice build/xschem/decap_p_reference.spice build/xschem/sense_res_reference.spice
+REFERENCES := build/xschem/decap_n_reference.spice build/xschem/decap_p_reference.spice build/xschem/sense_res_reference.spice build/xschem/control_filter_reference.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl layout/%_parts.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -18,7 +18,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 # a drawn block's own schematic under another name, for benches that compare its extraction with it
 build/xschem/%_reference.spice: build/xschem/%.spice
-	sed -e 's/^\*\*\.subckt $* /.subckt $*_reference /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< >$@
+	sed -e 's/^\*\*\.subckt $* /.subckt $*_reference /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< >$@
 
 # each script runs in its own folder, so kit cells of two scripts never race
 layout: $(LAYOUTS)

@@ -23,31 +23,30 @@ names the run or the printed figure that shows it handled now.
        inversion, and uses the 2 to 4 um length bin. Bottom overdrive near 0.08 V (PMOS) and
        0.1 V (NMOS), feeds at about 0.1 V VDSAT per device.
      - the feed deck (benches/datasheet/feed.sp, schematic view, outside CI) gives each
-       feed's VDS - VDSAT: 0.072 V (P feed) and 0.084 V (N feed) at ss, 0 C, 1.62 V; main
-       row in CI: sources at 18.67 uA there
+       feed's VDS - VDSAT: 0.072 V (P feed) and 0.084 V (N feed) at ss, 0 C, 1.62 V; the main
+       row in CI at every corner
    * - 2
      - Source mismatch budgeted with the NMOS Pelgrom coefficient: 48 um2 PMOS devices spread
        1.8 % each, so the 4 % row fails over 200 draws.
      - high
      - PMOS output bottom devices of at least 400 um2, NMOS of at least 100 um2. The larger
        gate capacitance is counted in C(PB) and in the PA decoupling.
-     - mismatch row in CI, 50 samples at tt: worst output 1.47 % from its group's mean
+     - mismatch row in CI, 50 samples at tt
    * - 3
      - gm row fails on a square-law basis with M2's bulk at VSS (gm R_REF = 0.83), and the hot
        current approaches 30 uA in strong inversion.
      - high
      - M1 in moderate inversion (IC 1 to 3, L of at least 2 um), K chosen from a DC sweep at
        typical for gm R_REF = 1.00, R_REF chosen afterwards for 20 uA.
-     - gm row in CI: 1.007, 1.010 and 1.008 at tt, ss and ff; main row at ff: 23.90 to
-       24.02 uA
+     - gm row at every corner and main row at ff, in CI
    * - 4
      - The pad capacitance shorts R_REF above about 20 MHz, where the core's positive-feedback
        loop gain rises toward sqrt(K) and passes 0.9.
      - high
      - A MIM of at least 3 pF from the core's PMOS gate line to VDD sets a dominant pole below
        the pad zero at every corner.
-     - stability_core row in CI, with the ESD diodes and the pad capacitance: 0.618, 0.620
-       and 0.611 at tt, ss and ff
+     - stability_core row in CI at every corner, with the ESD diodes and the pad
+       capacitance
    * - 5
      - Ripple terms add up to 1.85 to 1.94 % at ss, 0 C: the sink output node (40 fF) follows
        the lane's slew, and wrong-rail coupling on NB adds 0.7 to 0.8 %.
@@ -55,9 +54,7 @@ names the run or the printed figure that shows it handled now.
      - Sink output node inside the macro at most 25 fF (lane gate at the pin, minimum pad and
        sense gates) and wrong-rail coupling at most 0.3 % of each line's decoupling, NB and
        PB shielded by their own rail.
-     - ripple row in CI, with the core, the mirrors and the decaps extracted and a 10 fF
-       estimate on each output node inside test_mux: sinks 0.98 %, 0.75 % and 0.82 % at tt,
-       ss and ff
+     - ripple row in CI at every corner, with every leaf extracted
    * - 6
      - At ss the supply sits on its lower limit, so a start-up crossing measured at the pin
        never fires, and a ripple wave centred there leaves the specified range.
@@ -79,7 +76,7 @@ names the run or the printed figure that shows it handled now.
      - low
      - Each tail is a single long device gated from PB or NB, and the PMOS pair's n-well is
        tied to its common source.
-     - selftest rows in CI at ss: 8 pass bits, BIST_DONE after 107 cycles
+     - selftest rows in CI at ss
    * - 9
      - Mismatch samples seemed to be missing at ss and ff.
      - none
@@ -94,7 +91,7 @@ names the run or the printed figure that shows it handled now.
      - The output stacks' top devices have their n-well on VDD, so no well charge reaches an
        output. The two master top devices keep source-tied wells for headroom, with their
        well capacitance as an estimated load on the schematic.
-     - ripple row in CI: sources 0.64 %, 0.54 % and 0.59 % at tt, ss and ff
+     - ripple row in CI at every corner
    * - 11
      - The self-test only ever expects all-pass, so a comparator stuck at its pass level is
        invisible. At ff, 1.98 V an NMOS-input five-transistor stage cannot pull its output
@@ -112,7 +109,7 @@ names the run or the printed figure that shows it handled now.
      - high
      - The start-up branch works at a constant supply. After each ramp has settled the
        startup bench pulses EN low and high.
-     - startup_enable row in CI at every corner and ramp: 1.07 to 1.70 us
+     - startup_enable row in CI at every corner and ramp
    * - 13
      - Manual mode and self-test can both be selected, and the plan gave no priority. Only if
        the self-test wins is the word correct.
@@ -162,16 +159,15 @@ the model. These cases and those above carry this document's own numbers.
        by cases in tests/cases/measure with a known answer, both orders of a worst, and a
        missing input that must stop ngspice. The cases found that the pass count passed with
        no list of expected words, now mended (design notes).
-     - tests/run, 14 measurement cases, and 35 cases of the model bench's parameter fits
-       and model error (tests/cases/model)
+     - tests/run: the measurement cases (tests/cases/measure) and the cases of the model
+       bench's parameter fits and model error (tests/cases/model)
    * - 17
      - A model bench that lists only the cells it fits cannot run the whole macro in the
        same command.
      - medium
      - The model bench lists all nine leaf cells and no parent, and includes the top
        level in its own whole-macro deck.
-     - model row at tt and the stretch row model_corners in CI: each output within 0.028 %
-       at tt, 0.016 % at ss and 0.083 % at ff (design notes)
+     - model row at tt and the stretch row model_corners in CI
    * - 18
      - One fault entry cannot show both gm and a model figure moving.
      - low
@@ -205,9 +201,8 @@ Review of the signed-off macro
 Once the specification was signed off, the landed layout, model, logic and documents were
 reviewed again, and the plan for the work beyond the specification was read. The findings
 are numbered as in that review (Megmira design review, section "Review of the signed-off
-macro and of the work beyond the specification"). CI below means ``.ci/run`` on a clean
-clone of commit c0af9bf with an empty HOME, which ended with every configuration SIGNOFF
-PASS in 26.3 minutes.
+macro and of the work beyond the specification"). CI below means the release run whose values fill the results table at the end of this
+document.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +221,8 @@ PASS in 26.3 minutes.
        sense node free of outputs for three cycles, and the reverse on leaving. Every
        switch now turns on over 0.1 to 0.3 us, and a manual change holds both paths of
        the output for four cycles.
-     - logic bench in CI, check of the sense order at every cycle (18 checks, 0
-       failures); glitch row from the selftest deck at every corner in CI: 0.92 % at tt, 0.93 % at ss, 1.05 % at ff against 2 %
+     - logic bench in CI, check of the sense order at every cycle; glitch rows of the
+       selftest deck (glitch) and of the walk deck (glitch_walk) at every corner in CI
    * - 18
      - The three TEST_SEL bits were synchronised one by one, so a change from 3 to 4 could
        read as 7 for one cycle.
@@ -235,7 +230,7 @@ PASS in 26.3 minutes.
      - TEST_EN, TEST_ROUTE and TEST_SEL are taken only after two equal synchronised
        samples.
      - logic bench, case with one select bit late across a clock edge, both routes and
-       both ways: no gate of a third output moves (CI, 18 checks, 0 failures)
+       both ways: no gate of a third output moves (logic bench in CI)
    * - 19
      - C2, the estimate of the core MIM's bottom plate, would be counted twice once
        bias_core is drawn, and route estimates would leave the whole-macro rows after
@@ -250,17 +245,14 @@ PASS in 26.3 minutes.
      - medium
      - Each extracted line is compared with its own schematic at the same corner, within
        5 %.
-     - decap_n and decap_p rows in CI: every line within 1.0 to 1.4 % of its schematic at
-       tt, ss and ff; sense_res row in CI: each extracted resistor at a ratio of 1.000 of its
-       schematic at every corner
+     - decap_n, decap_p and sense_res rows in CI at tt, ss and ff
    * - 21
      - CI would pass 30 minutes with the configurations one after another.
      - medium
      - The whole macro runs on every core, with the drawn blocks one after another beside
        it at a lower priority. REF_OK has a short deck of the core and its detector, the
        glitch figure comes from the selftest deck, and each leaf's row runs on that leaf.
-     - CI time above (26.3 minutes, seven cores for the macro); each configuration's and
-       each bench's time in the design notes
+     - CI time; each configuration's and each bench's time in the design notes
    * - 22
      - mirror_p tied no substrate of its own.
      - high
@@ -276,7 +268,7 @@ PASS in 26.3 minutes.
      - high
      - The model follows a supply sweep made in the same run down to its dropout supply,
        where the first output has left 1 % of its 1.62 V value.
-     - rows model_low_supply and model_dropout at every corner in CI: at most 0.056 % at tt, 0.009 % at ss and 0.19 % at ff at 1.60 V, and 0.087 %, 0.023 % and 0.22 % at the dropout supply
+     - rows model_low_supply and model_dropout at every corner in CI
    * - 25
      - Unknown inputs gave zero current silently in the model.
      - high
@@ -303,7 +295,7 @@ PASS in 26.3 minutes.
      - medium
      - The word stays on BIST_SO, repeated, until reset.
      - logic bench (held word in all four self-tests) and the selftest deck, which reads
-       the word after BIST_DONE: 8 pass bits at every corner in CI
+       the word after BIST_DONE: selftest_pass at every corner in CI
    * - 29
      - The datasheet's output voltage condition was wrong, and compliance was missing.
      - medium
@@ -322,8 +314,9 @@ PASS in 26.3 minutes.
      - Each switch turns on slowly (two weak inverters and a MOS capacitor on each of its
        gates), so the output meets the sense node over 0.1 to 0.3 us and its lane takes up
        the difference, in place of holding the sense node near the lane voltage. The
-       selected lane's own peak stays within 22 to 30 uA over the corners in CI (219 uA at tt before).
-     - glitch row from the selftest deck at every corner in CI: 0.92 % at tt, 0.93 % at ss, 1.05 % at ff against 2 %
+       selected lane's own peak was 219 uA at tt before.
+     - glitch rows of the selftest deck (glitch) and of the walk deck (glitch_walk) at
+       every corner in CI
 
 Changes after the review
 ------------------------
@@ -371,3 +364,189 @@ covers it.
      - The reference check of the plan's modes. Rows ref_ok_fault, ref_ok_good,
        ref_ok_disabled and model_ref_ok at every corner, the planted fault
        ref_check_low_source, and ref_check's own threshold rows.
+
+Review of the drawn leaves, the test path and REF_OK
+----------------------------------------------------
+
+With every leaf drawn and signed off, the landed layouts, circuits and benches, logic and
+model, and documents were reviewed again, with runs of the reviewers' own against a
+clean-clone CI run (Megmira design review, section "Review of the drawn leaves, the
+glitch-free test path and REF_OK"). One reviewer then read the plan for the placed macro
+against these findings (cases 51 to 55). Cases 32, 51 and 55 come with the placed macro and
+are open in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The leaves do not fit the planned outline, and none is ready to be placed: wells and
+       taps reach the cell boxes, and ports of bias_core, mirror_p and test_mux end inside
+       their blocks.
+     - medium
+     - Outline of at most 140,000 um2; each leaf gets a boundary with its wells inside and
+       every port on metal at its edge.
+     - open: comes with the placed macro
+   * - 33
+     - bias_core's PG capacitor was drawn with full top-plate contact cover, so its
+       extraction counted 224.9 fF from PG to VDD beside the MIM device.
+     - low
+     - C1 is drawn with the contact cover of the decap columns (the middle fifth of each
+       cell).
+     - bias_core's extraction: 87.7 fF from PG to VDD (``signoff extract
+       signoff/bias_core.toml``); the gm and stability rows in CI
+   * - 34
+     - The N feed sat outside the NMOS common centroid of the core.
+     - medium
+     - MFN is split into two one-finger halves, MFNA and MFNB, at the ends of the row
+       M2A M2B M1 M2C M2D, inside its dummies.
+     - layout/bias_core.tcl; LVS of bias_core; the main and gm rows in CI
+   * - 35
+     - TEST_PAD ran beside both sense buses and coupled 19.5 fF into SENSE_SNK and 20.0 fF
+       into SENSE_SRC.
+     - low
+     - A VSS track on metal2 runs between the pad bus and each sense bus, tied to the
+       row's ring at both ends.
+     - test_mux's extraction: 2.15 fF (SENSE_SNK) and 2.67 fF (SENSE_SRC) from TEST_PAD;
+       test_mux's rows and the glitch rows in CI
+   * - 36
+     - ref_check's matched devices were not in common centroid.
+     - low
+     - MUP, MPA, MPB and MWP interleaved about MPB's centre, MRB's fingers on both sides of
+       MRA.
+     - ref_check's threshold rows over mismatch samples in CI
+   * - 37
+     - ref_check's lower threshold was sized without mismatch, so a false REF_OK low was a
+       parts-per-million event hot and fast.
+     - medium
+     - Four times the gate area of the window devices, every ratio kept.
+     - ref_check's threshold rows over 50 samples at tt and ff in CI
+   * - 38
+     - The glitch deck stepped round a reset during a selection.
+     - medium
+     - The walk deck resets once while source 3 sits on its sense node. A reset returns
+       every gate through the same slow drivers as a normal change, all at once, because
+       the gate registers must be known in reset with the clock stopped.
+     - glitch_walk at every corner in CI; the walk deck at every crossing of process, supply
+       and temperature outside CI (design notes)
+   * - 39
+     - The glitch figure missed the last self-test, and only outputs 0 and 4 went to the
+       pad.
+     - medium
+     - Both glitch figures run to the end of their runs; the walk deck takes outputs 0, 3,
+       4 and 7 to the pad and to their sense nodes.
+     - glitch and glitch_walk at every corner in CI
+   * - 40
+     - The digital outputs drove no next stage.
+     - low
+     - REF_OK, BIST_DONE and BIST_SO each drive a pad of 2 pF and a tester pin of 5 pF
+       behind 50 Ohm in the fixture.
+     - every whole-macro bench in CI; the datasheet's pin table
+   * - 41
+     - Every word the logic bench checked read the same both ways.
+     - medium
+     - A fourth copy with sink 1 low and source 1 high gives 221 (187 backwards), checked
+       bit by bit.
+     - logic bench in CI; a scratch mutant that shifts output 7 first is caught (design
+       notes)
+   * - 42
+     - The four-cycle hold of both paths was never checked.
+     - medium
+     - The harness measures the shortest overlap of two gates of one output outside reset
+       and the self-test, and prints it.
+     - logic bench and the row logic_overlap in CI; scratch mutants with a hold of two
+       cycles and a counter restarted by the lane gate alone are caught (design notes)
+   * - 43
+     - The request debounce was never exercised.
+     - medium
+     - A case from normal mode with TEST_EN and TEST_SEL[2] 1 ns before an edge and
+       TEST_SEL[1:0] 1 ns after it.
+     - logic bench in CI; scratch mutants without the debounce and with a debounce that
+       loads the unconfirmed stage are caught (design notes)
+   * - 44
+     - The model stopped an SoC simulation on a normal power-up.
+     - medium
+     - Gate controls are judged only while the supply is up and EN is high; REF_OK is low
+       while disabled and known at every time.
+     - the model's own checks in tests/run, with a power-up from 0 V and the sequencer in
+       reset
+   * - 45
+     - The model's start-up and REF_OK timing were not the transistors'.
+     - medium
+     - One start-up timer from EN and the supply both good, restarted when the supply
+       returns; REF_OK's delays fitted in the same run; defaults written from the tt fit.
+     - rows model_ref_ok_rise, model_ref_ok_fall and model_defaults in CI; the model's own
+       checks; tests/run compares the defaults with their generator
+   * - 46
+     - Every whole-macro figure was labelled as met on the schematic, because the kit
+       buffer of the fixture was simulated from SPICE.
+     - high
+     - sky130_fd_sc_hd__buf_2 is a cell of the configuration, extracted from the kit's own
+       layout.
+     - signoff's table in CI: the View column of the results table
+   * - 47
+     - Document figures were stale.
+     - medium
+     - The results tables of the README, the datasheet and this document are written by
+       doc/tables.py from the run's values, and ``make test`` fails where they differ.
+     - ``make test``; tests/run checks the table writer on a known run
+   * - 48
+     - An integrator could not use the datasheet alone.
+     - high
+     - Pin table, output noise at three corners, the largest RREF capacitance, VTH_* in
+       mission mode, the outputs with EN low, the area.
+     - the datasheet, with the runs named there; the outline and LEF come with the placed
+       macro
+   * - 49
+     - What REF_OK guarantees was not stated.
+     - medium
+     - The datasheet states REF_OK as a gross-fault detector with its thresholds at each
+       corner and over mismatch; an open R_REF is held for 200 us.
+     - ref_ok_open's row in CI; the datasheet
+   * - 50
+     - CI passed 30 minutes.
+     - medium
+     - The manual walk and the long open case run in configurations of their own beside
+       the macro; the selftest deck keeps the self-test runs and the two readings.
+     - CI time (design notes)
+   * - 51
+     - The placed layout could be drawn before its leaves, or left stale.
+     - high
+     - The placed layout depends on every leaf layout.
+     - open: comes with the placed macro
+   * - 52
+     - The repairs would push CI past 30 minutes.
+     - medium
+     - The walk deck and the long open case in configurations of their own; the ref_check
+       fault aimed at ref_check's own lower-threshold row.
+     - CI time (design notes)
+   * - 53
+     - Enlarging only the lower window's devices moves the upper threshold below the
+       operating point.
+     - medium
+     - MWP scales with MCP and MUP, and MCN, MUN and MWN stay equal.
+     - ref_ok_good at every corner and ref_check's threshold rows in CI
+   * - 54
+     - The model's whole-macro runs would skip the placed macro.
+     - low
+     - The model bench lists megmira_analog beside the leaves.
+     - open: comes with the placed macro
+   * - 55
+     - Stacking the decoupling over the mirrors saves less than planned.
+     - low
+     - decap_p over mirror_p, decap_n beside mirror_n.
+     - open: comes with the placed macro
+
+Results
+-------
+
+The values of the release run, as signoff printed them, with the view that signoff gives
+each value. The run is named in the README.
+
+.. results: written by doc/tables.py from the run's values
+.. end of results

@@ -5,7 +5,7 @@ init = ["set num_threads=1"]
 
 [library]
 schematic = "build/xschem/{cell}.spice"
-cells = ["bias_core", "mirror_n", "mirror_p", "decap_n", "decap_p", "test_mux", "sense_res", "comparator_p", "comparator_n", "ref_check"]
+cells = ["bias_core", "mirror_n", "mirror_p", "decap_n", "decap_p", "test_mux", "sense_res", "comparator_p", "comparator_n", "ref_check", "control_filter"]
 
 # every drawn leaf is simulated as drawn and extracted
 [[cell]]
@@ -56,6 +56,11 @@ parasitics = "c"
 [[cell]]
 name = "ref_check"
 layout = "build/layout/ref_check.gds"
+parasitics = "c"
+
+[[cell]]
+name = "control_filter"
+layout = "build/layout/control_filter.gds"
 parasitics = "c"
 
 # the kit buffer of the tester drives and the cosimulation bridges, from the kit's own layout

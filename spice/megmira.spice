@@ -20,14 +20,22 @@ xmp VDD VSS EN PA PB PB SRC0 SRC1 SRC2 SRC3 TAILP0 TAILP1 mirror_p
 xdn VSS NA NB decap_n
 xdp VDD VSS PA PB decap_p
 
-* test path
+* test path, its controls through a resistor each, so that the sequencer's edges draw
+* their charge from VDD over about a nanosecond
+xfilter VSS LANE0 LANE1 LANE2 LANE3 LANE4 LANE5 LANE6 LANE7
++ PADG0 PADG1 PADG2 PADG3 PADG4 PADG5 PADG6 PADG7
++ SENSEG0 SENSEG1 SENSEG2 SENSEG3 SENSEG4 SENSEG5 SENSEG6 SENSEG7 SNSPAD_SNK SNSPAD_SRC
++ lane0_slow lane1_slow lane2_slow lane3_slow lane4_slow lane5_slow lane6_slow lane7_slow
++ padg0_slow padg1_slow padg2_slow padg3_slow padg4_slow padg5_slow padg6_slow padg7_slow
++ senseg0_slow senseg1_slow senseg2_slow senseg3_slow senseg4_slow senseg5_slow senseg6_slow senseg7_slow
++ snspad_snk_slow snspad_src_slow control_filter
 xmux VDD VSS SNK0 SNK1 SNK2 SNK3 SRC0 SRC1 SRC2 SRC3
 + ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3
 + SENSE_SNK SENSE_SRC TEST_PAD
-+ LANE0 LANE1 LANE2 LANE3 LANE4 LANE5 LANE6 LANE7
-+ PADG0 PADG1 PADG2 PADG3 PADG4 PADG5 PADG6 PADG7
-+ SENSEG0 SENSEG1 SENSEG2 SENSEG3 SENSEG4 SENSEG5 SENSEG6 SENSEG7
-+ SNSPAD_SNK SNSPAD_SRC test_mux
++ lane0_slow lane1_slow lane2_slow lane3_slow lane4_slow lane5_slow lane6_slow lane7_slow
++ padg0_slow padg1_slow padg2_slow padg3_slow padg4_slow padg5_slow padg6_slow padg7_slow
++ senseg0_slow senseg1_slow senseg2_slow senseg3_slow senseg4_slow senseg5_slow senseg6_slow senseg7_slow
++ snspad_snk_slow snspad_src_slow test_mux
 xsense VDD VSS SENSE_SNK SENSE_SRC sense_res
 
 * route estimates between blocks, until the macro is placed
