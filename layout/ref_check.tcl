@@ -75,12 +75,14 @@ proc dummy {name} {
 }
 
 # one row of devices, rings 1 um apart: columns alternate between source and drain, the source
-# first; sources and drains go out on the far side of the gate, the ring to the rail
+# first, unless the entry lists the net of every column; sources and drains go out on the far
+# side of the gate, the ring to the rail
 proc row {devices y side sd_channel gate_channel rail} {
     global track ring
     set left 0.0
     foreach device $devices {
         lassign $device name model w l nf gate_net source drain
+        set nets [lrange $device 6 end]
         set x [expr {$left + [ring_half $l $nf]}]
         mos $name $model $x $y $w $l $nf $side
         set left [expr {[lindex $ring($name) 1] + 1.0}]
@@ -91,7 +93,11 @@ proc row {devices y side sd_channel gate_channel rail} {
             continue
         }
         for {set k 0} {$k <= $nf} {incr k} {
-            set net [expr {$k % 2 ? $drain : $source}]
+            if {[llength $nets] > 2} {
+                set net [lindex $nets $k]
+            } else {
+                set net [expr {$k % 2 ? $drain : $source}]
+            }
             tie $name $k $net $track($sd_channel,$net)
         }
         gate $name $gate_net $track($gate_channel,$gate_net)
@@ -133,19 +139,22 @@ foreach net {pref nref under within copy enb EN PG kick over pass fail REF_OK rt
 tracks top 65.5 {VDD nref pref under within}
 tracks gate_a 61.4 {pref}
 tracks gate_b 55.0 {enb EN PG within under over pass fail}
-tracks sd_b 40.5 {REF_OK fail pass nor2 nor1 over copy under pref enb kick stack VDD}
+tracks sd_b 40.5 {REF_OK fail pass nor2 nor1 over copy under pref enb kick stack VDD tap}
 tracks sd_n 30.9 {VSS copy under within pref kick enb nref over pass fail REF_OK}
 tracks gate_n 16.4 {copy under enb kick EN within over pass fail}
 tracks gate_e 15.6 {nref}
 
-# matched pmos row: the reference mirror and the threshold sources, w 1 l 4 fingers,
-# a dummy at each end, each in its own ring on vdd
+# matched pmos row on pref: fingers of w 1 l 4 on three diffusions, a dummy at each end, each
+# diffusion in its own ring on vdd. MPA and MPB alternate in the middle one and the outer two
+# carry MUP and MWP as mirror images, so every device centres on MPB within half a finger;
+# the odd finger counts take the drain columns at the diffusions' ends
+set outer {within VDD within VDD within VDD within VDD within VDD within VDD within VDD within VDD under VDD within VDD under VDD}
+set middle_strip {nref VDD pref VDD nref VDD pref VDD nref VDD pref}
 set matched [list \
     [list DPA $P 1 4 1 dummy] \
-    [list MUP $P 1 4 2 pref VDD under] \
-    [list MPA $P 1 4 5 pref VDD nref] \
-    [list MPB $P 1 4 5 pref VDD pref] \
-    [list MWP $P 1 4 7 pref VDD within] \
+    [list MLEFT $P 1 4 [expr {[llength $outer] - 1}] pref {*}$outer] \
+    [list MMIDDLE $P 1 4 [expr {[llength $middle_strip] - 1}] pref {*}$middle_strip] \
+    [list MRIGHT $P 1 4 [expr {[llength $outer] - 1}] pref {*}[lreverse $outer]] \
     [list DPB $P 1 4 1 dummy]]
 set right [expr {[row $matched $matched_y bottom top gate_a VDD] - 1.0}]
 
@@ -156,7 +165,8 @@ set logic_p [list \
     [list MEP $P 0.42 0.15 1 EN VDD pref] \
     [list MUD $P 0.42 0.15 1 EN VDD under] \
     [list MIP $P 0.42 0.5 1 EN VDD enb] \
-    [list MCP $PL 2 2 1 PG VDD copy] \
+    [list MCP $PL 2 2 5 PG VDD tap] \
+    [list MCS $P 1 0.5 1 enb tap copy] \
     [list MOP $P 0.42 0.5 1 within VDD over] \
     [list MNP1 $P 0.84 0.5 1 under VDD nor1] \
     [list MNP2 $P 0.84 0.5 1 over nor1 nor2] \
@@ -169,11 +179,11 @@ row $logic_p $logic_p_y top sd_b gate_b VDD
 # start-up, enable and output nmos
 set logic_n [list \
     [list DNA $N 1 4 1 dummy] \
-    [list MCN $N 1 4 1 copy VSS copy] \
-    [list MUN $N 1 4 1 copy VSS under] \
-    [list MWN $N 1 4 1 copy VSS within] \
+    [list MCN $N 4 4 1 copy VSS copy] \
+    [list MUN $N 4 4 1 copy VSS under] \
+    [list MWN $N 4 4 1 copy VSS within] \
     [list DNB $N 1 4 1 dummy] \
-    [list MUC $N 5 4 1 under VSS VSS] \
+    [list MUC $N 5 4 4 under VSS VSS] \
     [list MCD $N 0.42 0.5 1 enb VSS copy] \
     [list MSK $N 0.42 1 1 kick VSS pref] \
     [list MSR $N 0.42 0.15 1 enb VSS kick] \
@@ -188,7 +198,7 @@ set logic_n [list \
     [list MQN $N 0.5 0.5 1 fail VSS REF_OK]]
 row $logic_n $logic_n_y bottom sd_n gate_n VSS
 
-# reference nmos, w 10 l 2 fingers with mra amid the four-finger devices and a dummy at
+# reference nmos, w 10 l 2 fingers: mra between the two halves of mrb, then mss, a dummy at
 # each end; tracks run over the devices
 set strap(VSS) [expr {$bias_y - 4.4}]
 set strap(rtop) [expr {$bias_y - 3.6}]
@@ -196,7 +206,7 @@ set strap(pref) [expr {$bias_y - 2.8}]
 set strap(nref) [expr {$bias_y - 2.0}]
 set strap(kick) [expr {$bias_y - 1.2}]
 set left 0.0
-foreach {name nf source drain} {DNC 1 VSS VSS MRB 4 rtop pref MRA 1 VSS nref MSS 4 VSS kick DND 1 VSS VSS} {
+foreach {name nf source drain} {DNC 1 VSS VSS MRB1 2 rtop pref MRA 1 VSS nref MRB2 2 rtop pref MSS 4 VSS kick DND 1 VSS VSS} {
     set x [expr {$left + [ring_half 2 $nf]}]
     mos $name $N $x $bias_y 10 2 $nf top
     set left [expr {[lindex $ring($name) 1] + 1.0}]
