@@ -48,7 +48,7 @@ while the core current lies inside the window, and falls when R_REF is open or s
      │                           sense_res: 25 kOhm to VSS (sources), to VDD (sinks) ◀┘
      │    VTH_SRC_LO/HI ─▶ comparator_p x2 on SENSE_SRC   VTH_SNK_LO/HI ─▶ comparator_n x2 on SENSE_SNK
      │                                 └──────────▶ megmira_seq ◀── CLK, RST_N, BIST_EN, TEST_EN, TEST_SEL, TEST_ROUTE
-     │                                                   └──▶ gate controls, BIST_DONE, BIST_SO
+     │                                                   └──▶ gate controls through control_filter, BIST_DONE, BIST_SO
    ref_check (copy of the core current against its own window) ──▶ REF_OK
 
 Ports
@@ -73,6 +73,76 @@ BIST_SO                                         output     pass/fail word, outpu
 REF_OK                                          output     high while R_REF holds the core current in its window; low with EN low
 ==============================================  =========  ======================================================================
 
+Pins
+----
+
+Every digital input swings between VSS and VDD (1.62 V to 1.98 V) and has no pull-up or
+pull-down, so none may be left open. EN goes into the analog leaves (bias_core, mirror_p and
+ref_check), and the other inputs into the standard cells of megmira_seq. The kit's
+sky130_fd_sc_hd Liberty gives no DC input levels and times every cell at 50 % of VDD, so the
+levels below follow the usual practice for 1.8 V CMOS inputs (JEDEC JESD8-7A, at most
+0.35 VDD low and at least 0.65 VDD high). They were not simulated.
+
+==========================  ======  ===============================  ================================
+Pin                         Dir.    Connects to                      Capacitance
+==========================  ======  ===============================  ================================
+EN                          in      bias_core, mirror_p, ref_check   73 fF with EN low, 65 fF high
+CLK                         in      clkbuf_16 (clock tree root)      24 fF
+RST_N                       in      dlygate4sd3_1                    2.4 fF
+BIST_EN                     in      dlygate4sd3_1                    2.3 fF
+TEST_EN                     in      dlygate4sd3_1                    4.0 fF
+TEST_SEL[0], [1], [2]       in      dlygate4sd3_1                    4.2, 3.6, 4.2 fF
+TEST_ROUTE                  in      dlygate4sd3_1                    2.7 fF
+REF_OK                      out     ref_check output inverter        see below
+BIST_DONE, BIST_SO          out     megmira_seq output cells         see below
+==========================  ======  ===============================  ================================
+
+The EN figure is the current into EN at 1 MHz over its voltage, with every leaf extracted,
+and is the same at tt, ss and ff within 0.3 fF (``enable`` at tt, ss and ff). 55 fF of it is
+wiring inside the three leaves (21.4 fF in bias_core, 9.1 fF in mirror_p, 24.7 fF in
+ref_check, from ``signoff extract signoff/megmira.toml bias_core mirror_p ref_check``). The
+routes between the blocks are not drawn yet and are not included. The other inputs give the
+pin capacitance of the cell that the routed netlist of megmira_seq connects them to (tt_025C_1v80:
+7.40 fF for clkbuf_16, 1.64 fF for dlygate4sd3_1, within 0.1 fF at ss_100C_1v60 and
+ff_n40C_1v95) plus the routed wire of the port net from the flow's SPEF (17.0 fF for CLK,
+0.7 to 2.6 fF for the others). The sequencer is not yet placed in the macro, so the route
+from the macro's edge to the sequencer is not included either.
+
+Outputs, into the pad and tester pin of the test fixture (2 pF, then 50 Ohm to 5 pF), with
+each current taken with the pin forced 0.2 V from its rail:
+
+=================================================  ==========  ==========  ==========
+Figure                                             tt          ss          ff
+=================================================  ==========  ==========  ==========
+REF_OK, current out of the pin at VDD - 0.2 V      18.3 uA     13.3 uA     21.8 uA
+REF_OK, current into the pin at 0.2 V              38.6 uA     32.4 uA     37.6 uA
+REF_OK, rise time, 10 % to 90 %                    264 ns      401 ns      201 ns
+REF_OK, fall time, 90 % to 10 %                    120 ns      148 ns      116 ns
+BIST_DONE, BIST_SO, current out at VDD - 0.2 V     85 uA       59 uA       105 uA
+BIST_DONE, BIST_SO, current in at 0.2 V            245 uA      195 uA      261 uA
+BIST_DONE, BIST_SO, rise time, 10 % to 90 %        53.8 ns     83.5 ns     45.5 ns
+BIST_DONE, BIST_SO, fall time, 90 % to 10 %        21.4 ns     27.4 ns     18.9 ns
+BIST_DONE, BIST_SO, delay to 50 %, rising          25.6 ns     42.4 ns     22.3 ns
+BIST_DONE, BIST_SO, delay to 50 %, falling         11.3 ns     14.8 ns     9.5 ns
+=================================================  ==========  ==========  ==========
+
+REF_OK is driven by ref_check's own output inverter (pfet_01v8 W 1 um L 0.5 um, nfet_01v8
+W 0.5 um L 0.5 um), sized for a static flag, and the REF_OK figures come from ref_check and
+bias_core as drawn and extracted (``ref_ok_drive``). Its rising edge is the one that follows
+EN by 1.56 us (tt), 1.56 us (ss) and 1.91 us (ff), and its falling edge the one that follows
+EN falling by 19, 29 and 14 ns (to 90 %). BIST_DONE and BIST_SO each leave the macro through
+a kit sky130_fd_sc_hd__buf_2, simulated from the kit's layout (``digital_out``, delays from
+the buffer's input). The Liberty characterises that buffer up to 0.199 pF (ss_100C_1v60),
+0.316 pF (tt_025C_1v80) and 0.417 pF (ff_n40C_1v95), far below a pad, so the figures above
+come from the simulation and not from the Liberty. A load inside the Liberty range, such as
+another block on the same die, gives edges under 2 ns (1.5 ns from 20 % to 80 % at
+0.2 pF in ss_100C_1v60).
+
+BIST_DONE and BIST_SO leave megmira_seq through the output cells that the flow places (sky130_fd_sc_hd__clkdlybuf4s15_1 in the
+routed netlist of this release), whose Liberty allows about 0.1 pF. They are meant for a
+load on the same die. A pad needs a pad driver of the chip, and the figures above, which the
+benches take with a buf_2 into the pad and tester pin, hold only with such a driver.
+
 Operating conditions
 --------------------
 
@@ -86,6 +156,7 @@ RREF pad           2 pF with the kit's pad ESD diodes
 Lane load, sink    1 kOhm to a diode-connected pfet_01v8_lvt (W 40 um, L 1 um), 2 pF
 Lane load, source  1 kOhm to a diode-connected replica of the core's NMOS, 2 pF
 CLK                10 MHz
+RREF capacitance   at most 11 pF to ground, pad included, besides the kit's ESD diodes
 =================  =================================================================
 
 The lane load sets each output's voltage. With the load above, the sinks sit 1.20 V above VSS
@@ -93,70 +164,63 @@ at tt, 0.90 V at ss and 1.55 V at ff, and the sources 1.26 V, 1.05 V and 1.48 V 
 (``signoff sim benches/datasheet.toml operating --corner C``, outside CI, extracted view).
 Every row below holds at that operating point.
 
+Capacitance on RREF shunts R_REF at high frequency, where the core's positive loop then
+gains more than 1. The core loop gain (row stability_core, at most 0.9) rises with the
+capacitance from RREF to ground as below (``signoff sim benches/datasheet.toml stability
+--corner C --at c_pad=...``, outside CI, extracted view). ff sets the limit: 0.883 at
+11 pF and 0.911 at 12 pF. With the 2 pF pad of the board above, the board and package can
+add at most 9 pF. Above about 20 pF the loop gain exceeds 1 at every corner and settles near
+1.3 for any larger capacitance, so R_REF must not be decoupled at the pad.
+
+=========  ======  ======  ======
+c_pad      tt      ss      ff
+=========  ======  ======  ======
+0          0.618   0.620   0.601
+2 pF       0.618   0.620   0.617
+5 pF       0.667   0.620   0.687
+8 pF       0.772   0.694   0.789
+10 pF      0.836   0.750   0.854
+11 pF      0.865   0.777   0.883
+12 pF      0.891   0.801   0.911
+13 pF      0.916   0.824   0.936
+16 pF      0.979   0.885   1.003
+17 pF      0.997   0.902   1.022
+20 pF      1.043   0.948   1.071
+100 pF     1.291   1.230   1.344
+1 nF       1.320   1.290   1.380
+1 uF       1.330   1.313   1.379
+=========  ======  ======  ======
+
+The largest capacitance at which the loop gain stays at or under 0.9 is 12 pF at tt, 16 pF
+at ss and 11 pF at ff (steps of 1 pF). The Wilson loops do not see RREF: their phase margins
+stay at 78.1 to 82.2 degrees over the whole sweep.
+
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit c0af9bf with
-an empty HOME, in which every configuration ended SIGNOFF PASS. In every whole-macro bench
-every leaf of the macro is simulated as drawn and extracted (capacitance only), with the
-routes between blocks as estimates in the top level. Corners: tt (1.8 V, 27 C), ss (1.62 V,
-0 C, resistors and capacitors high) and ff (1.98 V, 100 C, low). Each bench prints every
-output, and a range gives the least and the greatest.
+The table below is written by doc/tables.py from the values of the release run that the
+README names, and ``make test`` fails where it differs from the run that it has just made.
+Each row is signoff's own, at the corners that its configuration runs: tt (1.8 V, 27 C), ss
+(1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 100 C, low). signoff/megmira.toml
+holds the rows of the specification and the project's own rows on the whole macro, the
+configurations walk and ref_ok_open hold the manual walk of the test path and the open
+reference, and each drawn leaf has a configuration of its own. Each bench prints every
+output, and a range gives the least and the greatest. The View column gives the label that
+signoff gives each value: "configured" where every block of the whole macro and every kit
+cell of the fixture is simulated from its drawn layout, extracted with capacitance only, and
+"layout" for a drawn leaf alone.
 
-===============================================  ===============  ==============  ==============  ==============  =========
-Parameter                                        Limit            tt              ss              ff              View
-===============================================  ===============  ==============  ==============  ==============  =========
-Output current, typical (main_typical)           19 to 21 uA      19.99 to 20.03                                  extracted
-Output current (main)                            15 to 30 uA      19.99 to 20.03  18.65 to 18.67  23.92 to 24.02  extracted
-gm of the replica over 1/R_REF (gm)              0.85 to 1.15     1.007           1.010           1.008           extracted
-Change from 1.62 V to 1.98 V (supply)            at most 1.5 %    0.26 to 0.30 %  0.30 to 0.36 %  0.19 to 0.25 %  extracted
-Ripple, 2 ns after each edge (ripple)            at most 2 %      0.45 to 1.03 %  0.36 to 0.92 %  0.40 to 0.82 %  extracted
-Output resistance, 100 C, 1.62 V (rout)          at least 5 MOhm                  67.6 to 79.4                    extracted
-Mismatch against the group mean, 50 samples      at most 4 %      1.62 % worst                                    extracted
-Start-up after the supply ramp (startup)         at most 5 us     0               0               0               extracted
-Restart after EN (startup_enable)                at most 5 us     1.08 to 1.26    1.50 to 1.70    1.07 to 1.10    extracted
-Quiescent power, delivered currents out (power)  at most 0.9 mW   0.279 mW                                        extracted
-Self-test pass bits (selftest_pass)              at least 8       8               8               8               extracted
-Self-test cycles to the word's last bit          at most 128      114             114             114             extracted
-Unselected outputs, test path (glitch)           at most 2 %      0.92 %          0.93 %          1.05 %          extracted
-Wilson phase margin, N and P (stability_wilson)  at least 60 deg  78.7, 81.3      79.5, 81.8      78.1, 82.2      extracted
-Core loop gain (stability_core)                  at most 0.9      0.618           0.620           0.611           extracted
-REF_OK low with R_REF open or shorted            at most 5 us     1.22            1.08            0.96            extracted
-REF_OK high at 2.76 and 3.06 kOhm (ref_ok_good)  1                1               1               1               extracted
-ref_check with EN low (ref_ok_disabled)          at most 0.01 uA  0.00006         0.00004         0.0034          extracted
-Model against the transistors (model)            at most 2 %      0.024 to 0.028  0.013 to 0.016  0.022 to 0.083  model
-Model core current (model_core_current)          19 to 21 uA      19.98                                           model
-Model REF_OK against the transistors             0 R_REF values   0               0               0               model
-Logic bench failures and checks                  0, at least 8    0, 18                                           model
-Unknown outputs after reset (logic_reset)        0                0                                               RTL
-Route violations (flow_routed)                   0                0                                               routed
-Setup slack, slow and fast corner                at least 0 ns    77.85, 79.20                                    routed
-Hold slack, slow and fast corner                 at least 0 ns    0.523, 0.108                                    routed
-===============================================  ===============  ==============  ==============  ==============  =========
+.. results: written by doc/tables.py from the run's values
+.. end of results
 
 The start-up figure counts from the supply passing 1.62 V, for ramps of 10 us and 1 ms to
-1.62 V and to 1.98 V. A figure of 0 means that every output was already within 1 % of its
-final value when the ramp passed 1.62 V. The restart figure counts from EN rising after 5 us
-low at a steady supply. The mismatch samples (fixed seeds 1 to 50) run at tt. The model row
-is judged at tt alone, and its ss and ff figures are printed by a row that gates nothing. The
-stretch rows of the specification are met: the supply change stays under 0.5 % and the output
-resistance over 20 MOhm. The self-test cycles count to the last bit of the word read after
-BIST_DONE, which rises after 107 cycles.
-
-The drawn blocks meet their own rows in the same run. bias_core gives gm of the replica times
-R_REF of 1.006, 1.010 and 1.005 at tt, ss and ff, with each feed into a load of kit devices
-like the mirror input that it drives. Each line of decap_n and decap_p comes within 1.0 % to
-1.4 % of the same line of its schematic at every corner (NA 5.52 pF, NB 1.84 pF, PA 9.21 pF,
-PB 3.68 pF at tt). The mirrors alone copy their input within 0.0012 to 0.0064 % (mirror_n)
-and 0.0054 to 0.088 % (mirror_p) with every output held 1.1 V from its rail. Each extracted
-sense resistor equals its schematic at every corner (ratio 1.000). Over 50 fixed-seed samples
-at tt the trip point of comparator_p lies within -9.1 to 8.4 mV of INM at 3 sigma about its
-mean, and that of comparator_n within -9.5 to 8.0 mV (at most 15 mV). test_mux keeps each
-sink node at 24.4 fF (tt), 24.0 fF (ss) and 23.6 fF (ff) inside the block (at most 25 fF), and
-one output's pad and sense gates leak 51.1 nA (sink) and 7.9 nA (source) at ff and 100 C (at
-most 100 nA). ref_check alone, its copy device fed from a swept current, trips at a core
-current of 10.8, 8.8 and 16.2 uA (lower, 5 to 17 uA) and 49.8, 39.4 and 73.7 uA (upper, 30 to
-150 uA) at tt, ss and ff.
+1.62 V and to 1.98 V, and a figure of 0 means that every output was already within 1 % of
+its final value when the ramp passed 1.62 V. The restart figure counts from EN rising after
+5 us low at a steady supply. The mismatch samples (fixed seeds 1 to 50) run at tt. The model
+row is judged at tt alone, and model_corners prints ss and ff and gates nothing, as do the
+stretch rows. The self-test cycles count to the last bit of the word read after BIST_DONE,
+which rises after 107 cycles. The figures of each row are defined in the row's own "about"
+text in its configuration.
 
 Supply current and headroom
 ---------------------------
@@ -182,6 +246,28 @@ The quiescent power at tt equals the power row of CI. With EN low at ff and 100 
 current is the leakage of the devices that EN turns off. ref_check adds 2.3 to 4.1 uA with EN
 high.
 
+Outputs with EN low
+-------------------
+
+With EN low every gate line sits on its off rail, and each output carries only leakage.
+Outside CI, ``signoff sim benches/datasheet.toml enable --corner C`` (extracted view) holds
+every lane at its normal load, with the gate controls as in normal mode, and averages each
+output's current from 18 us to 20 us after EN falls.
+
+======================================  ==========  ==========  ==========
+Figure                                  tt          ss          ff
+======================================  ==========  ==========  ==========
+Each sink, EN low (into the pin)        0.28 nA     0.19 nA     7.4 nA
+Each source, EN low (out of the pin)    0.38 nA     0.36 nA     65.5 nA
+Each sink, EN high                      19.99 uA    18.65 uA    23.92 uA
+Each source, EN high                    20.03 uA    18.67 uA    24.02 uA
+REF_OK, EN low                          0 V         0 V         0 V
+======================================  ==========  ==========  ==========
+
+The EN-high rows are the operating point of the same run, 2 us before EN falls. At ff and
+100 C the leakage of the output devices of the
+sources reaches 65 nA, 0.27 % of the enabled current.
+
 Output compliance
 -----------------
 
@@ -204,6 +290,37 @@ Lane operating point, sources          1.26 V       1.05 V       1.48 V
 
 The smallest margin is that of the sources at ss, 0.31 V between the lane's operating point
 and the compliance edge.
+
+Output noise
+------------
+
+The current noise of each output comes from ngspice's .noise on the whole analog macro
+(``signoff sim benches/datasheet.toml noise --corner C``, outside CI, extracted view).
+ngspice has no periodic noise analysis, so the figures are an estimate at the operating
+point of normal mode: every lane switch closed, every test-pad and sense switch open and
+every output on its lane load. The deck drives the switch controls from sources, because
+in an operating point the cosimulated sequencer holds them low. The noise is that of the
+current at the pin, taken through a zero-volt source in series with it, so the lane's own
+1 kOhm resistor does not count. Sink 0 and source 0 stand for their groups.
+
+==========================================  ==============  ==============  ==============
+Figure                                      tt              ss              ff
+==========================================  ==============  ==============  ==============
+Sink, spot noise at 1 kHz                   20.9 pA/rtHz    20.0 pA/rtHz    23.8 pA/rtHz
+Sink, at 100 kHz                            8.0             7.5             9.4
+Sink, at 1 MHz                              7.7             7.2             9.3
+Sink, at 10 MHz                             3.4             3.2             3.9
+Sink, integrated 1 kHz to 100 MHz           31.8 nA rms     30.2 nA rms     36.6 nA rms
+Source, spot noise at 1 kHz                 29.5 pA/rtHz    28.2 pA/rtHz    33.8 pA/rtHz
+Source, at 100 kHz                          10.0            9.4             11.8
+Source, at 1 MHz                            8.4             7.7             10.2
+Source, at 10 MHz                           2.0             1.9             2.3
+Source, integrated 1 kHz to 100 MHz         24.6 nA rms     22.6 nA rms     30.2 nA rms
+==========================================  ==============  ==============  ==============
+
+The noise falls from 1 kHz to about 100 kHz, stays nearly flat to 1 MHz and falls again
+above it. R_REF's own thermal noise makes up 2.2 % to 2.6 % of the integrated noise power.
+The integrated noise is 0.12 % to 0.16 % of the output current at every corner.
 
 Test modes
 ----------
@@ -247,6 +364,48 @@ and sets each window at 0.85 and 1.15 times that voltage: VTH_SRC_LO and VTH_SRC
 0.85 Vs and 1.15 Vs, and VTH_SNK_LO and VTH_SNK_HI at VDD - 1.15 Vs and VDD - 0.85 Vs. An
 output passes when its node is above the low threshold and below the high one.
 
+Outside the self-test the windows are not read. In mission mode VTH_SRC_LO and VTH_SRC_HI
+should be tied to VDD and VTH_SNK_LO and VTH_SNK_HI to VSS. With no output on them
+SENSE_SRC rests at VSS and SENSE_SNK at VDD, so each comparator then sits decided and its
+output does not toggle. Their tails are biased from PB and NB whatever their inputs, and no
+output depends on the comparators. This tie follows from the circuit and was not simulated.
+
+Clock and reset
+---------------
+
+Every flip-flop of megmira_seq takes the rising edge of CLK, and the flow times CLK at
+10 MHz with a 50 % duty, so the duty enters no timing path inside the sequencer. Each phase
+must only outlast the flip-flops' minimum pulse width, 0.75 ns high and 0.46 ns low in the
+slow Liberty (ss_100C_1v60, sharp edges). The practical bound is the tester's reading of
+BIST_SO (see below).
+
+RST_N clears the sequencer asynchronously and needs no running clock. It passes a delay gate
+and a buffer to the reset synchroniser, whose flip-flops need 0.68 ns of low RESET_B in the
+slow Liberty. A low pulse of at least one CLK period (100 ns) is asked for, which covers
+that with a wide margin. Release is synchronised: the sequencer leaves reset on the second
+rising CLK edge after RST_N rises, so RST_N may rise at any time against CLK. BIST_EN rides
+in the same synchroniser and is taken on the first rising CLK edge after RST_N rises (the
+second, if RST_N rises within the flip-flop's recovery time of the first), so BIST_EN must be
+steady from RST_N rising until two rising CLK edges later.
+
+=============================================  =========================================
+Figure                                         Value
+=============================================  =========================================
+CLK frequency                                  10 MHz
+CLK high and low time, sequencer alone         at least 0.75 ns and 0.46 ns
+RST_N low                                      at least 100 ns; no clock needed
+RST_N rising against CLK                       free (synchronised, 2 CLK edges)
+BIST_EN steady                                 from RST_N rising to the 2nd rising CLK edge
+=============================================  =========================================
+
+Into the pad and tester pin, BIST_SO crosses 50 % of VDD up to 42 ns after the buffer's
+input changes at ss (25.6 ns at tt), and the sequencer's own clock-to-output adds at most
+2.7 ns (slow corner of the flow). A tester must
+therefore sample BIST_SO in the last quarter of each cycle, just ahead of the next rising
+CLK edge, and not at the falling edge, where BIST_SO is still short of 90 % of VDD at tt and
+ss. The selftest bench of CI reads each bit half a period after BIST_DONE crosses 50 %, which
+is just before the next rising edge.
+
 Self-test timing
 ----------------
 
@@ -256,8 +415,8 @@ sampled in the eleventh cycle of the slot, and the lane gate closes again before
 ends. After output 7 the 8-bit word is shifted out on BIST_SO, output 0 first, and BIST_DONE
 rises. From then on BIST_DONE stays high and BIST_SO repeats the word until reset, starting
 again with output 0 on the cycle that BIST_DONE rises. A tester that waits for BIST_DONE
-therefore takes output 0 at the next falling clock edge and outputs 1 to 7 at the seven after
-it. BIST_SO is low from reset until the first shift. A running self-test overrides TEST_EN,
+therefore samples output 0 just ahead of the next rising clock edge and outputs 1 to 7 ahead
+of the seven after it (see Clock and reset). BIST_SO is low from reset until the first shift. A running self-test overrides TEST_EN,
 TEST_SEL and TEST_ROUTE until BIST_DONE.
 
 ======================================  ======
@@ -283,22 +442,31 @@ word after BIST_DONE, as a tester would.
 Test path and the other outputs
 -------------------------------
 
-The selftest bench of CI walks the manual modes with a tester on TEST_PAD through 50 Ohm and
-2 pF (high impedance in sense mode, forcing the selected output's lane voltage in pad mode,
-its level settling with a time constant of 0.2 us) and then runs the self-test four times.
-Through every TEST_EN, TEST_SEL and TEST_ROUTE change and the first three self-tests (the
-fourth diverts current from outputs 1 and 5 on purpose), no output that is
-not selected leaves its quiet value by more than 0.92 % at tt, 0.93 % at ss and
-1.05 % at ff (row glitch, at most 2 %, extracted view). An output counts as selected from
-5 ns before its first switch moves until 1 us after its switches are back, which covers its
-own lane's recovery. The selected output's own lane peaks at 25.3 uA at tt, 22.2 uA at ss
-and 30.1 uA at ff when its lane switch closes again, against 219 uA with the fast switches
-of the earlier release.
+Every test switch turns on and off over 0.1 to 0.5 us through its own slow driver, and each
+of the 26 controls reaches its driver through a 9.9 kOhm resistor of control_filter, so that
+the sequencer's edges draw their charge from VDD over about a nanosecond. Two decks of CI
+hold every output that is not selected within 2 % of its quiet value, with a tester on
+TEST_PAD through 50 Ohm and 2 pF (high impedance in sense mode, forcing the lane voltage of
+the selected polarity in pad mode, its level settling with a time constant of 0.2 us). The
+selftest deck (row glitch) covers the two manual readings of the sense voltages and four
+self-test runs. The walk deck (row glitch_walk, configuration walk) takes sinks 0 and 3 to
+their sense node, sinks 0 and 3 and sources 0 and 3 to TEST_PAD and sources 0 and 3 to their
+sense node, and asserts RST_N while source 3 sits on its sense node. An output counts as
+selected from 5 ns before its first switch moves until 1 us after its switches are back,
+which covers its own lane's recovery. Both figures run from the first reset release to the
+end of the run. The walk deck was also run once at every crossing of process with both
+supply ends and both temperature ends, outside CI (``bash benches/range.sh walk 2
+signoff/walk.toml``, extracted view), and so was the selftest deck (``bash benches/range.sh
+selftest 2``):
 
-An asynchronous reset that strikes while an output sits on its sense node moves every
-switch of that output at once. In a scratch run of the selftest deck at ff, with the test
-path as its schematic, the other sources then moved by 2.04 % (1.68 % at tt, 1.02 % at
-ss). A tester that restarts the self-test should lower TEST_EN first.
+RANGE_TABLE
+
+A reset takes every switch of the selected output back at once, because the gate registers
+must be known in reset even with the clock stopped. Its edges move VDD most, and the worst
+move of the walk deck comes 1 ns after the reset edge at 1.98 V. A tester should begin to
+force TEST_PAD at the voltage that the idle pad holds and move its level slowly, while no
+output is on the pad: a step of the pad couples into every output through the off pad
+gates.
 
 Reference check
 ---------------
@@ -442,7 +610,9 @@ Model
 -----
 
 model/megmira_model.sv is a real-number SystemVerilog model for a system testbench (Icarus
-13 accepts its real ports). It gives each output current as
+13 accepts its real ports). It includes model/megmira_model_defaults.svh by its path from the
+project's root, so it is compiled from that root or with the root given by ``-I``. It gives
+each output current as
 
 .. math::
 
@@ -450,53 +620,71 @@ model/megmira_model.sv is a real-number SystemVerilog model for a system testben
          \, L_p(V_{DD}) \, F_p(R_{REF})
 
 with :math:`\Delta V = \max(V_{DD}, 1.62) - 1.8` V and :math:`\Delta T = T - 27` C, held at
-zero until the start-up delays after VDD reaches VDD_DROP and after EN rises. Below 1.62 V
-each polarity loses current along an exponential,
+zero until T_START after EN is high and VDD is at or above VDD_DROP. Losing either condition
+stops the outputs at once, and the delay starts again when both are good. Below 1.62 V each
+polarity loses current along an exponential,
 :math:`L_p = 1 - k_p \left(e^{(1.62 - V_{DD})/v_p} - 1\right)`, down to the dropout supply
-VDD_DROP, where the first output has left 1 % of its 1.62 V value: 1.389 V at tt, 1.475 V at
-ss and 1.348 V at ff. Below it the outputs are zero. Over the specified R_REF range the
-current follows :math:`F_p = (2.91\,\mathrm{k\Omega} / R_{REF})^{e}` with e from 1.23 to
-1.27, bounded by what the macro gives at its operating point with R_REF open (3.8 uA at tt)
-and shorted (276 uA for the sinks and 273 uA for the sources at tt). It routes each output to
+VDD_DROP, where the first output has left 1 % of its 1.62 V value. Below it the outputs are zero. Over the specified R_REF range the
+current follows :math:`F_p = (2.91\,\mathrm{k\Omega} / R_{REF})^{e}`, bounded by what the macro gives at its operating point with R_REF open
+and shorted. It routes each output to
 its lane, TEST_PAD or its sense resistor as the gate controls of megmira_seq say, and gives
-the two sense voltages and the four comparator decisions. REF_OK is high while the core
-current :math:`I_{core}(\ldots) F_{sink}(R_{REF})` lies between I_REF_LOW and I_REF_HIGH,
-which the model bench takes at the R_REF where the transistors' REF_OK falls, so the model
-switches where the macro does at that corner (row model_ref_ok, every R_REF of the sweep). It
-switches at once, where the transistors take up to about 1.2 us. Its defaults are the tt fit. The
-model bench fits every parameter from block simulations at the corner that it runs in and
+the two sense voltages and the four comparator decisions.
+
+REF_OK is low at time zero and while EN is low or VDD is below VDD_DROP. It is high while the
+core current :math:`I = I_{core}(\ldots) F_{sink}(R_{REF})` lies between I_REF_LOW and
+I_REF_HIGH, which the model bench takes at the R_REF where the transistors' REF_OK falls, so
+the model switches where the macro does at that corner (row model_ref_ok, every R_REF of the
+sweep). After enable it rises :math:`\tau \ln(I / (I - I_{REF\_LOW}))` after EN and the supply
+are both good, with :math:`\tau` = REF_OK_RISE_TAU. It falls T_REF_OK_UNDER after the current
+drops below the window (R_REF open) and T_REF_OK_OVER after it rises above it (R_REF shorted),
+and rises again T_REF_OK_RETURN after the current is back inside, so a shorter excursion does
+not show. These delays are fitted at each corner on the core and its detector and compared with
+them (rows model_ref_ok_rise and model_ref_ok_fall, within 0.3 us). The transistors' own delays
+are given under Reference check.
+
+The model bench fits every parameter from block simulations at the corner that it runs in and
 compares the model with the whole macro on transistors there, at 1.60 V, at VDD_DROP and with
-R_REF open and shorted as well.
+R_REF open and shorted as well. Its defaults are the fit at tt of the release run, generated into
+model/megmira_model_defaults.svh by model/extract.py, and the row model_defaults holds them
+equal to the fit of the run.
 
-An unknown EN or gate control, or a supply, temperature or R_REF that is not a number, stops
-the simulation with an error. A supply outside 1.62 to 1.98 V (0 V counts as off) or a
-temperature outside 0 to 100 C gives one warning each time it leaves the range.
+An unknown EN while VDD is at or above VDD_DROP, an unknown gate control while EN is high and
+VDD is at or above VDD_DROP, or a supply, temperature or R_REF that is not a number stops the
+simulation with an error. A power-up with VDD at 0 V, EN low and megmira_seq held in reset
+until its outputs are known therefore runs without error. A supply outside 1.62 to 1.98 V
+(0 V counts as off) or a temperature outside 0 to 100 C gives one warning each time it leaves
+the range.
 
-=====================  ==============  ====================================================
-Parameter              Default         Meaning
-=====================  ==============  ====================================================
-I_CORE                 20 uA           core current at 1.8 V, 27 C and 2.91 kOhm
-GAIN0 to GAIN7         1               each output over the core current (0 to 3 sinks)
-SUPPLY_COEF            3.9e-3 /V       s, relative change with VDD
-TEMP_COEF              2.48e-3 /C      a, relative change with temperature
-TEMP_COEF2             1.4e-6 /C2      b
-SUPPLY_TEMP_COEF       -2.9e-5 /(V C)  c
-VDD_DROP               1.389 V         dropout supply
-SNK_DROP_COEF, _SLOPE  2.66e-4, 64 mV  k and v of the sinks below 1.62 V
-SRC_DROP_COEF, _SLOPE  9.3e-3, 1.09 V  k and v of the sources below 1.62 V
-RREF_EXP               1.244           e
-RREF_OPEN_SNK, _SRC    0.192           each polarity with R_REF open, over its nominal current
-RREF_SHORT_SNK, _SRC   13.8, 13.65     each polarity with R_REF shorted, likewise
-T_START_SUPPLY         0               delay after VDD reaches VDD_DROP
-T_START_EN             1.1 us          delay after EN rises
-R_SENSE_SRC, _SNK      25 kOhm         sense resistors at 27 C, with their own coefficients
-I_REF_LOW, I_REF_HIGH  10 uA, 40 uA    core currents at which REF_OK falls
-=====================  ==============  ====================================================
+==============================  =======================================================
+Parameter                       Meaning
+==============================  =======================================================
+I_CORE                          core current at 1.8 V, 27 C and 2.91 kOhm
+GAIN0 to GAIN3                  each sink over the core current
+GAIN4 to GAIN7                  each source over the core current
+SUPPLY_COEF                     s, relative change with VDD
+TEMP_COEF                       a, relative change with temperature
+TEMP_COEF2                      b
+SUPPLY_TEMP_COEF                c
+VDD_DROP                        dropout supply
+SNK_DROP_COEF, SNK_DROP_SLOPE   k and v of the sinks below 1.62 V
+SRC_DROP_COEF, SRC_DROP_SLOPE   k and v of the sources below 1.62 V
+RREF_EXP                        e
+RREF_OPEN_SNK, RREF_OPEN_SRC    each polarity with R_REF open, over its nominal current
+RREF_SHORT_SNK, RREF_SHORT_SRC  each polarity with R_REF shorted, likewise
+T_START                         outputs after EN and the supply are both good
+R_SENSE_SRC, R_SENSE_SNK        sense resistors at 27 C, with their own coefficients
+I_REF_LOW, I_REF_HIGH           core currents at which REF_OK falls
+REF_OK_RISE_TAU                 time constant of REF_OK's rise after enable
+T_REF_OK_UNDER                  REF_OK's fall after the current drops below the window
+T_REF_OK_OVER                   REF_OK's fall after the current rises above the window
+T_REF_OK_RETURN                 REF_OK's rise after the current returns into the window
+==============================  =======================================================
 
 The model leaves out the leakage of test_mux's off gates, which takes 51 nA (0.21 %) from a sink
 at ff and 100 C, the overshoot after EN, the slow turn of the test switches, and the
-oscillation of the outputs with R_REF open. Its
-low-supply and R_REF fits are taken at the corner's own temperature only.
+oscillation of the outputs with R_REF open. Its low-supply and R_REF fits are taken at the
+corner's own temperature only, and REF_OK's return into the window is fitted only from the
+shorted side.
 
 Plots
 -----

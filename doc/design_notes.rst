@@ -514,17 +514,37 @@ with :math:`\Delta V = \max(V_{DD}, 1.62) - 1.8` V and :math:`\Delta T = T - 27`
 supply where the first output of the transistor sweep has left 1 % of its 1.62 V value. Below
 VDD_DROP the outputs are zero. Over the specified R_REF range
 :math:`F_p = (2.91\,\mathrm{k\Omega} / R_{REF})^{e}`, held between the ratios that the
-transistors give with R_REF open (1 GOhm) and shorted (1 Ohm). Every output is zero until both
-start-up delays have passed, one counted from VDD reaching VDD_DROP and one from EN rising,
-and falls to zero at once when VDD drops below VDD_DROP or EN falls. An output sends its
-current through whichever of its lane, pad and sense gates conduct, shared equally when more
-than one does. The source sense node is the sum of the routed source currents times
-R_SENSE_SRC, the sink sense node is VDD less the routed sink currents times R_SENSE_SNK, each
-resistor with its own quadratic temperature coefficient, and with both pad gates closed the
-two nodes become one node between the two resistors. The comparators are ideal and do not
-depend on their tail bias. An unknown EN or gate control, or a supply, temperature or R_REF
-that is not a number, stops the simulation with an error, and a supply or temperature outside
-the specified range gives one warning each time it leaves the range.
+transistors give with R_REF open (1 GOhm) and shorted (1 Ohm). Every output is zero until T_START has passed from the moment EN is high and VDD is at or
+above VDD_DROP, and falls to zero at once when either condition is lost. A supply that returns
+from below VDD_DROP therefore restarts the delay, as EN does. An output sends its current
+through whichever of its lane, pad and sense gates conduct, shared equally when more than one
+does. The source sense node is the sum of the routed source currents times R_SENSE_SRC, the
+sink sense node is VDD less the routed sink currents times R_SENSE_SNK, each resistor with its
+own quadratic temperature coefficient, and with both pad gates closed the two nodes become one
+node between the two resistors. The comparators are ideal and do not depend on their tail bias.
+
+REF_OK is low at time zero and whenever EN is low or VDD is below VDD_DROP. Once both are good,
+REF_OK rises after
+
+.. math::
+
+   t_{rise} = \tau \, \ln \frac{I}{I - I_{REF\_LOW}}
+
+where :math:`I = I_{core}(\ldots) F_{sink}(R_{REF})` is the core current at enable and
+:math:`\tau` is REF_OK_RISE_TAU, provided that I lies between I_REF_LOW and I_REF_HIGH. The
+detector's copy of the core current charges towards its lower threshold after enable, so REF_OK
+rises later as the current nears that threshold (1.41 us at 2.76 kOhm and 1.69 us at 3.06 kOhm
+at tt on transistors). While the macro is enabled, the core current must stay below I_REF_LOW
+for T_REF_OK_UNDER or above I_REF_HIGH for T_REF_OK_OVER before REF_OK falls, and back inside
+the window for T_REF_OK_RETURN before it rises again, so a shorter excursion never shows. While
+the macro is disabled the window is followed at once.
+
+An unknown EN while VDD is at or above VDD_DROP, an unknown gate control while EN is high and
+VDD is at or above VDD_DROP, or a supply, temperature or R_REF that is not a number stops the
+simulation with an error. An SoC that holds megmira_seq in reset while the supply is down
+therefore runs without error, and the model's own checks include that power-up with the
+sequencer (tests/cases/model/model_power_up.sv). A supply or temperature outside the specified
+range gives one warning each time it leaves the range.
 
 The model bench (``python3 model/extract.py``, bench model) takes every parameter from block
 simulations at the corner it runs in, then runs the model in Icarus and the whole macro on
@@ -543,48 +563,86 @@ GAIN0 to GAIN7                    feed current over the core current at the corn
 VDD_DROP, SNK_DROP_COEF,          the analog macro into the lane loads, one operating point
 SNK_DROP_SLOPE, SRC_DROP_COEF,    every 10 mV from 1.62 V down at the corner's temperature,
 SRC_DROP_SLOPE                    until an output has lost 3 % (model/outputs.sp)
-RREF_EXP, RREF_OPEN_SNK and _SRC, the same deck at the corner's supply with R_REF at 2.76,
-RREF_SHORT_SNK and _SRC           2.835, 2.91, 2.985 and 3.06 kOhm, 1 GOhm and 1 Ohm
+RREF_EXP, RREF_OPEN_SNK and       the same deck at the corner's supply with R_REF at 2.76,
+_SRC, RREF_SHORT_SNK and _SRC     2.835, 2.91, 2.985 and 3.06 kOhm, 1 GOhm and 1 Ohm
+I_REF_LOW, I_REF_HIGH             the model's core current at the R_REF where the same deck's
+                                  REF_OK falls on either side, found by bisection
 R_SENSE_SRC, R_SENSE_SNK and      sense_res at 20 uA over the same five temperatures
 their coefficients                (model/sense.sp)
-T_START_SUPPLY, T_START_EN        bias_core, both mirrors and both decaps into the lane loads,
-                                  a 10 us ramp and a 5 us EN pulse, measured by the startup
-                                  bench's settle script (model/startup.sp)
+T_START                           bias_core, both mirrors and both decaps into the lane loads,
+                                  the settle time after a 5 us EN pulse at a steady supply,
+                                  measured by the startup bench's settle script
+                                  (model/startup.sp)
+REF_OK_RISE_TAU, T_REF_OK_OVER,   bias_core and ref_check with the REF_OK bench's feed loads,
+T_REF_OK_RETURN, T_REF_OK_UNDER   one transient at 2.91 kOhm: EN at 5 us after the supply,
+                                  R_REF shorted at 10 us, released at 15 us and opened at 20 us,
+                                  each step given the 5 us that the specification allows
+                                  REF_OK. REF_OK_RISE_TAU is the rise after EN over
+                                  :math:`\ln(I / (I - I_{REF\_LOW}))` at the fitted core
+                                  current (model/ref_ok.sp)
 ================================  ===========================================================
 
-The bench writes the fitted parameters to model/megmira_model.params in its run folder. The
-model's own defaults are the tt fit, rounded, with every gain at 1.
+The bench writes the fitted parameters to megmira_model.params in its run folder. The model's
+defaults are the tt fit. model/megmira_model_tt.params is that file from a run of the model
+bench at tt, and model/megmira_model_defaults.svh, which megmira_model.sv includes, is
+generated from it by ``python3 model/extract.py --defaults model/megmira_model_tt.params``.
+tests/run fails when the generated file differs from that command's output or when the model's
+compiled defaults differ from the recorded fit, and at tt the model bench prints
+``defaults_mismatches``, the parameters of its own fit that differ from the recorded one by
+more than one part in a million. After a change of any block that the bench simulates, the tt
+fit is recorded again from a run of ``signoff sim signoff/megmira.toml model --corner tt``.
 
 The bench prints the model's core current (``core_current_ua``), the fitted parameters, both
 sets of currents and ``iout_error_pct`` for each output, and the model against the transistors
-at 1.60 V, at VDD_DROP and with R_REF open and shorted, each output, and the R_REF at which
-REF_OK falls on either side with the core currents that the model takes there. The figures
-below come from the model bench of CI on commit c0af9bf, with every leaf extracted. The
+at 1.60 V, at VDD_DROP and with R_REF open and shorted, each output, the R_REF at which REF_OK
+falls on either side with the core currents that the model takes there, and REF_OK's delays.
+For those it runs the model in Icarus through the stimulus of model/ref_ok.sp and prints the
+delays of both, with ``ref_ok_rise_error_us`` (after EN at 2.76, 2.91 and 3.06 kOhm, then
+after R_REF returns from shorted) and ``ref_ok_fall_error_us`` (after R_REF is shorted, then
+opened). The rises at 2.76 and 3.06 kOhm are not used by the fit, so they show how well the
+logarithmic law predicts the transistors. The figures below come from ``signoff sim
+signoff/megmira.toml model --corner X`` runs on commit b2e4cdf, with every leaf extracted. The
 block decks use the same netlists.
 
-=======================================  ===============  ===============  ===============
-Figure                                   tt               ss               ff
-=======================================  ===============  ===============  ===============
-core_current_ua                          19.980           20.011           19.949
-model error, sinks                       0.024 %          0.013 %          0.083 %
-model error, sources                     0.028 %          0.016 %          0.022 %
-core fit residual                        0.033 %          0.078 %          0.078 %
-dropout supply VDD_DROP                  1.389 V          1.475 V          1.348 V
-model error at 1.60 V                    0.054 to 0.056 % 0.009 %          0.13 to 0.19 %
-model error at VDD_DROP                  0.058 to 0.087 % 0.004 to 0.023 % 0.13 to 0.22 %
-R_REF exponent e                         1.244            1.232            1.269
-model error, R_REF open or shorted       0.025 to 0.028 % 0.013 to 0.017 % 0.022 to 0.085 %
-REF_OK falls above, below                5.28, 1.51 kOhm  6.20, 1.72 kOhm  4.12, 1.31 kOhm
-I_REF_LOW, I_REF_HIGH                    9.51, 45.4 uA    7.35, 35.8 uA    15.3, 65.3 uA
-REF_OK differs from the transistors      0 of 7 R_REF     0 of 7           0 of 7
-startup_enable_us                        1.18             1.71             1.10
-startup_supply_us                        0                0                0
-sense resistors                          25.02 kOhm       28.03 kOhm       21.68 kOhm
-=======================================  ===============  ===============  ===============
+=======================================  ===================  ===================  ===================
+Figure                                   tt                   ss                   ff
+=======================================  ===================  ===================  ===================
+core_current_ua                          19.980               20.011               19.949
+model error, sinks                       0.024 %              0.013 %              0.083 %
+model error, sources                     0.028 %              0.016 %              0.022 %
+core fit residual                        0.033 %              0.078 %              0.078 %
+dropout supply VDD_DROP                  1.389 V              1.475 V              1.348 V
+model error at 1.60 V                    0.054 to 0.056 %     0.009 %              0.13 to 0.19 %
+model error at VDD_DROP                  0.058 to 0.087 %     0.004 to 0.023 %     0.13 to 0.22 %
+R_REF exponent e                         1.244                1.232                1.269
+model error, R_REF open or shorted       0.025 to 0.028 %     0.013 to 0.017 %     0.022 to 0.085 %
+REF_OK falls above, below                5.28, 1.51 kOhm      6.20, 1.72 kOhm      4.12, 1.31 kOhm
+I_REF_LOW, I_REF_HIGH                    9.51, 45.4 uA        7.35, 35.8 uA        15.3, 65.3 uA
+REF_OK differs from the transistors      0 of 7 R_REF         0 of 7               0 of 7
+T_START (startup_enable_us)              1.18 us              1.71 us              1.10 us
+startup_supply_us                        0                    0                    0
+sense resistors                          25.02 kOhm           28.03 kOhm           21.68 kOhm
+REF_OK_RISE_TAU                          2.39 us              3.04 us              1.84 us
+REF_OK after EN, transistors             1.41, 1.54, 1.69 us  1.42, 1.52, 1.63 us  1.64, 1.90, 2.22 us
+REF_OK after EN, model                   1.41, 1.54, 1.69 us  1.40, 1.52, 1.65 us  1.70, 1.90, 2.14 us
+REF_OK after R_REF shorted, returned     0.084, 0.218 us      0.090, 0.252 us      0.082, 0.197 us
+REF_OK after R_REF opened                1.22 us              1.08 us              0.96 us
+ref_ok_rise_error_us, worst              0.003 us             0.023 us             0.088 us
+ref_ok_fall_error_us, worst              0                    0                    0
+=======================================  ===================  ===================  ===================
 
-I_REF_HIGH lies below the core current at the upper edge in the REF_OK deck (47.0 uA at tt),
-because the model reaches 1.51 kOhm through its power law fitted over 2.76 to 3.06 kOhm. It
-still switches at the same R_REF, which is what the row model_ref_ok judges.
+The rise after EN is given at 2.76, 2.91 and 3.06 kOhm, in that order. I_REF_HIGH lies below
+the core current at the upper edge in the REF_OK deck (47.0 uA at tt), because the model
+reaches 1.51 kOhm through its power law fitted over 2.76 to 3.06 kOhm. It still switches at
+the same R_REF, which is what the row model_ref_ok judges. The fall and
+return delays and the rise at 2.91 kOhm are fitted on the same transient that they are compared
+with, so their errors of zero (to 1 ns) show only that the model carries the fit through to its
+output. The rise at both ends of the range is a prediction, and is worst at ff and 3.06 kOhm,
+0.09 us early. The model bench took 84 s (tt), 87 s (ss) and 82 s (ff) in these runs, of
+which the REF_OK deck took 9 to 11 s, against 71 s for the bench before it at tt on the same
+machine. Its transient takes steps of at most 5 ns, as the REF_OK bench does, because with
+20 ns the fall after R_REF opens came out 0.09 us early (1.13 against 1.22 us at tt, in a
+scratch run of an earlier form of the deck with the mirrors as its loads).
 
 The comparisons at 1.60 V, at VDD_DROP and with R_REF open and shorted use points of the same
 sweeps that the fits take, so they show that the model carries each fit through to its
@@ -642,6 +700,55 @@ Node names taken for control variables
    Model bench, tt: ``v(xls$k.l)`` in a ``foreach`` loop stopped ngspice with "k.l: no such
    variable", because ngspice reads the dot as part of the variable's name. The mirror deck
    names each lane node in full.
+
+A normal power-up stopped the model
+   Model checks, with megmira_seq around the model (the power-up case of
+   tests/cases/model/model_power_up.sv run on the previous model): with VDD at 0 V, EN low and
+   the sequencer's reset arriving 20 ns into the run, the model stopped at 1 ps with a fatal
+   error on an unknown gate control, and REF_OK was unknown at time zero. The model judged every
+   input from 1 ps on, whether or not the macro could act on it, and computed REF_OK only once
+   the outputs ran. EN is now judged only while VDD is at or above VDD_DROP, the gate controls
+   only while EN is high as well, and REF_OK is a plain variable that starts low.
+
+Start-up counted from EN alone
+   Model checks: with EN high throughout, a supply step gave the full 20 uA as soon as VDD
+   passed VDD_DROP, and a 2 us dip to 1.3 V recovered in 1 ns (Megmira design review, finding
+   45). The start-up checks of tests/cases/model/model_behaviour.sv, run on a copy of the model
+   that counts from EN alone, gave 20.2 uA before the start-up delay and 18.8 uA below the
+   dropout supply. The model had one timer for the supply, whose delay is fitted as 0, and one
+   for EN. One timer
+   now starts when EN and the supply are both good, with the delay fitted after EN at a steady
+   supply, and restarts when either returns.
+
+REF_OK's timing was not the transistors'
+   Model bench, tt: REF_OK rose with the outputs, 1.18 us after EN, where the core and its
+   detector take 1.54 us at 2.91 kOhm (1.90 us at ff), and fell 1 ns after R_REF opened, where
+   they take 1.22 us. REF_OK now has its own delays, fitted at each corner from model/ref_ok.sp.
+   A single rise delay fitted at 2.91 kOhm was, at ff, 0.26 us late at 2.76 kOhm and 0.32 us
+   early at 3.06 kOhm, because the rise slows as the core current nears the lower threshold.
+   The logarithmic law brings both within 0.09 us.
+
+The model's defaults were not the typical fit
+   Model bench, tt: I_REF_HIGH defaulted to 40 uA where the tt fit gives 45.39 uA, and the other
+   defaults were rounded by hand. The defaults are now generated from the recorded tt fit, and
+   both tests/run and the model bench at tt compare them with it.
+
+A window watcher that missed a steady start
+   Model checks: with supply, EN and R_REF set in their declarations, REF_OK stayed low. The
+   watcher of the core current's window updated its state only when the window changed or
+   while the macro was off, and when it first ran the macro was already on and the window
+   unchanged from its initial value. It now takes the window once at time zero before it
+   starts watching.
+
+A case name cut short
+   Model input checks: the case gates_x_at_enable ran to its end without the expected error,
+   because its plusarg was read into 16 characters and lost its first letter, so the case fell
+   through to the common set-up with known gate controls. The name now holds 24 characters.
+
+A reserved word as an argument
+   Model runner: Icarus refused a function argument named ``edge``, which is a keyword of the
+   language. The argument is named ``moment``.
+
 
 CI time
 -------
@@ -775,15 +882,16 @@ Sequencer (megmira_seq)
 
 Logic bench
    The logic bench (``bash tb/run.sh``, the command bench ``logic``) runs megmira_seq in
-   Icarus around the real-number model megmira_model. Three copies of the sequencer and
-   the model share one 10 MHz clock: every output at its nominal gain, outputs 2 and 5 at
-   0.7 and 1.3 times the core current, and outputs 1 and 6 at 1.3 and 0.7. Each copy's
-   tester reads the sense voltage of outputs 0 and 4 at TEST_PAD in manual mode
-   (TEST_ROUTE = 0) and sets each window at 0.85 and 1.15 times it, as the selftest bench
-   does. The tester reads a word as a tester on the floor would: it waits for BIST_DONE,
-   then takes BIST_SO on eight falling clock edges, output 0 first, and reads the word a
-   second time to see it held. Cycles are counted from reset release to BIST_DONE. Make
-   before break is judged at every falling clock edge from the first reset on.
+   Icarus around the real-number model megmira_model. Four copies of the sequencer and the
+   model share one 10 MHz clock: every output at its nominal gain, outputs 2 and 5 at 0.7
+   and 1.3 times the core current, outputs 1 and 6 at 1.3 and 0.7, and outputs 1 and 5
+   (sink 1 and source 1) at 0.7 and 1.3. Each copy's tester reads the sense voltage of
+   outputs 0 and 4 at TEST_PAD in manual mode (TEST_ROUTE = 0) and sets each window at 0.85
+   and 1.15 times it, as the selftest bench does. The tester reads a word as a tester on the
+   floor would: it waits for BIST_DONE, then takes BIST_SO on eight falling clock edges,
+   output 0 first, and reads the word a second time to see it held. Cycles are counted from
+   reset release to BIST_DONE. Make before break is judged at every falling clock edge from
+   the first reset on.
 
    ===============================================  ==========================================
    Check                                            Passes when
@@ -797,6 +905,13 @@ Logic bench
    select bit late across a clock edge              TEST_SEL between 3 and 4, one bit 1 ns
                                                     after the edge, both routes and both
                                                     ways: no gate of a third output moves
+   request debounce from normal mode                from TEST_EN low, settled, TEST_EN and
+                                                    TEST_SEL[2] rise 1 ns before an edge and
+                                                    TEST_SEL[1:0] fall from 3 to 0 1 ns after
+                                                    it (TEST_ROUTE 1): for 20 cycles no gate of
+                                                    any output but output 4 changes, at any
+                                                    time, and output 4 is then alone on
+                                                    TEST_PAD
    all-pass word, and its cycles                    word 255 after exactly 107 cycles
    EN low                                           word 0 with EN low through the self-test
    no self-test without BIST_EN                     200 cycles after reset: BIST_DONE and
@@ -811,12 +926,17 @@ Logic bench
    self-test gates over TEST_EN                     every sense gate closed once, no pad gate
                                                     and no sense-to-pad gate during the test
    manual request after BIST_DONE                   output 3 alone on TEST_PAD 10 cycles later
-   held word                                        in all four self-tests BIST_DONE stays
+   word order on BIST_SO                            sink 1 below and source 1 above their
+                                                    windows: each of the eight bits read after
+                                                    BIST_DONE equals its own output's result,
+                                                    output 0 first (word 221, which reads 187
+                                                    backwards)
+   held word                                        in all five self-tests BIST_DONE stays
                                                     high and BIST_SO repeats the word read
                                                     ahead of BIST_DONE
    BIST_SO before the shift                         low on every cycle of the self-test before
                                                     the word is shifted
-   no output with every gate open                   no sample, in all three copies
+   no output with every gate open                   no sample, in all four copies
    no gate opens on the edge that closes another    every gate of an output that turns off
                                                     has another gate of that output on at the
                                                     falling edges before and after
@@ -829,45 +949,109 @@ Logic bench
                                                     free of outputs three cycles, and the
                                                     pad-to-sense gate opens no sooner than
                                                     three cycles after the last sense gate
+   hold of both paths                               every gate that opens outside reset and
+                                                    the self-test has had another gate of its
+                                                    output closed with it for at least 4 clock
+                                                    cycles, over at least 100 openings, and no
+                                                    gate is unknown there
    ===============================================  ==========================================
 
    Between the two walks through the outputs, the requests change every one to three
-   cycles for 200 steps from a fixed-seed shift register, TEST_EN included. Each check adds
-   one to ``checks`` and, when it fails or its condition is unknown, one to ``failures``.
-   The figures are printed only after the last check, with a failure added when fewer than
-   the 18 planned checks were made, so a bench that stops early (its watchdog stops it at
-   20 ms of simulated time) prints no figure and the command exits non-zero. The counters
-   run on small benches with a known count in tests/cases/logic. The bench also prints the
-   manual-mode latency: a new TEST_SEL reaches the pad gate of the new output on the 10th
-   rising clock edge, and the lane gate of the output that leaves closes on the 5th.
+   cycles for 200 steps from a fixed-seed shift register, TEST_EN included. The debounce
+   case follows them, and the first self-test's reset lands while output 4 is still on
+   TEST_PAD. The synchronised request of that case reads TEST_EN high with output 7 on
+   the pad for one cycle (a probe of the nominal copy gave 11111 for TEST_EN, TEST_ROUTE
+   and TEST_SEL between 01011 and 11100), so the case holds the two-sample debounce, which
+   the late-bit case cannot: that case starts from a settled selection, where the busy
+   logic already keeps a third output off the shared nodes.
 
-   ``signoff sim signoff/megmira.toml logic`` on this release's sequencer gives 18 checks,
-   0 failures and 0 unknown outputs in the reset test.
+   The hold of both paths is measured by a meter (tb/overlap.sv) on the lane, pad and sense
+   gates of all 32 outputs. Each time a gate opens, the meter takes the time from the later
+   closing of that gate and of another gate of the same output that is still closed; with
+   no such gate the time is 0, and a gate that is unknown sets the figure to 0. Openings in
+   reset or during a self-test are left out, because the self-test holds both paths for one
+   cycle by design and the present asynchronous reset moves every gate at once. The
+   shortest time, in whole periods of the clock that the meter times itself, is printed as
+   ``overlap_cycles``; a run with no opening prints no figure, and the bench fails. The
+   meter runs on known gate waves in tests/cases/logic.
+
+   ========================  ====================================================  ========
+   Case                      Gate wave                                             Expected
+   ========================  ====================================================  ========
+   overlap_four              pad and sense changes held 4, 5, 7 and 4 cycles       4
+   overlap_shortest_first    output 0 held 3 cycles, then output 1 held 6          3
+   overlap_shortest_last     output 0 held 6 cycles, then output 1 held 3          3
+   overlap_slow_clock        a 200 ns clock, held 1200 ns                          6
+   overlap_withdrawn         pad closed 2 cycles while the lane stays closed       2
+   overlap_break_first       lane opened one cycle before the pad closes           0
+   overlap_same_edge         lane opened on the edge that closes the pad           0
+   overlap_excluded          1-cycle holds while excluded, 5 cycles outside        5
+   overlap_unknown_gate      a sense gate unknown for two cycles                   0
+   overlap_no_change         no gate opens                                         error
+   ========================  ====================================================  ========
+
+   Each check adds one to ``checks`` and, when it fails or its condition is unknown, one to
+   ``failures``. The figures are printed only after the last check, with a failure added
+   when fewer than the 21 planned checks were made, so a bench that stops early (its
+   watchdog stops it at 20 ms of simulated time) prints no figure and the command exits
+   non-zero. The counters run on small benches with a known count in tests/cases/logic. The
+   bench also prints the manual-mode latency: a new TEST_SEL reaches the pad gate of the new
+   output on the 10th rising clock edge, and the lane gate of the output that leaves closes
+   on the 5th.
+
+   ``signoff sim signoff/megmira.toml logic --corner tt`` on this release's sequencer gives
+   21 checks, 0 failures, ``overlap_cycles`` = 4 (400.0 ns, the shortest of 119 openings)
+   and 0 unknown outputs in the reset test.
 
 Sequencer mutants
    Each mutant is a scratch copy of rtl/megmira_seq.sv with one slip, run through the same
    logic bench outside CI. A mutant is caught when the bench ends with a failure.
 
-   ==========================================================  ============================
-   Mutant                                                      Result
-   ==========================================================  ============================
-   a slot of 13 cycles (115 in all)                            caught, 2 failures
-   sink window judged by its high comparator alone             caught
-   BIST_DONE a one-cycle pulse                                 caught
-   lane gate opening on the self-test's sense-gate edge        caught
-   lane gate opening on the manual pad-gate edge               caught
-   requests taken without the two-sample debounce              caught
-   word cleared after BIST_DONE                                caught, 3 failures
-   BIST_SO not gated by the shift                              not caught
-   ==========================================================  ============================
+   ======================================================  ===================================
+   Mutant                                                  Result
+   ======================================================  ===================================
+   a slot of 13 cycles (115 in all)                        caught, 2 failures
+   sink window judged by its high comparator alone         caught
+   BIST_DONE a one-cycle pulse                             caught
+   lane gate opening on the self-test's sense-gate edge    caught
+   lane gate opening on the manual pad-gate edge           caught
+   requests taken without the two-sample debounce          caught
+   word cleared after BIST_DONE                            caught, 3 failures
+   BIST_SO not gated by the shift                          not caught
+   word shifted out output 7 first                         caught, 1 failure (word order on
+                                                           BIST_SO)
+   both paths held 2 cycles                                caught, 1 failure (hold of both
+                                                           paths), ``overlap_cycles`` = 2
+   hold counter restarted only by the lane gate            caught, 1 failure (hold of both
+                                                           paths), ``overlap_cycles`` = 1
+   request debounce bypassed                               caught, 1 failure (request debounce
+                                                           from normal mode)
+   debounce loading the unconfirmed stage                  caught, 1 failure (request debounce
+                                                           from normal mode)
+   ======================================================  ===================================
 
-   The last mutant is equivalent on every pin. With the word held after BIST_DONE, BIST_SO
-   carries the pass register, and that register is 0 until a slot ends, which is the only
-   time it could leave the shift. No bench can tell the two apart, so it stays uncaught.
+   The BIST_SO mutant is equivalent on every pin. With the word held after BIST_DONE,
+   BIST_SO carries the pass register, and that register is 0 until a slot ends, which is
+   the only time it could leave the shift. No bench can tell the two apart, so it stays
+   uncaught.
 
-   With the planted fault logic_counter (the output counter stops at 6), an earlier version
-   of this bench on a stand-in model gave 4 failures: each self-test word read 0 and
-   BIST_DONE came after 88 cycles. CI's faults check runs it on this bench in every run.
+   The last five slips are, in order: BIST_SO taking ``pass[3'd7 - index_next]``;
+   ``OVERLAP = 2``; the hold counter cleared when the lane gate changes and by no other
+   gate; ``request <= request_sync[1]`` on every cycle; and ``request <= request_sync[0]``
+   when the two confirmed samples agree. Each fails exactly the one check named. The hold
+   of 2 cycles shortens every change. The counter cleared by the lane gate alone shortens
+   every change that closes a pad or sense gate while the lane gate stays closed (an output
+   going onto the pad or its sense node) to 1 cycle, because the counter has long reached
+   its end by then. Both debounce mutants close PADG7 for 400 ns (4 cycles) on the way from
+   normal mode to output 4. The bypass takes output 7 for one cycle. The other takes it for
+   three, because it loads the first synchroniser stage while the two confirmed samples
+   still agree on the old request. The bench of the previous release, with 18 checks, gave
+   0 failures on each of these five.
+
+   With the planted fault logic_counter (the output counter stops at 6), the bench gives 8
+   failures: the all-pass, failing, override and order words, both cycle counts, the
+   override's sensed outputs and the held word. CI's faults check runs it on this bench in
+   every run.
 
 Reset test
    The reset test (``megmira_reset_tb``, run by the same command) starts with RST_N and
@@ -890,6 +1074,16 @@ Unknown reset filled by the simulator
    gave 0 unknown outputs. The clock ran while RST_N was unknown, and Icarus takes the
    else branch of ``if (!rst_n)`` for an unknown condition, which filled every register
    before reset came. The clock now stays stopped until reset is asserted.
+
+Overlap meter, first version
+   The meter's own cases failed on its first version in two ways. Every case counted
+   unknown gates, because Icarus 13 returns 1 from ``$isunknown`` of a concatenation of
+   bits indexed by a loop variable even when the bits are known (seen for index 0 of two
+   outputs, with the bits 1 and 0); the gates are now copied into a variable first. The
+   cases overlap_break_first and overlap_same_edge then gave 4 and 5 cycles in place of 0,
+   because a gate whose first value was set before the meter's process began to wait was
+   never seen closed, so its later opening went unmeasured. The meter now also reads every
+   gate once at the end of time zero.
 
 Select read as a third output
    Review of the sequencer: the three TEST_SEL bits were synchronised one by one, so a

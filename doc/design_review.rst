@@ -364,6 +364,12 @@ covers it.
      - The reference check of the plan's modes. Rows ref_ok_fault, ref_ok_good,
        ref_ok_disabled and model_ref_ok at every corner, the planted fault
        ref_check_low_source, and ref_check's own threshold rows.
+   * - control_filter, an eleventh leaf, puts a 9.9 kOhm res_high_po bar in series with
+       each of the 26 test-path controls between megmira_seq and test_mux.
+     - A reset during a selection switches three controls at once, and at ff, 1.98 V, 0 C
+       their charge moved VDD far enough to throw every source by 2.33 % (walk deck at that
+       crossing). control_filter's own row; glitch_walk and glitch at every corner in CI and
+       the walk and selftest decks at every crossing outside CI (design notes).
 
 Review of the drawn leaves, the test path and REF_OK
 ----------------------------------------------------
