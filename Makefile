@@ -52,11 +52,11 @@ unit: all
 	bash tests/run
 
 # configurations side by side: the whole macro, whose benches and faults take longest, on
-# every core; the long decks that are no locked row (the manual walk, the open reference),
-# beside it from the start; and the drawn blocks, one after another at a lower priority, so
-# that they take a core only while the others leave one idle. the results tables of the
-# documents must equal this run
-BESIDE := $(filter $(CONFIGS),signoff/walk.toml signoff/ref_ok_open.toml)
+# every core; the long configurations that hold no locked row (the manual walk, the open
+# reference, ref_check with its mismatch samples) beside it at a lower priority; and the
+# other drawn blocks one after another at the lowest, so that they take a core only while
+# the macro leaves one idle. the results tables of the documents must equal this run
+BESIDE := $(filter $(CONFIGS),signoff/walk.toml signoff/ref_ok_open.toml signoff/ref_check.toml)
 LEAVES := $(filter-out signoff/megmira.toml $(BESIDE),$(CONFIGS))
 
 signoff: all
@@ -64,11 +64,11 @@ signoff: all
 	run() { start=$$(date +%s); signoff run $$1 -j $$2 > build/logs/$$(basename $$1 .toml).log 2>&1; \
 	  status=$$?; echo "$$(basename $$1 .toml): $$(( $$(date +%s) - start )) s, exit $$status" \
 	    >> build/logs/$$(basename $$1 .toml).log; return $$status; }; \
+	lower() { renice -n $$1 -p $$(sh -c 'echo $$PPID') >/dev/null; }; \
 	pids=""; \
 	( run signoff/megmira.toml $$(nproc) ) & pids="$$pids $$!"; \
-	for config in $(BESIDE); do ( run $$config 3 ) & pids="$$pids $$!"; done; \
-	( renice -n 10 -p $$(sh -c 'echo $$PPID') >/dev/null; \
-	  status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & pids="$$pids $$!"; \
+	for config in $(BESIDE); do ( lower 5; run $$config 3 ) & pids="$$pids $$!"; done; \
+	( lower 10; status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & pids="$$pids $$!"; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; \

@@ -49,6 +49,14 @@ rpin PIN T 50
 ctester T 0 5p
 .ends pin_load
 
+* digital output of the macro into the chip's pad driver, which draws the pad's charge from
+* the chip's own i/o supply, then the pad and the tester pin
+.subckt pad_output PIN
+vio io 0 {vdd}
+xdriver PIN 0 0 io io PAD sky130_fd_sc_hd__buf_2
+xpad PAD pin_load
+.ends pad_output
+
 * tester pin on test_pad: pad capacitance, then 50 ohm to the tester's own 2 pf, which
 * forces level while force is high and is otherwise high impedance; the forced level
 * settles with a time constant of 0.2 us. both controls rest low through 1 gohm, so a

@@ -17,7 +17,7 @@ ren en_s en 1k
 xcore vdd 0 en rref pfeed nfeed enb pg pg bias_core
 vdet vdd vdd_det 0
 xdet vdd_det 0 en pg ref_ok ref_check
-xpok ref_ok pin_load
+xpok ref_ok pad_output
 
 * board, and a second resistor that the bench switch opens in operation and the threshold sweep varies
 xrref rref vdd 0 rref_board

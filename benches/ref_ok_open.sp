@@ -11,7 +11,7 @@ ren en_s en 1k
 
 xcore vdd 0 en rref pfeed nfeed enb pg pg bias_core
 xdet vdd 0 en pg ref_ok ref_check
-xpok ref_ok pin_load
+xpok ref_ok pad_output
 xrref rref vdd 0 rref_board
 
 * feeds into their mirrors' input loads, as in the REF_OK deck

@@ -30,7 +30,7 @@ xdts1 ts1_s test_sel1 vdd 0 drive
 xdts2 ts2_s test_sel2 vdd 0 drive
 xdtr tr_s test_route vdd 0 drive
 
-* digital outputs into their pads and tester pins
-xpdone bist_done pin_load
-xpso bist_so pin_load
-xpok ref_ok pin_load
+* digital outputs into their pad drivers, pads and tester pins
+xpdone bist_done pad_output
+xpso bist_so pad_output
+xpok ref_ok pad_output

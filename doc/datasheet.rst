@@ -138,10 +138,15 @@ come from the simulation and not from the Liberty. A load inside the Liberty ran
 another block on the same die, gives edges under 2 ns (1.5 ns from 20 % to 80 % at
 0.2 pF in ss_100C_1v60).
 
-BIST_DONE and BIST_SO leave megmira_seq through the output cells that the flow places (sky130_fd_sc_hd__clkdlybuf4s15_1 in the
-routed netlist of this release), whose Liberty allows about 0.1 pF. They are meant for a
-load on the same die. A pad needs a pad driver of the chip, and the figures above, which the
-benches take with a buf_2 into the pad and tester pin, hold only with such a driver.
+BIST_DONE and BIST_SO leave megmira_seq through the output cells that the flow places
+(sky130_fd_sc_hd__clkdlybuf4s15_1 in the routed netlist of this release), whose Liberty
+allows about 0.1 pF, and REF_OK leaves ref_check through its own small inverter. Each is
+meant for a load on the same die, such as a pad driver of the chip that draws the pad's
+charge from its own supply. The whole-macro benches load each of the three with such a
+driver (a kit buf_2 on a supply of its own) ahead of a pad and tester pin, and the
+cosimulation drives BIST_DONE and BIST_SO through a buf_2. The table above gives what each
+output does straight into a pad and tester pin, with no driver (datasheet decks on commit
+f0325f3, whose output inverter of ref_check is that of this release).
 
 Operating conditions
 --------------------

@@ -24,7 +24,7 @@ xden en_s en vdd 0 drive
 * reference and detector, the feeds into their mirrors' input loads as in the REF_OK bench
 xcore vdd 0 en rref pfeed nfeed enb pg pg bias_core
 xcheck vdd 0 en pg ref_ok ref_check
-xpok ref_ok pin_load
+xpok ref_ok pad_output
 vpf pfeed na 0
 xnat na na nrep 0 sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=4
 + ad=7.25 as=10.875 pd=51.16 ps=76.74
