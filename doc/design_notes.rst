@@ -268,6 +268,15 @@ Antennas
    GDS of test_mux, sense_res, comparator_p, comparator_n and ref_check of this release
    reported no violation either.
 
+PG capacitor and N feed of the core
+   bias_core's extraction (``signoff extract signoff/bias_core.toml``). C1 was drawn with the
+   generator's full top-plate contact cover, and Magic counted the metal4 over the bottom plate
+   as 224.9 fF of wire capacitance from PG to VDD beside the MIM device. With the cover of the
+   decap columns (the middle fifth of each cell) the figure is 87.7 fF. MFN, the copy of M1
+   that feeds every sink, stood beyond the end dummy of the NMOS row. It is now two one-finger
+   halves, MFNA and MFNB, at the ends of the row MFNA M2A M2B M1 M2C M2D MFNB inside its
+   dummies, each finger 20 um by 2 um as in M1.
+
 Test path (test_mux, sense_res, comparators)
 --------------------------------------------
 
@@ -458,6 +467,79 @@ Comparator configurations
    row has a minimum of -15 mV as well. A first comparator_n script filed its drain straps
    under device names rather than nets, which broke a metal2 track (4 errors in Magic's
    DRC); both blocks are clean now.
+
+Test pad beside the sense buses
+   test_mux's extraction. The metal2 bus of TEST_PAD ran 0.4 um from each sense bus over
+   245 um and coupled 19.49 fF into SENSE_SNK and 20.01 fF into SENSE_SRC. A VSS track on
+   metal2 now runs between them, tied to the row's ring at both ends, and the coupling is
+   2.15 fF and 2.67 fF, most of it where the switches' risers cross the buses. The sink output
+   node grew by 0.12 fF with the longer risers.
+
+Manual walk in a deck of its own
+   The manual requests of the test path left the selftest deck for benches/walk.sp, run by
+   signoff/walk.toml beside the whole macro (row glitch_walk). With TEST_EN, TEST_SEL and
+   TEST_ROUTE from the tester, sinks 0 and 3 go to their sense node, sinks 0 and 3 and sources
+   0 and 3 to TEST_PAD, and sources 0 and 3 to their sense node, each for 1.5 us with 1.5 us
+   between them. RST_N falls while source 3 sits on its sense node. The selftest deck keeps the
+   two readings of the sense voltages and the four self-test runs, and both decks measure
+   their glitch figure from the first reset release to the end of the run. The fault currents
+   of the last self-test now flow only while output 1 of their polarity is on its sense node,
+   so the outputs 1 and 5 hold their quiet value elsewhere in that run.
+
+Tester forcing from another voltage
+   walk deck, first version, at tt, ss and ff (extracted view). The worst move of an
+   unselected output came at the moment the tester began to force TEST_PAD, 1.95 % at tt and
+   2.94 % at ss, with the pad left at a sense voltage and the tester's drive stepping it to the
+   sinks' lane voltage in 0.1 ns. A tester that starts forcing at the idle pad's own voltage
+   and then moves its level over 0.2 us still gave 0.96 % at ss at that moment, because it
+   began 1 us after the last sense request had ended and the pad-to-sense gate was still
+   closed. The deck now reads the idle pad 2 us after the sense request ends, forces that
+   level, and moves to the lane voltage 0.1 us later. The datasheet tells the tester to do the
+   same.
+
+Supply bounce at a reset during a selection
+   walk deck at every crossing of process, supply and temperature (``bash benches/range.sh
+   walk 2 signoff/walk.toml``, extracted view), before control_filter. The worst move of an
+   unselected output came 1 ns after the reset edge at every crossing at 1.98 V:
+
+   ============  =========  =========  =========  =========
+   Process       1.62 V     1.62 V     1.98 V     1.98 V
+                 0 C        100 C      0 C        100 C
+   ============  =========  =========  =========  =========
+   tt            1.147 %    0.855 %    1.974 %    1.397 %
+   ss            0.832 %    0.682 %    1.590 %    1.150 %
+   ff            1.451 %    1.044 %    2.327 %    1.607 %
+   ============  =========  =========  =========  =========
+
+   The reset opens the output's sense and pad-to-sense gates and closes its lane gate on one
+   edge, so three control lines switch at once through the sequencer's output cells (the
+   kit's buf_2 in the cosimulation). Their charge came from VDD in about 0.2 ns through the
+   bench's 1 Ohm supply resistance, and the dip reached every source's lane through the
+   output nodes' capacitance to VDD as a spike of 0.2 ns: 2.33 % at ff, 1.98 V, 0 C, where a
+   clock edge of the tester's drive gives 0.15 %.
+   A scratch run with the bench's supply resistance at 0.01 Ohm gave 0.41 % there. The reset
+   cannot take the gates back in the order of a manual change, because with the clock stopped
+   in reset every gate register must still be known, so it must act at once. The fix,
+   control_filter, puts a 9.9 kOhm res_high_po bar in series with each of the 26 controls
+   between megmira_seq and test_mux. With the slow driver's input of about 85 fF it makes an
+   edge of about 1 ns, and the charge comes from VDD over that time. A scratch run with an
+   ideal 8 kOhm in each control gave 1.27 %, and the drawn control_filter 1.18 % at ff, 1.98 V,
+   0 C (``signoff sim`` of the walk bench at that crossing). What is left is the output cells'
+   own switching current, which no series resistor reaches: in the scratch run the supply
+   current still rose by 0.45 mA for 0.3 ns at the reset edge.
+
+Digital outputs into a pad from VDD
+   selftest deck at every crossing, first pass (``bash benches/range.sh selftest 2``,
+   extracted view, control_filter drawn). With BIST_DONE, BIST_SO and REF_OK each loaded by a
+   pad of 2 pF and a tester pin of 5 pF behind 50 Ohm straight at the macro's pin, the worst
+   move of an unselected output came on the edges of BIST_SO while the word was shifted and
+   repeated: 1.54 % at tt, 1.98 V, 0 C, where the walk deck, with BIST_SO still, gave
+   0.94 %. The kit buffer that stands for the sequencer's output cell drew each edge's charge
+   of the pad, about 14 pC, from VDD through the bench's 1 Ohm supply resistance. No output
+   of the macro is meant to drive a pad: the sequencer's output cells allow about 0.1 pF. The
+   fixture now puts a pad driver of the chip (a kit buf_2 on a supply of its own) between
+   each of the three pins and its pad and tester pin, and the datasheet gives each output's
+   drive straight into a pad for a user who leaves the driver out.
 
 Stability benches
 -----------------
