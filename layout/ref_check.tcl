@@ -120,35 +120,35 @@ set N sky130_fd_pr__nfet_01v8
 # floorplan, rows from the resistor at the bottom to the matched pmos row at the top
 set resistor_y 0.0
 set bias_y 9.0
-set logic_n_y 26.9
-set logic_p_y 52.5
-set matched_y 63.5
-set ring_left -16.5
+set logic_n_y 28.5
+set logic_p_y 58.1
+set matched_y 71.5
+set ring_left -19.2
 set ring_bottom -3.2
-set ring_top 69.9
-set top_edge 71.2
+set ring_top 77.9
+set top_edge 79.2
 
 # metal3 buses left of the rows, one per net that spans channels or leaves the block
 set bus_x -1.5
-foreach net {pref nref under within copy enb EN PG kick over pass fail REF_OK rtop VDD VSS} {
+foreach net {pref nref lower dip clear under within copy enb EN PG kick over pass fail REF_OK rtop VDD VSS} {
     set bus($net) $bus_x
     set bus_x [expr {$bus_x - 0.9}]
 }
 
 # channels; the row above a channel reaches its upper tracks, the row below its lower ones
-tracks top 65.5 {VDD nref pref under within}
-tracks gate_a 61.4 {pref}
-tracks gate_b 55.0 {enb EN PG within under over pass fail}
-tracks sd_b 40.5 {REF_OK fail pass nor2 nor1 over copy under pref enb kick stack VDD tap}
-tracks sd_n 30.9 {VSS copy under within pref kick enb nref over pass fail REF_OK}
-tracks gate_n 16.4 {copy under enb kick EN within over pass fail}
+tracks top 73.5 {VDD nref pref lower within}
+tracks gate_a 69.4 {pref}
+tracks gate_b 60.6 {enb EN PG within under over pass fail nref pref clear}
+tracks sd_b 43.7 {REF_OK fail pass nor2 nor1 over copy under pref enb kick stack VDD tap lower dip clear}
+tracks sd_n 32.5 {VSS copy under within pref kick enb nref over pass fail REF_OK dip clear}
+tracks gate_n 16.4 {copy under enb kick EN within over pass fail dip clear}
 tracks gate_e 15.6 {nref}
 
 # matched pmos row on pref: fingers of w 1 l 4 on three diffusions, a dummy at each end, each
 # diffusion in its own ring on vdd. MPA and MPB alternate in the middle one and the outer two
 # carry MUP and MWP as mirror images, so every device centres on MPB within half a finger;
 # the odd finger counts take the drain columns at the diffusions' ends
-set outer {within VDD within VDD within VDD within VDD within VDD within VDD within VDD within VDD under VDD within VDD under VDD}
+set outer {within VDD within VDD within VDD within VDD within VDD within VDD within VDD within VDD lower VDD within VDD lower VDD}
 set middle_strip {nref VDD pref VDD nref VDD pref VDD nref VDD pref}
 set matched [list \
     [list DPA $P 1 4 1 dummy] \
@@ -158,15 +158,19 @@ set matched [list \
     [list DPB $P 1 4 1 dummy]]
 set right [expr {[row $matched $matched_y bottom top gate_a VDD] - 1.0}]
 
-# start-up, enable, copy and output pmos
+# start-up, enable, copy, hold and output pmos
 set logic_p [list \
     [list MSU $P 0.42 8 1 enb VDD stack] \
     [list MSV $P 0.42 8 1 enb stack kick] \
     [list MEP $P 0.42 0.15 1 EN VDD pref] \
-    [list MUD $P 0.42 0.15 1 EN VDD under] \
+    [list MUD $P 0.42 0.15 1 EN VDD dip] \
     [list MIP $P 0.42 0.5 1 EN VDD enb] \
     [list MCP $PL 2 2 5 PG VDD tap] \
     [list MCS $P 1 0.5 1 enb tap copy] \
+    [list MUK $PL 2 0.5 1 nref lower dip] \
+    [list MHP $P 1 4 1 pref VDD clear] \
+    [list MHC $P 2 4 2 clear VDD VDD] \
+    [list MLP $P 0.42 0.5 1 clear VDD under] \
     [list MOP $P 0.42 0.5 1 within VDD over] \
     [list MNP1 $P 0.84 0.5 1 under VDD nor1] \
     [list MNP2 $P 0.84 0.5 1 over nor1 nor2] \
@@ -175,15 +179,16 @@ set logic_p [list \
     [list MQP $P 1 0.5 1 fail VDD REF_OK]]
 row $logic_p $logic_p_y top sd_b gate_b VDD
 
-# the copies of the core current with a dummy at each end, the capacitor on under, then
-# start-up, enable and output nmos
+# the copies of the core current with a dummy at each end, then hold, start-up, enable and
+# output nmos
 set logic_n [list \
     [list DNA $N 1 4 1 dummy] \
     [list MCN $N 4 4 1 copy VSS copy] \
-    [list MUN $N 4 4 1 copy VSS under] \
+    [list MUN $N 4 4 1 copy VSS dip] \
     [list MWN $N 4 4 1 copy VSS within] \
     [list DNB $N 1 4 1 dummy] \
-    [list MUC $N 5 4 4 under VSS VSS] \
+    [list MHN $N 0.42 0.5 1 dip VSS clear] \
+    [list MLN $N 0.42 0.5 1 clear VSS under] \
     [list MCD $N 0.42 0.5 1 enb VSS copy] \
     [list MSK $N 0.42 1 1 kick VSS pref] \
     [list MSR $N 0.42 0.15 1 enb VSS kick] \
