@@ -44,8 +44,8 @@ GROUPS = [
  ]),
  ("hold", [
   (13, -1, "MHP", P, "clear", "pref", "VDD", "VDD", 1, 4, 1, "one unit of MPB, recharges clear slowly while the copy stays above the lower threshold"),
-  (13, 0, "MHC", P, "VDD", "clear", "VDD", "VDD", 4, 4, 2, "MOS capacitor, about 0.13 pF, holds the lower decision for about 1 us after each dip, longer than the period of the open core"),
-  (13, 2, "MHN", N, "clear", "dip", "VSS", "VSS", 0.42, 0.5, 1, "empties clear within a few ns whenever the copy falls below the lower threshold"),
+  (13, 0, "MHC", P, "VDD", "clear", "VDD", "VDD", 4, 4, 2, "MOS capacitor, about 0.13 pF, so that clear takes about 1.2 us to come back, several periods of the open core"),
+  (13, 2, "MHN", N, "clear", "dip", "VSS", "VSS", 0.42, 0.5, 1, "pulls clear down while dip is high, many times harder than MHP pulls it up"),
   (14, 0, "MLP", P, "under", "clear", "VDD", "VDD", 0.42, 0.5, 1, "inverter, as MOP"),
   (14, 1, "MLN", N, "under", "clear", "VSS", "VSS", 0.42, 0.5, 1, "inverter, as MOP"),
  ]),
