@@ -52,10 +52,11 @@ unit: all
 	bash tests/run
 
 # configurations side by side: the whole macro, whose benches and faults take longest, on
-# every core; the long configurations that hold no locked row (the manual walk, the open
-# reference, ref_check with its mismatch samples) beside it at a lower priority; and the
-# other drawn blocks one after another at the lowest, so that they take a core only while
-# the macro leaves one idle. the results tables of the documents must equal this run
+# every core, and the others at the lowest priority, so that they take a core only while the
+# macro leaves one idle (its selftest deck sets its length). the long configurations that
+# hold no locked row (the manual walk, the open reference, ref_check with its mismatch
+# samples) start at once, and the other drawn blocks one after another. the results tables
+# of the documents must equal this run
 BESIDE := $(filter $(CONFIGS),signoff/walk.toml signoff/ref_ok_open.toml signoff/ref_check.toml)
 LEAVES := $(filter-out signoff/megmira.toml $(BESIDE),$(CONFIGS))
 
@@ -67,8 +68,8 @@ signoff: all
 	lower() { renice -n $$1 -p $$(sh -c 'echo $$PPID') >/dev/null; }; \
 	pids=""; \
 	( run signoff/megmira.toml $$(nproc) ) & pids="$$pids $$!"; \
-	for config in $(BESIDE); do ( lower 5; run $$config 3 ) & pids="$$pids $$!"; done; \
-	( lower 10; status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & pids="$$pids $$!"; \
+	for config in $(BESIDE); do ( lower 19; run $$config 3 ) & pids="$$pids $$!"; done; \
+	( lower 19; status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & pids="$$pids $$!"; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; \

@@ -19,7 +19,7 @@ cok ref_ok 0 100f
 .control
 set num_threads=1
 save v(ref_ok)
-dc icore 1u 150u 0.05u
+dc icore 1u 100u 0.05u
 
 * a failed measure keeps its old value, so start from values that fail the rows
 let i_low = 0

@@ -216,6 +216,475 @@ cell of the fixture is simulated from its drawn layout, extracted with capacitan
 "layout" for a drawn leaf alone.
 
 .. results: written by doc/tables.py from the run's values
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - View
+     - Status
+   * - megmira
+     - main_typical
+     - 19 to 21 uA
+     - 19.99 to 20.03
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - main
+     - 15 to 30 uA
+     - 19.99 to 20.03
+     - 18.65 to 18.67
+     - 23.92 to 24.02
+     - configured
+     - met
+   * - megmira
+     - gm
+     - 0.85 to 1.15
+     - 1.007
+     - 1.01
+     - 1.008
+     - configured
+     - met
+   * - megmira
+     - supply
+     - at most 1.5 %
+     - 0.2613 to 0.3042
+     - 0.3033 to 0.3616
+     - 0.1869 to 0.2456
+     - configured
+     - met
+   * - megmira
+     - supply_stretch
+     - at most 0.5 % (stretch)
+     - 0.2613 to 0.3042
+     - 0.3033 to 0.3616
+     - 0.1869 to 0.2456
+     - configured
+     - met (stretch)
+   * - megmira
+     - ripple
+     - at most 2 %
+     - 0.4387 to 0.9942
+     - 0.3545 to 0.8969
+     - 0.3985 to 0.8046
+     - configured
+     - met
+   * - megmira
+     - rout
+     - at least 5 MOhm
+     - ..
+     - 66.67 to 79.37
+     - ..
+     - configured
+     - met
+   * - megmira
+     - rout_stretch
+     - at least 20 MOhm (stretch)
+     - ..
+     - 66.67 to 79.37
+     - ..
+     - configured
+     - met (stretch)
+   * - megmira
+     - mismatch
+     - at most 4 %, 50 samples
+     - 0.0008439 to 1.651
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - startup
+     - at most 5 us
+     - 0
+     - 0
+     - 0
+     - configured
+     - met
+   * - megmira
+     - power
+     - at most 0.9 mW
+     - 0.2863
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - selftest_pass
+     - at least 8
+     - 8
+     - 8
+     - 8
+     - configured
+     - met
+   * - megmira
+     - selftest_cycles
+     - at most 128 cycles
+     - 114
+     - 114
+     - 114
+     - configured
+     - met
+   * - megmira
+     - stability_wilson
+     - at least 60 deg
+     - 78.74 to 81.31
+     - 79.45 to 81.77
+     - 78.11 to 82.19
+     - configured
+     - met
+   * - megmira
+     - stability_core
+     - at most 0.9
+     - 0.6176
+     - 0.6202
+     - 0.6167
+     - configured
+     - met
+   * - megmira
+     - model
+     - at most 2 %
+     - 0.02426 to 0.02774
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - logic_bench
+     - at most 0
+     - 0
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - logic_checks
+     - at least 8
+     - 21
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - logic_reset
+     - at most 0
+     - 0
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - flow_routed
+     - at most 0
+     - 0
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - flow_setup_slow
+     - at least 0 ns
+     - 77.85
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - flow_hold_slow
+     - at least 0 ns
+     - 0.523
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - flow_setup_fast
+     - at least 0 ns
+     - 79.2
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - flow_hold_fast
+     - at least 0 ns
+     - 0.108
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - startup_enable
+     - at most 5 us
+     - 1.076 to 1.259
+     - 1.481 to 1.696
+     - 1.073 to 1.099
+     - configured
+     - met
+   * - megmira
+     - model_corners
+     - at most 2 % (stretch)
+     - 0.02426 to 0.02774
+     - 0.01278 to 0.01597
+     - 0.02131 to 0.08342
+     - configured
+     - met (stretch)
+   * - megmira
+     - model_core_current
+     - 19 to 21 uA
+     - 19.98
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - model_low_supply
+     - at most 2 %
+     - 0.05443 to 0.0561
+     - 0.0085 to 0.008787
+     - 0.1334 to 0.1895
+     - configured
+     - met
+   * - megmira
+     - model_dropout
+     - at most 2 %
+     - 0.05756 to 0.08679
+     - 0.004436 to 0.02339
+     - 0.1332 to 0.2193
+     - configured
+     - met
+   * - megmira
+     - model_rref_open
+     - at most 2 %
+     - 0.02476 to 0.02824
+     - 0.01278 to 0.01651
+     - 0.02172 to 0.08468
+     - configured
+     - met
+   * - megmira
+     - model_rref_short
+     - at most 2 %
+     - 0.02476 to 0.02824
+     - 0.01278 to 0.01651
+     - 0.02172 to 0.08468
+     - configured
+     - met
+   * - megmira
+     - logic_overlap
+     - at least 4 cycles
+     - 4
+     - 4
+     - 4
+     - configured
+     - met
+   * - megmira
+     - glitch
+     - at most 2 %
+     - 0.8961
+     - 0.8193
+     - 0.965
+     - configured
+     - met
+   * - megmira
+     - model_ref_ok
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - configured
+     - met
+   * - megmira
+     - model_ref_ok_rise
+     - at most 0.3 us
+     - 0 to 0.095
+     - 0 to 0.098
+     - 0 to 0.103
+     - configured
+     - met
+   * - megmira
+     - model_ref_ok_fall
+     - at most 0.3 us
+     - 0
+     - 0
+     - 0
+     - configured
+     - met
+   * - megmira
+     - model_defaults
+     - at most 0
+     - 0
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - ref_ok_fault
+     - at most 5 us
+     - 0 to 0.3907
+     - 0 to 0.5966
+     - 0 to 0.1878
+     - configured
+     - met
+   * - megmira
+     - ref_ok_good
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - configured
+     - met
+   * - megmira
+     - ref_ok_disabled
+     - at most 0.01 uA
+     - 0.0001178
+     - 9.2e-5
+     - 0.0005318
+     - configured
+     - met
+   * - bias_core
+     - gm
+     - 0.95 to 1.05
+     - 1.006
+     - 1.01
+     - 1.005
+     - layout
+     - met
+   * - comparator_n
+     - offset
+     - -15 to 15 mV, 50 samples
+     - -9.47 to 7.98
+     - ..
+     - ..
+     - layout
+     - met
+   * - comparator_p
+     - offset
+     - -15 to 15 mV, 50 samples
+     - -9.119 to 8.362
+     - ..
+     - ..
+     - layout
+     - met
+   * - control_filter
+     - resistance
+     - 0.95 to 1.05
+     - 1
+     - 1
+     - 1
+     - layout
+     - met
+   * - decap_n
+     - line_capacitance
+     - 0.95 to 1.05
+     - 1.012
+     - 1.01 to 1.011
+     - 1.013 to 1.014
+     - layout
+     - met
+   * - decap_p
+     - line_capacitance
+     - 0.95 to 1.05
+     - 1.012 to 1.013
+     - 1.01 to 1.011
+     - 1.013 to 1.014
+     - layout
+     - met
+   * - mirror_n
+     - error
+     - at most 1 %
+     - 0.00115
+     - 0.0064
+     - 0.00595
+     - layout
+     - met
+   * - mirror_p
+     - error
+     - at most 1 %
+     - 0.00545
+     - 0.0123
+     - 0.08799
+     - layout
+     - met
+   * - ref_check
+     - threshold_low
+     - 5 to 17 uA
+     - 8.825
+     - 7.225
+     - 13.03
+     - layout
+     - met
+   * - ref_check
+     - threshold_high
+     - 30 to 150 uA
+     - 50.23
+     - 40.52
+     - 73.38
+     - layout
+     - met
+   * - ref_check
+     - threshold_low_mismatch
+     - 5 to 17 uA, 50 samples
+     - 7.675 to 9.675
+     - ..
+     - 11.57 to 13.97
+     - layout
+     - met
+   * - ref_check
+     - threshold_high_mismatch
+     - 30 to 150 uA, 50 samples
+     - 43.62 to 56.73
+     - ..
+     - 65.78 to 80.83
+     - layout
+     - met
+   * - ref_ok_open
+     - ref_ok_open
+     - at most 0.5
+     - 1.85e-5
+     - 8.612e-6
+     - 1.746e-5
+     - configured
+     - met
+   * - sense_res
+     - resistance
+     - 0.95 to 1.05
+     - 1
+     - 1
+     - 1
+     - layout
+     - met
+   * - test_mux
+     - leakage
+     - at most 100 nA
+     - ..
+     - ..
+     - 7.865 to 51.08
+     - layout
+     - met
+   * - test_mux
+     - sink_node
+     - at most 25 fF
+     - 24.48
+     - 24.13
+     - 23.69
+     - layout
+     - met
+   * - walk
+     - glitch_walk
+     - at most 2 %
+     - 0.7053
+     - 0.4194
+     - 0.9173
+     - configured
+     - met
+
 .. end of results
 
 The start-up figure counts from the supply passing 1.62 V, for ramps of 10 us and 1 ms to
@@ -464,7 +933,30 @@ supply ends and both temperature ends, outside CI (``bash benches/range.sh walk 
 signoff/walk.toml``, extracted view), and so was the selftest deck (``bash benches/range.sh
 selftest 2``):
 
-RANGE_TABLE
+===============  ==========  ==========  ==========  ==========
+Crossing         walk        selftest    pass bits   cycles
+                 glitch %    glitch %
+===============  ==========  ==========  ==========  ==========
+tt 1.62 V 0 C    0.554       0.696       8           114
+tt 1.62 V 100 C  0.470       0.680       8           114
+tt 1.98 V 0 C    0.940       1.170       8           114
+tt 1.98 V 100 C  0.822       0.880       8           114
+ss 1.62 V 0 C    0.419       0.819       8           114
+ss 1.62 V 100 C  0.395       0.665       8           114
+ss 1.98 V 0 C    0.735       1.022       8           114
+ss 1.98 V 100 C  0.672       0.759       8           114
+ff 1.62 V 0 C    0.650       0.776       8           114
+ff 1.62 V 100 C  0.545       0.591       8           114
+ff 1.98 V 0 C    1.181       1.201       8           114
+ff 1.98 V 100 C  0.984       0.965       8           114
+===============  ==========  ==========  ==========  ==========
+
+The pass bits count 8 only when the nominal word is 255 and the runs with the windows moved
+and with current diverted give exactly their expected words. The walk runs are on commit
+66dc165 with REF_OK loaded straight by its pad (REF_OK and BIST_SO stay still in that
+deck), the selftest runs on commit 51b017e and later, with the pad drivers of the fixture;
+the selftest runs at tt and at ss with 1.62 V took ref_check before its lower decision was
+held on the dips of its copy, which does not reach the outputs.
 
 A reset takes every switch of the selected output back at once, because the gate registers
 must be known in reset even with the clock stopped. Its edges move VDD most, and the worst
@@ -476,53 +968,87 @@ gates.
 Reference check
 ---------------
 
-REF_OK is high while the core current lies between two thresholds that ref_check sets from
-its own reference, and low outside them and while EN is low. Its thresholds, found by the
-REF_OK bench's sweep of R_REF in CI (extracted view), and its timing are:
+REF_OK is a gross-fault detector. It is high while the core current lies between two
+thresholds that ref_check sets from a reference of its own, on an on-chip poly resistor, and
+low outside them and while EN is low. It tells an open or shorted R_REF, or a core far off
+its current, and it is not a measure of the output accuracy: at tt it stays high for R_REF
+from 1.48 to 6.38 kOhm. It has no clock and changes as soon as its
+comparison does, so a user that samples it synchronously must synchronise it, and it is
+valid from 5 us after EN rises.
 
-=======================================================  ==========  ==========  ==========
-Figure                                                   tt          ss          ff
-=======================================================  ==========  ==========  ==========
-R_REF above which REF_OK falls (open side)               5.28 kOhm   6.18 kOhm   4.13 kOhm
-R_REF below which REF_OK falls (shorted side)            1.53 kOhm   1.73 kOhm   1.33 kOhm
-Core current at the lower threshold                      9.80 uA     7.68 uA     15.49 uA
-Core current at the upper threshold                      47.0 uA     36.6 uA     71.5 uA
-REF_OK low after R_REF opens in operation                1.22 us     1.08 us     0.96 us
-REF_OK high after EN rises, R_REF at 2.76 or 3.06 kOhm   1.72 us     1.69 us     2.23 us
-Supply current of ref_check, EN high                     3.04 uA     2.41 uA     4.06 uA
-Supply current of ref_check, EN low                      0.06 nA     0.04 nA     3.4 nA
-=======================================================  ==========  ==========  ==========
+The figures below come from ``make test`` on commit bd9a598 (REF_OK bench of
+signoff/megmira.toml and signoff/ref_check.toml, extracted views).
 
-After a short in operation REF_OK falls within 0.08 to 0.09 us, and the time after EN is the
-later of the two good values of R_REF. With R_REF open or shorted from the start, REF_OK stays
-low from EN rising on (rows
-ref_ok_fault, at most 5 us, and ref_ok_good, at every corner in CI). With R_REF open the
-core oscillates with a period of about 0.46 us around a few microamperes, and a MOS capacitor
-on the detector's lower decision keeps the short peaks from raising REF_OK. The model switches
-REF_OK at the same R_REF values, fitted at each corner by the model bench.
+=======================================================  ==============  ==============  ==============
+Figure                                                   tt              ss              ff
+=======================================================  ==============  ==============  ==============
+R_REF above which REF_OK falls (open side)               6.38 kOhm       7.43 kOhm       4.98 kOhm
+R_REF below which REF_OK falls (shorted side)            1.48 kOhm       1.68 kOhm       1.33 kOhm
+Core current at the lower threshold (REF_OK bench)       7.89 uA         6.23 uA         12.41 uA
+Core current at the upper threshold (REF_OK bench)       49.2 uA         38.1 uA         71.5 uA
+Lower threshold (ref_check bench)                        8.83 uA         7.23 uA         13.03 uA
+Upper threshold (ref_check bench)                        50.2 uA         40.5 uA         73.4 uA
+Lower threshold, 50 samples, mean and sigma              8.75, 0.50                      12.90, 0.61
+Lower threshold, 50 samples, range                       7.68 to 9.68                    11.58 to 13.98
+Upper threshold, 50 samples, mean and sigma              49.6, 2.59                      72.7, 3.00
+Upper threshold, 50 samples, range                       43.6 to 56.7                    65.8 to 80.8
+REF_OK high after EN (us), 2.76 and 3.06 kOhm            1.68, 1.78      1.81, 1.90      1.64, 1.76
+REF_OK low after R_REF opens in operation                0.22 us         0.28 us         0.19 us
+REF_OK low after R_REF is shorted in operation           0.075 us        0.086 us        0.073 us
+Supply current of ref_check, EN high, 2.76 kOhm          7.20 uA         6.20 uA         8.91 uA
+Supply current of ref_check, EN low                      0.12 nA         0.09 nA         0.53 nA
+=======================================================  ==============  ==============  ==============
+
+The mismatch samples run at tt and ff, where the lower threshold lies nearest its bound;
+ss was not sampled.
+
+The REF_OK bench (``ref_ok``, extracted view) sweeps R_REF for the window and times REF_OK
+against EN and against R_REF opened or shorted at 2.91 kOhm in operation. ref_check's own
+bench (signoff/ref_check.toml, extracted view) sweeps the core current into PG for the
+thresholds, and takes 50 fixed-seed mismatch samples at tt and at ff, every sample inside 5
+to 17 uA (lower) and 30 to 150 uA (upper). The core gives about 22.4 uA at ff with R_REF at
+3.06 kOhm, far above the lower threshold's spread there.
+
+With R_REF open from EN on, REF_OK stays low from EN rising (ref_ok_fault) and over a 200 us
+run (configuration ref_ok_open) at tt, ss and ff, and it stays low at every crossing of
+process, supply (1.62 and 1.98 V) and temperature (0 and 100 C) in the REF_OK bench (run
+outside CI, design notes). The open core oscillates with a period of 0.15 to 0.5 us, and its
+mean current can lie inside the window when cold at 1.98 V, but in every period its current
+falls far below the lower threshold. The lower decision is held on those dips, so REF_OK
+rises only after the core current has stayed above the lower threshold for about 1.2 us. A
+lone dip shorter than about 100 ns does not lower REF_OK. With R_REF shorted from EN on,
+REF_OK can pulse high for up to 0.6 us within the first microsecond after EN before it falls
+for good. The model switches REF_OK at the R_REF values and with the delays fitted at each
+corner by the model bench.
 
 Layout
 ------
 
 Every leaf of the analog macro is drawn in Magic by one script a block in layout/, with the
-kit's device generators. The leaves are not yet placed in one outline, so the area below
-counts the drawn blocks alone (93,600 um2), and the routes between them are estimates in the
-top level.
+kit's device generators. The leaves are not yet placed in one outline, so the routes between
+them are still estimates in the top level. The drawn blocks of the analog macro, with both
+comparators of each kind, add up to 109,671 um2. Sizes are read from the built GDS and areas
+from each block's own configuration in ``make test`` on commit bd9a598.
 
-=========  ===================  =========  ======================================================
-Cell       Size                 Area       Contents
-=========  ===================  =========  ======================================================
-bias_core  171.5 um x 130.6 um  22398 um2  beta multiplier, cascode bias, start-up, feeds, 4.1 pF
-mirror_n   139.2 um x 40.6 um   5656 um2   Wilson master and four sink stacks, nfet_01v8_lvt
-mirror_p   233.4 um x 93.6 um   21837 um2  Wilson master and four source stacks, pfet_01v8_lvt
-decap_n    69.9 um x 101.1 um   7071 um2   MIMs of NA (5.5 pF) and NB (1.8 pF) to VSS
-decap_p    103.0 um x 101.1 um  10414 um2  MIMs of PA (9.1 pF) and PB (3.6 pF) to VDD
-test_mux   245.3 um x 56.4 um   13837 um2  26 switches with their slow drivers, sinks above, sources below
-sense_res  14.8 um x 57.9 um    855 um2    two 25 kOhm res_high_po bars, each between two dummies
-comp_p     59.5 um x 25.2 um    1497 um2   comparator_p, pmos pair in its own n-well on TAIL
-comp_n     54.0 um x 19.7 um    1062 um2   comparator_n
-ref_check  120.6 um x 74.7 um   9012 um2   reference check, its 80 um poly resistor with dummies
-=========  ===================  =========  ======================================================
+==============  ===================  =========  ======================================================
+Cell            Size                 Area       Contents
+==============  ===================  =========  ======================================================
+bias_core       171.5 um x 130.6 um  22398 um2  beta multiplier, cascode bias, start-up, feeds, 4.1 pF
+mirror_n        139.2 um x 40.6 um   5656 um2   Wilson master and four sink stacks, nfet_01v8_lvt
+mirror_p        233.4 um x 93.6 um   21837 um2  Wilson master and four source stacks, pfet_01v8_lvt
+decap_n         69.9 um x 101.1 um   7071 um2   MIMs of NA (5.5 pF) and NB (1.8 pF) to VSS
+decap_p         103.0 um x 101.1 um  10414 um2  MIMs of PA (9.1 pF) and PB (3.6 pF) to VDD
+test_mux        245.3 um x 58.0 um   14229 um2  26 switches with their slow drivers, sinks above, sources below
+sense_res       14.8 um x 57.9 um    855 um2    two 25 kOhm res_high_po bars, each between two dummies
+comparator_p    59.5 um x 25.2 um    1497 um2   pmos pair in its own n-well on TAIL; two in the macro
+comparator_n    54.0 um x 19.7 um    1062 um2   two in the macro
+ref_check       262.7 um x 82.7 um   21735 um2  reference check, its poly resistor, the interleaved window row
+control_filter  24.3 um x 14.7 um    358 um2    26 res_high_po bars of 9.9 kOhm, a dummy at each end
+==============  ===================  =========  ======================================================
+
+megmira_seq goes through the stock OpenROAD flow on sky130hd as a separate block: a die of
+129.6 um by 129.6 um (16,805 um2) with 6,934 um2 of cells at 48 % utilisation in the flow
+bench of the same run.
 
 In bias_core, M1 sits between the four units of M2 in one row with dummies at both ends, and
 MP1, MP2 and the P feed, each in four units, share one row with MP3 in a common-centroid
@@ -536,32 +1062,34 @@ VSS. bias_core has a p+ ring on VSS around its NMOS rows, with a tap bar between
 n-well over every PMOS. mirror_p has an n+ ring on VDD around its n-wells and a p+ ring on VSS
 around that. Each output leaves the array
 on its own metal 2 track. Every block passes Magic's full DRC rules and KLayout's deck with no
-error and matches its schematic in LVS (CI). In test_mux each output's pad, lane and sense
-switches sit side by side at its pin, which keeps each sink node at 23.6 to 24.4 fF inside the
-block (row sink_node of test_mux, at most 25 fF). In each comparator the input pair and the
-loads form common-centroid rows with dummies. Antenna and density rules are not run by CI;
-Magic's antenna check, run once outside CI, found no violation in any drawn block.
+error and matches its schematic in LVS, in its own configuration. In test_mux each output's pad, lane and sense
+switches sit side by side at its pin, which keeps each sink node inside the row sink_node of
+test_mux (at most 25 fF), and a VSS track runs between the test pad bus and each sense bus. In each comparator the input pair and the
+loads form common-centroid rows with dummies. Antenna and density rules are not run by CI. Magic's antenna check, run once outside CI,
+found no violation in any drawn block (bias_core, test_mux, ref_check and control_filter
+on this release's GDS).
 
-=========  ===========================================================
-Cell       Pins
-=========  ===========================================================
-bias_core  VDD, VSS, EN, RREF, PFEED, NFEED, ENB, PG, PG1
-mirror_n   VDD, VSS, ENB, NA, NB, NB1, SNK0 to SNK3, TAIL0, TAIL1
-mirror_p   VDD, VSS, EN, PA, PB, PB1, SRC0 to SRC3, TAIL0, TAIL1
-decap_n    VSS, NA, NB
-decap_p    VDD, VSS, PA, PB
-test_mux   VDD, VSS, SNK0 to SNK3, SRC0 to SRC3, ISNK0 to ISNK3, ISRC0 to ISRC3, SENSE_SNK,
-           SENSE_SRC, TEST_PAD, LANE0 to LANE7, PADG0 to PADG7, SENSEG0 to SENSEG7,
-           SNSPAD_SNK, SNSPAD_SRC
-sense_res  VDD, VSS, SENSE_SNK, SENSE_SRC
-comp_p/n   VDD, VSS, INP, INM, TAIL, OUT
-ref_check  VDD, VSS, EN, PG, REF_OK
-=========  ===========================================================
+==============  ===========================================================================
+Cell            Pins
+==============  ===========================================================================
+bias_core       VDD, VSS, EN, RREF, PFEED, NFEED, ENB, PG, PG1
+mirror_n        VDD, VSS, ENB, NA, NB, NB1, SNK0 to SNK3, TAIL0, TAIL1
+mirror_p        VDD, VSS, EN, PA, PB, PB1, SRC0 to SRC3, TAIL0, TAIL1
+decap_n         VSS, NA, NB
+decap_p         VDD, VSS, PA, PB
+test_mux        VDD, VSS, SNK0 to SNK3, SRC0 to SRC3, ISNK0 to ISNK3, ISRC0 to ISRC3,
+                SENSE_SNK, SENSE_SRC, TEST_PAD, LANE0 to LANE7, PADG0 to PADG7, SENSEG0 to
+                SENSEG7, SNSPAD_SNK, SNSPAD_SRC
+sense_res       VDD, VSS, SENSE_SNK, SENSE_SRC
+comparator_p/n  VDD, VSS, INP, INM, TAIL, OUT
+ref_check       VDD, VSS, EN, PG, REF_OK
+control_filter  VSS, LANE0 to LANE7, PADG0 to PADG7, SENSEG0 to SENSEG7, SNSPAD_SNK,
+                SNSPAD_SRC, and each of them with _SLOW on the side of test_mux
+==============  ===========================================================================
 
 NB1, PB1 and PG1 bring out a gate line on each side of a loop, so that the stability bench
 can open it, and the top level joins each pair. TAIL0 and TAIL1 are the comparator tail
-currents. megmira_seq goes through the stock OpenROAD flow on sky130hd as a separate block of
-105.3 um by 105.3 um (405 cells, 4782 um2 of cells, flow bench of CI).
+currents.
 
 Behaviour to know
 -----------------
@@ -573,7 +1101,8 @@ Spread without trim
    between 18.67 uA and 21.51 uA (sigma 0.68 uA), from ``make plots``
    (``signoff sim benches/datasheet.toml mismatch_spread --corner tt --samples 50``, extracted
    view). An untrimmed part can therefore leave the 19 to 21 uA that the specification sets
-   for the typical device, while each output stays within 1.47 % of its group's mean.
+   for the typical device, while each output stays within the mismatch row of its group's
+   mean.
 
 Temperature
    The current follows 1/(mobility) through the constant-gm loop and rises by about 27 %
@@ -603,8 +1132,8 @@ VDD edges
 
 Start-up and EN restart
    After a supply ramp of 10 us or 1 ms every output is already settled when VDD passes
-   1.62 V. After EN rises at a steady supply the outputs settle within 1.08 to 1.26 us at
-   tt, 1.48 to 1.70 us at ss and 1.07 to 1.10 us at ff (CI). In that restart the sinks
+   1.62 V. After EN rises at a steady supply the outputs settle within the time that row
+   startup_enable gives at each corner. In that restart the sinks
    overshoot to about 34 uA at tt and 69 uA at ff for 0.1 to 0.2 us, and at ff the supply
    ramp takes the outputs to about 30 uA for a similar time (read off the start-up plot,
    extracted view). No row of the specification bounds these peaks, and a lane that cannot

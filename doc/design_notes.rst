@@ -265,8 +265,9 @@ Antennas
    decap_n, decap_p, mirror_n or mirror_p. The same commands on a scratch cell with a
    2 mm local-interconnect wire on a minimum NMOS gate reported one violation (ratio 14227
    against 400), so the check does see a gate on a long wire. The same commands on the
-   GDS of test_mux, sense_res, comparator_p, comparator_n and ref_check of this release
-   reported no violation either.
+   GDS of test_mux, sense_res, comparator_p, comparator_n and ref_check of the previous
+   release reported no violation either, and so did those of bias_core, test_mux, ref_check
+   and control_filter as built from commit bd9a598.
 
 PG capacitor and N feed of the core
    bias_core's extraction (``signoff extract signoff/bias_core.toml``). C1 was drawn with the
@@ -540,6 +541,242 @@ Digital outputs into a pad from VDD
    fixture now puts a pad driver of the chip (a kit buf_2 on a supply of its own) between
    each of the three pins and its pad and tester pin, and the datasheet gives each output's
    drive straight into a pad for a user who leaves the driver out.
+
+Window devices sized for mismatch
+   The lower threshold had been sized without mismatch: 20 seeded samples of the ref_check
+   bench at ff (extracted) gave 14.6 to 19.2 uA against its 17 uA bound. The window devices
+   were first given four times their gate area with every ratio kept (MCP four fingers of
+   2 um by 2 um, MCN, MUN and MWN 4 um by 4 um, MUP eight units of MPB, MWP 28). The
+   thresholds did not move (10.8 and 49.8 uA at tt, 16.4 and 74.3 uA at ff), and over 50
+   samples at ff (ref_check bench, schematic) the lower threshold still spread from 14.8 to
+   18.7 uA with a sigma of 0.76 uA, 10 samples above 17 uA. Halving the sigma was not
+   enough, because the lower threshold sits too close to its bound at ff. The detector's
+   reference runs on an on-chip poly resistor, which is low at ff, while the core runs on
+   the off-chip R_REF, so the lower threshold lies at 0.68 of the core current at ff
+   against 0.54 at tt. MCP now has five fingers (10 um by 2 um) and MWP 34 units, so the
+   lower threshold falls by about a fifth and the upper one stays within 3 % of where it
+   was. MUC, the capacitor on "under", grew with the currents it sees (20 um by 4 um). In
+   ``signoff run signoff/ref_check.toml`` (extracted) the lower threshold lies at 8.8 uA
+   (tt), 7.3 uA (ss) and 12.8 uA (ff), and over 50 samples from 7.98 to 10.13 uA at tt and
+   from 11.78 to 14.33 uA at ff.
+
+EN-low current of the larger copy
+   REF_OK bench, ff, schematic: with MCP five times wider, ref_check drew 14.6 nA with EN
+   low, against 10 nA. MCP is a low-threshold device at its core's L, and with PG at VDD
+   it leaks into the parked copy node at about 1.4 nA per um at 100 C. A switch (MCS, 1 um
+   by 0.5 um) now opens MCP's drain while EN is low, and the current falls to 0.43 nA at ff.
+
+Copy switch limited at ss
+   A first MCS was an nmos driven from EN, so that the copy would arrive before "within" is
+   released. Its gate drive is VDD less the copy node's voltage, about 0.8 V with R_REF
+   shorted, and at ss (1.62 V, 0 C) it limited the copy below the upper threshold: in the
+   REF_OK bench (extracted) REF_OK stayed high after a short in operation (fault_us 99),
+   and the threshold sweep found no upper edge above 1.2 kOhm. MCS is a pmos driven from
+   the inverted enable, whose source follows MCP's drain up towards VDD, and the short
+   then takes REF_OK low within 0.09 us at ss.
+
+REF_OK pulse after EN with R_REF shorted
+   With R_REF shorted from the start, REF_OK now rises for a moment after EN before it falls:
+   the REF_OK bench (extracted) gives short_enable_us 0.39 (tt), 0.60 (ss) and 0.31 (ff),
+   where it gave 0 before the window was enlarged. The start-up kick pulls pref down to
+   0.37 V, and pref takes about 0.4 us to come back to 0.74 V because it now carries 52
+   fingers of gate. Meanwhile MWP is overdriven and holds "within" high although the copy
+   is far above the upper threshold, and "under" falls first. A weaker kick (MSK 4 um long
+   in place of 1 um) was tried at tt and made it worse (REF_OK high from 5.4 to 5.75 us
+   after EN at 5 us), because the reference then started later and pref still fell to
+   0.44 V, so MSK keeps its length. The pulse ends within the 5 us that ref_ok_fault
+   allows, and the datasheet gives REF_OK as valid from 5 us after EN.
+
+Drawing the interleaved window
+   layout/ref_check.tcl draws the reference mirror and the threshold sources as fingers of
+   1 um by 4 um on three diffusions in one n-well row, each with its own ring and a dummy at
+   each end of the row. MPA and MPB alternate on the middle diffusion (nref, pref, nref, ...
+   on the drain columns); the outer two carry MUP and MWP as mirror images of each other,
+   so every device has its centroid on MPB's within half a finger. The odd finger counts
+   (MPA and MPB 5, MWP 17 a side) take the drain columns at the diffusions' ends. MRB is
+   split into two halves of two fingers on both sides of MRA, and MCP's drain switch sits
+   beside MCP. The row is 240 um long, so the block grew from 9012 to 19431 um2; DRC is
+   clean and LVS matches (``signoff run signoff/ref_check.toml``).
+
+Planted fault on the lower threshold
+   The planted fault, MUP with four of its eight fingers in sheet and layout, now fails
+   ref_check's own lower-threshold row, the shortest bench that shows it, rather than the
+   REF_OK deck of the whole macro. In the configuration's run the row reads 3.4 uA at ss,
+   below its 5 uA floor.
+
+Open R_REF held for 200 us
+   signoff/ref_ok_open.toml runs the core and the detector on their extracted layouts with
+   R_REF open (1 GOhm) from the start, EN rising at 3 us and the run held to 203 us at a
+   5 ns step. REF_OK stays within a few microvolts of VSS from 5 us after EN to the end at
+   tt, ss and ff (at most 1.0e-6 of VDD), and the detector's lower decision ("under")
+   stays at 1.69 V (tt), 1.56 V (ss) and 1.86 V (ff) or more. ``signoff run
+   signoff/ref_ok_open.toml -j 2`` ended SIGNOFF PASS in 127 s, about a minute a corner on
+   one thread. The crossings below show that this holds at the three sign-off corners only.
+
+Open R_REF at 1.98 V and 0 C
+   The REF_OK bench was run once at every crossing of process (tt, ss, ff) with both supply
+   ends and both temperature ends (``bash benches/range.sh ref_ok 3``, extracted, table
+   below). At 1.98 V and 0 C, for every process, REF_OK rises with R_REF open and stays
+   high (from EN and in operation). The open core oscillates there between about 3 and 31
+   uA with a mean of 9.4 to 10 uA (P feed, a scratch copy of the REF_OK deck at tt, 1.98 V,
+   0 C), while the lower threshold is at its lowest when cold (6.3 to 7.6 uA). The same
+   scratch run with the block as it was before this change (lower threshold 10.8 uA at tt,
+   27 C) kept REF_OK low for the 25 us of the deck, but "under" fell from 1.86 V to 1.39 V
+   over 19 us and still falling, so that block would fail the 200 us hold at this
+   crossing as well. Sizing cannot close the case: the lower threshold rises by a factor
+   of 1.6 from 0 C to 100 C (7.6 to 12.1 uA at ff, 1.98 V), and its 17 uA bound at ff and
+   100 C, less three sigma of mismatch, leaves at most about 9.6 uA at 0 C, inside the open
+   core's mean. A fix needs a decision that does not rest on the mean core current, and the
+   entries below give the one that was made.
+
+The 12 crossings of the REF_OK bench before that fix (extracted; figures as the deck printed them, with
+"never low" for a fault_us of 99; good is 1 when REF_OK stayed high at 2.76 and 3.06 kOhm;
+rise is the later of those two from EN; the window is the threshold sweep's):
+
+================  ==========  ==========  ==========  ==========  =====  =========  ==========  ================  ================
+Crossing          Open, EN    Short, EN   Open, run   Short, run  Good   Rise       EN low      R_REF window      Core current
+                  (us)        (us)        (us)        (us)               (us)       (nA)        (kOhm)            (uA)
+================  ==========  ==========  ==========  ==========  =====  =========  ==========  ================  ================
+tt 1v62 0c        0.00        0.52        0.99        0.08        1      1.60       0.09        1.575 to 6.925    6.74 to 41.3    
+tt 1v62 100c      0.00        0.51        0.70        0.08        1      1.60       0.36        1.425 to 5.625    10.72 to 63.6   
+tt 1v98 0c        never low   0.31        never low   0.07        1      1.53       0.14        1.525 to 6.875    6.82 to 43.2    
+tt 1v98 100c      0.00        0.34        1.44        0.07        1      1.63       0.42        1.425 to 5.575    10.85 to 63.6   
+ss 1v62 0c        0.00        0.60        1.10        0.09        1      1.65       0.09        1.675 to 7.375    6.28 to 38.1    
+ss 1v62 100c      0.00        0.58        0.77        0.09        1      1.62       0.30        1.525 to 6.025    9.91 to 57.6    
+ss 1v98 0c        never low   0.34        never low   0.07        1      1.54       0.14        1.675 to 7.375    6.30 to 38.1    
+ss 1v98 100c      0.00        0.38        1.50        0.08        1      1.60       0.36        1.525 to 5.975    10.03 to 57.6   
+ff 1v62 0c        0.00        0.47        0.86        0.08        1      1.61       0.09        1.375 to 6.275    7.54 to 49.8    
+ff 1v62 100c      0.00        0.46        0.62        0.08        1      1.65       0.45        1.325 to 5.125    11.97 to 71.4   
+ff 1v98 0c        never low   0.28        never low   0.07        1      1.58       0.14        1.375 to 6.225    7.63 to 49.9    
+ff 1v98 100c      0.00        0.31        1.19        0.07        1      1.74       0.52        1.325 to 5.075    12.13 to 71.5   
+================  ==========  ==========  ==========  ==========  =====  =========  ==========  ================  ================
+
+Every other row of the deck is met at every crossing. With R_REF shorted from EN on, REF_OK
+pulses high for 0.28 to 0.60 us before it falls (see the entry above). The runs at tt with
+1.62 V and the one at 1.98 V and 0 C were stopped by a signal in the first pass of the
+script and run again alone with the same command line that the script uses.
+
+Lower decision held on the dips of the copy
+   With R_REF open the core does not stop but oscillates, and at 1.98 V and 0 C its mean
+   (9.4 to 10 uA) lies inside the window, so a lower decision that averages the copy, as
+   the MOS capacitor on "under" did, cannot catch it. The copy does fall far below the
+   lower threshold in every period, though: in a scratch copy of the open deck (tt, 1.98 V,
+   0 C, 20 us, extracted) the core current spends about 60 ns of each 155 ns period between
+   2.3 and 4 uA, against a lower threshold of 6.9 uA there, and peaks at 31 uA for about
+   30 ns. The lower decision is therefore held as a minimum. The comparison of MUN against
+   MUP now ends on a small node ("dip"), which rises within tens of nanoseconds whenever the
+   copy is below the lower threshold. While "dip" is high MHN pulls a held node ("clear")
+   down with several microamperes, and only MHP, one unit of MPB, charges it back through
+   MHC (a MOS capacitor of about 0.13 pF) with a few tenths of a microampere. An inverter
+   (MLP, MLN) turns "clear" into "under", which enters the NOR as before. REF_OK therefore
+   rises only when the copy has stayed above the lower threshold for about 1.2 us, several
+   periods of the open core. MUC, the MOS
+   capacitor that averaged "under", is gone, and MUD parks "dip" high while EN is low, so
+   "clear" starts empty and REF_OK starts on the fault side. The DC thresholds do not move,
+   because the comparison itself is unchanged.
+
+Cascode on the lower source
+   MUP's drains spread along the 240 um matched row and carry about 78 fF of wiring, and
+   with MUC taken off alone "under" still rose only to 0.34 V in a dip (scratch open deck,
+   tt, 1.98 V, 0 C, the previous extracted block with MUC removed), too little to switch
+   anything. MUK, a pmos cascode with its gate on nref, now holds those drains ("lower")
+   still and hands the difference current to "dip", which swings from 0.05 V to 0.77 V in
+   each period in the same scratch run on the drawn block. A first MUK of pfet_01v8 left
+   MUP too little headroom when cold at 1.62 V. In the REF_OK bench at tt, 1.62 V, 0 C
+   (extracted) the lower threshold fell from 6.74 to 4.05 uA of core current, and
+   ref_check's own bench at 1.62 V and 0 C gave 4.78 uA (tt), 3.78 uA (ss) and 5.93 uA (ff),
+   under the 5 uA floor at ss. MUK is a pfet_01v8_lvt, and the same bench gives 7.68 uA
+   (tt), 7.23 uA (ss) and 8.48 uA (ff), where a cascode gate on VSS, with the most headroom,
+   gives 7.28 uA at ss.
+
+Drawing the hold
+   MUK, MHP, MHC and MLP are placed in the pmos logic row and MHN and MLN in the nmos logic
+   row next to the copies, where MUC was. The three new nets that cross channels ("lower",
+   "dip" and "clear") have buses of their own, so the substrate ring moved 2.7 um to the
+   left, and the channels between the rows gained eight tracks, so the rows above the nmos
+   logic row moved up by 1.6 to 8.0 um. The block grew from 19431 to 21735 um2. DRC is
+   clean and LVS matches (``signoff run signoff/ref_check.toml``). The planted fault, MUP
+   with four of its eight fingers, was regenerated for the new lines of the sheet and the
+   layout script.
+
+Figures of the held lower decision
+   Open deck in a scratch copy at 1.98 V and 0 C (20 us, extracted): "dip" swings up to
+   0.77 V (tt), 0.78 V (ss) and 0.89 V (ff) in each period, "clear" stays at or below 0.10 V
+   (tt), 0.15 V (ss) and 0.08 V (ff), and REF_OK stays at VSS. ref_check alone in a scratch
+   copy of its bench (extracted), with the core current stepped from 20 uA to 3 uA for 1 us:
+   REF_OK falls 160 ns (tt) and 218 ns (ss) after the step and rises again 1.22 us (tt) and
+   1.32 us (ss) after the current returns. A lone dip of 100 ns to 3 uA does not lower
+   REF_OK: "dip" is high for about 40 ns of it, because PG and the copy node follow with a
+   lag, and "clear" falls only from 1.80 to 1.22 V at tt, where MHC is small because its
+   gate is near VDD. The open core's dips repeat every period, so they add up. An MHN of
+   nfet_01v8_lvt (1 um by 0.5 um) took "clear" to 0.80 V on the same lone dip in a scratch
+   run, and is a way to more margin that has not been carried through.
+
+   ``signoff run signoff/ref_check.toml -j 3`` ended SIGNOFF PASS (extracted, DRC and LVS
+   clean, 42 devices and 5 ports matched). The lower threshold lies at 8.83 uA (tt),
+   7.23 uA (ss) and 13.03 uA (ff), against 8.8, 7.3 and 12.8 uA before, and the upper one at
+   50.2, 40.5 and 73.4 uA as before. Over 50 samples the lower threshold spans 7.68 to
+   9.68 uA at tt (mean 8.75, sigma 0.50) and 11.58 to 13.98 uA at ff (mean 12.90, sigma
+   0.62), and the upper one 43.6 to 56.7 uA at tt and 65.8 to 80.8 uA at ff. The planted
+   fault is caught at threshold_low with 3.33 uA at ss.
+
+   ``signoff run signoff/ref_ok_open.toml -j 3`` ended SIGNOFF PASS in 67 s. REF_OK stays
+   within 1.8e-5 of VDD (tt 1.77e-5, ss 8.2e-6, ff 1.72e-5) from 5 us after EN to 203 us,
+   and "under" stays at 1.80 V (tt), 1.62 V (ss) and 1.98 V (ff) or more, that is at VDD.
+
+   REF_OK bench at the sign-off corners (``signoff sim signoff/megmira.toml ref_ok``,
+   extracted): ref_ok_fault 0.39 us (tt), 0.60 us (ss) and 0.19 us (ff), the open case in
+   operation 0.22, 0.28 and 0.19 us, ref_ok_good 1 at every corner with REF_OK high 1.78,
+   1.91 and 1.76 us after EN, and ref_ok_disabled 0.12 nA, 0.09 nA and 0.53 nA. The R_REF
+   window is 1.475 to 6.375 kOhm (tt), 1.675 to 7.425 kOhm (ss) and 1.325 to 4.975 kOhm (ff),
+   or 7.89 to 49.2 uA, 6.23 to 38.1 uA and 12.42 to 71.5 uA of core current.
+
+   Model bench at tt (``signoff sim signoff/megmira.toml model``): model_ref_ok 0,
+   ref_ok_rise_error_us 0.095 and ref_ok_fall_error_us 0, every other row met but
+   model_defaults, which found seven parameters that differ from the recorded defaults:
+   I_REF_LOW 7.58 uA (default 9.51), I_REF_HIGH 45.6 uA (45.4), REF_OK_RISE_TAU 3.55 us
+   (2.39), T_REF_OK_UNDER 0.22 us (1.22), T_REF_OK_OVER 77 ns (84), T_REF_OK_RETURN 0.16 us
+   (0.22) and T_START 1.172 us (1.176). The defaults were regenerated from this fit
+   (``python3 model/extract.py --defaults model/megmira_model_tt.params``). The model bench
+   was not run again afterwards. The logic bench around the regenerated model passed
+   (0 failures, 21 checks, no unknown output in or after reset).
+
+
+The 12 crossings of the REF_OK bench with the held lower decision (``bash benches/range.sh
+ref_ok 3``, extracted; figures as the deck printed them; good is 1 when REF_OK stayed high
+at 2.76 and 3.06 kOhm; rise is the later of those two from EN; the window is the threshold
+sweep's):
+
+================  ==========  ==========  ==========  ==========  =====  =========  ==========  ================  ================
+Crossing          Open, EN    Short, EN   Open, run   Short, run  Good   Rise       EN low      R_REF window      Core current
+                  (us)        (us)        (us)        (us)               (us)       (nA)        (kOhm)            (uA)
+================  ==========  ==========  ==========  ==========  =====  =========  ==========  ================  ================
+tt 1v62 0c        0.00        0.53        0.25        0.08        1      1.77       0.09        1.575 to 6.975    6.69 to 41.3
+tt 1v62 100c      0.00        0.52        0.21        0.09        1      1.68       0.37        1.425 to 5.575    10.83 to 63.6
+tt 1v98 0c        0.00        0.31        1.04        0.07        1      1.88       0.14        1.525 to 6.825    6.88 to 43.2
+tt 1v98 100c      0.00        0.00        0.20        0.07        1      1.79       0.43        1.425 to 5.525    10.97 to 63.6
+ss 1v62 0c        0.00        0.60        0.28        0.09        1      1.91       0.09        1.675 to 7.425    6.23 to 38.1
+ss 1v62 100c      0.00        0.58        0.23        0.09        1      1.77       0.34        1.525 to 6.025    9.91 to 57.6
+ss 1v98 0c        0.00        0.34        1.82        0.07        1      2.01       0.14        1.675 to 7.325    6.35 to 38.1
+ss 1v98 100c      0.00        0.00        0.22        0.08        1      1.88       0.40        1.525 to 5.925    10.12 to 57.6
+ff 1v62 0c        0.00        0.47        0.21        0.08        1      1.65       0.10        1.375 to 6.275    7.54 to 49.8
+ff 1v62 100c      0.00        0.46        0.20        0.08        1      1.62       0.47        1.325 to 5.075    12.11 to 71.4
+ff 1v98 0c        0.00        0.00        0.35        0.07        1      1.75       0.15        1.375 to 6.125    7.77 to 49.9
+ff 1v98 100c      0.00        0.00        0.19        0.07        1      1.76       0.53        1.325 to 4.975    12.41 to 71.5
+================  ==========  ==========  ==========  ==========  =====  =========  ==========  ================  ================
+
+Every row of the deck is met at every crossing. The open case in operation now falls
+within 0.19 to 1.82 us, against 0.62 to 1.50 us and "never low" before, and with R_REF
+shorted from EN on the short pulse of REF_OK is gone at 1.98 V and 100 C and at ff, 1.98 V,
+0 C, and lasts at most 0.60 us elsewhere.
+
+Threshold sweep step
+   ref_check bench, 50 samples at tt (extracted, ref_check with the averaging capacitor
+   on "under", a scratch run with the sweep's step changed to shorten the bench). With a
+   step of 0.1 uA in place of 0.05 uA the lower threshold of the samples spread from 8.45 to
+   13.45 uA against 7.98 to 10.13 uA, on values that fell on the sweep's points, where a
+   finer step should only move each threshold by a fraction of a step. The cause was not
+   looked into, and the bench keeps its step of 0.05 uA.
 
 Stability benches
 -----------------
@@ -835,64 +1072,62 @@ A reserved word as an argument
 CI time
 -------
 
-``.ci/run`` on a clean clone of commit c0af9bf in a new temporary folder with an empty HOME
-took 1576 s (26.3 minutes), with every configuration SIGNOFF PASS. The lock check was not
-applicable there, because no locked limits lie beside such a clone. The first run of this
-release, on commit c5fba5c with the longer selftest deck, took 1697 s. ``make test`` builds
-the sheets, layouts and the cosimulation image, runs tests/run (130 cases passed), then
-runs signoff/megmira.toml beside the ten drawn blocks, which run one after
-another. In these two runs the macro had seven cores and the blocks the eighth; the Makefile
-now gives the macro every core and runs the blocks beside it at a lower priority.
-A last run on a clean clone of commit f7887ea, which gives the macro every core and changes
-only documents besides, passed in 1523 s (25.4 minutes, the macro 1498 s, its faults 281 s)
-with the same figures; the blocks at their lower priority took 870 s in all beside it.
+``make test`` on commit bd9a598 took 1931 s (32.2 minutes), with every configuration SIGNOFF
+PASS. Three selftest runs of the range decks ran beside it at the lowest priority for part
+of that time. The configurations that hold no locked row ran beside the whole macro at a
+priority of 5 below it, and took a third of the machine from it while its benches were
+busy: megmira took 1850 s against 1545 s in the previous release, although its faults now
+take 145 s in place of 282 s.
 
 ==========================  ======  ===================================================
 Configuration               Time    Notes
 ==========================  ======  ===================================================
-megmira                     1545 s  every bench at its corners (about 1260 s), then the
-                                    five faults side by side (282 s, set by
-                                    ref_check_low_source, which reruns the REF_OK deck
-                                    at each corner in turn)
-bias_core                   47 s    with the fault core_m2_half
-comparator_n                41 s    50 mismatch samples
-comparator_p                36 s    50 mismatch samples
-decap_n                     6 s
-decap_p                     6 s
-mirror_n                    12 s    with the fault mirror_n_strap
-mirror_p                    46 s    most of it Magic's full DRC
-ref_check                   38 s
-sense_res                   7 s
-test_mux                    13 s
+megmira                     1850 s  benches about 1640 s, then the four fault entries
+                                    side by side (145 s)
+ref_check                   1906 s  100 mismatch samples of a 2980-point sweep and the
+                                    fault, on three cores at the lower priority
+walk                        1446 s  three corners at the lower priority
+ref_ok_open                 320 s
+bias_core                   390 s   with the fault core_m2_half, at the lowest priority
+comparator_n                413 s   50 mismatch samples, at the lowest priority
+comparator_p                379 s   50 mismatch samples, at the lowest priority
+control_filter              62 s
+decap_n                     39 s
+decap_p                     34 s
+mirror_n                    46 s    with the fault mirror_n_strap
+mirror_p                    94 s    most of it Magic's full DRC
+sense_res                   8 s
+test_mux                    15 s
 ==========================  ======  ===================================================
 
-Each whole-macro bench at each corner, from the times of its run folder in the run on
-c0af9bf (simulation only, with the seven runs sharing the cores):
+Each whole-macro bench in that run, from the times of its run folders (simulation only,
+the selftest deck starting 854 s into the macro's run):
 
 ==========================  ========================================================
 Bench                       Time
 ==========================  ========================================================
-selftest                    594 s (tt), 536 s (ss), 611 s (ff)
-ripple                      453 s, 448 s, 459 s
-startup                     66 to 178 s for each of the twelve cases
-mismatch                    19 to 29 s for each of the 50 samples at tt
-ref_ok                      82 s, 96 s, 98 s
-model                       76 s, 81 s, 72 s
-gm                          73 s, 65 s, 77 s
-supply                      78 s, 74 s, 69 s
-main                        40 s, 42 s, 44 s
-rout                        44 s (ss, 100 C)
-power                       29 s (tt)
-stability                   2 s a corner
-flow                        160 s
-logic                       about 1 s
+selftest                    750 s (tt), 689 s (ss), 757 s (ff)
+ripple                      728 s, 752 s, 707 s
+startup                     116 to 270 s for each of the twelve cases
+mismatch                    31 to 59 s for each of the 50 samples at tt
+ref_ok                      138 s, 156 s, 138 s
+main                        82 s, 100 s, 93 s
+gm                          165 s, 156 s, 132 s
+supply                      162 s, 170 s, 136 s
+rout                        70 s (ss, 100 C)
+power                       53 s (tt)
+stability                   1 to 3 s a corner
 ==========================  ========================================================
 
-The runs start in the order of the rows, so the selftest deck, the longest, starts about
-10 minutes into the macro's run, behind ripple, mismatch and startup, and sets its length
-together with the faults that follow. Each bench runs far slower with seven runs sharing the
-machine than alone: ripple took 276 s a corner in the previous release's CI, and the REF_OK
-deck takes 30 s in ngspice alone.
+The runs start in the order of the rows, so the selftest deck starts only once ripple,
+mismatch and startup have been taken up, and sets the macro's length with the faults that
+follow. The Makefile now runs every other configuration at the lowest priority, so that
+they take a core only while the macro leaves one idle, which it does once its selftest deck
+runs with little beside it. ref_check's sweep now ends at 100 uA in place of 150 uA, over
+the same points up to there (it gave the same thresholds at tt, ss and ff), which takes a
+third off its samples. Shortening the ripple deck's settling from 12 us to 6 us was tried at
+tt and changed the source figures from 0.45 % to 0.42 % (the sources had not settled), so
+the deck keeps its 12 us.
 
 Crossings run outside CI
 ------------------------
@@ -916,6 +1151,31 @@ Run                                                    Figure
                                                        on the sinks, 0.80 to 0.82 uA on
                                                        the sources
 =====================================================  =======================================
+
+Process, supply and temperature
+   ``bash benches/range.sh BENCH`` runs one bench at every crossing of tt, ss and ff with
+   1.62 V and 1.98 V and with 0 C and 100 C (benches/range_corners.inc, the passives at their
+   process corner). The walk and selftest decks gave the figures below with control_filter
+   drawn (extracted view); the figures before control_filter and the REF_OK deck's crossings
+   are under Drawn test path and reference check, and the datasheet names the commits.
+
+   ===============  ==========  ==========  ==========  ==========
+   Crossing         walk        selftest    pass bits   cycles
+                    glitch %    glitch %
+   ===============  ==========  ==========  ==========  ==========
+   tt 1.62 V 0 C    0.554       0.696       8           114
+   tt 1.62 V 100 C  0.470       0.680       8           114
+   tt 1.98 V 0 C    0.940       1.170       8           114
+   tt 1.98 V 100 C  0.822       0.880       8           114
+   ss 1.62 V 0 C    0.419       0.819       8           114
+   ss 1.62 V 100 C  0.395       0.665       8           114
+   ss 1.98 V 0 C    0.735       1.022       8           114
+   ss 1.98 V 100 C  0.672       0.759       8           114
+   ff 1.62 V 0 C    0.650       0.776       8           114
+   ff 1.62 V 100 C  0.545       0.591       8           114
+   ff 1.98 V 0 C    1.181       1.201       8           114
+   ff 1.98 V 100 C  0.984       0.965       8           114
+   ===============  ==========  ==========  ==========  ==========
 
 Passives against transistors
    ``make crossings`` runs main, gm, stability and selftest once each at two corners of

@@ -430,7 +430,9 @@ are open in this release.
      - ref_check's lower threshold was sized without mismatch, so a false REF_OK low was a
        parts-per-million event hot and fast.
      - medium
-     - Four times the gate area of the window devices, every ratio kept.
+     - MCN, MUN and MWN have four times their gate area and MUP eight units. With every
+       ratio kept 10 of 50 samples at ff still lay above 17 uA, so MCP has five fingers and
+       MWP 34 units, and the lower threshold sits about a fifth lower (design notes).
      - ref_check's threshold rows over 50 samples at tt and ff in CI
    * - 38
      - The glitch deck stepped round a reset during a selection.
@@ -512,8 +514,11 @@ are open in this release.
      - What REF_OK guarantees was not stated.
      - medium
      - The datasheet states REF_OK as a gross-fault detector with its thresholds at each
-       corner and over mismatch; an open R_REF is held for 200 us.
-     - ref_ok_open's row in CI; the datasheet
+       corner and over mismatch; an open R_REF is held for 200 us. The crossings showed
+       REF_OK high with R_REF open at 1.98 V and 0 C, so the lower decision is now held on
+       the dips of the open core's oscillation.
+     - ref_ok_open's row in CI; the REF_OK deck at every crossing outside CI (design
+       notes); the datasheet
    * - 50
      - CI passed 30 minutes.
      - medium
@@ -535,7 +540,8 @@ are open in this release.
      - Enlarging only the lower window's devices moves the upper threshold below the
        operating point.
      - medium
-     - MWP scales with MCP and MUP, and MCN, MUN and MWN stay equal.
+     - MWP scales with MCP and MUP (34 units, the upper threshold within 3 % of where it
+       was), and MCN, MUN and MWN stay equal.
      - ref_ok_good at every corner and ref_check's threshold rows in CI
    * - 54
      - The model's whole-macro runs would skip the placed macro.
@@ -555,4 +561,473 @@ The values of the release run, as signoff printed them, with the view that signo
 each value. The run is named in the README.
 
 .. results: written by doc/tables.py from the run's values
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - View
+     - Status
+   * - megmira
+     - main_typical
+     - 19 to 21 uA
+     - 19.99 to 20.03
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - main
+     - 15 to 30 uA
+     - 19.99 to 20.03
+     - 18.65 to 18.67
+     - 23.92 to 24.02
+     - configured
+     - met
+   * - megmira
+     - gm
+     - 0.85 to 1.15
+     - 1.007
+     - 1.01
+     - 1.008
+     - configured
+     - met
+   * - megmira
+     - supply
+     - at most 1.5 %
+     - 0.2613 to 0.3042
+     - 0.3033 to 0.3616
+     - 0.1869 to 0.2456
+     - configured
+     - met
+   * - megmira
+     - supply_stretch
+     - at most 0.5 % (stretch)
+     - 0.2613 to 0.3042
+     - 0.3033 to 0.3616
+     - 0.1869 to 0.2456
+     - configured
+     - met (stretch)
+   * - megmira
+     - ripple
+     - at most 2 %
+     - 0.4387 to 0.9942
+     - 0.3545 to 0.8969
+     - 0.3985 to 0.8046
+     - configured
+     - met
+   * - megmira
+     - rout
+     - at least 5 MOhm
+     - ..
+     - 66.67 to 79.37
+     - ..
+     - configured
+     - met
+   * - megmira
+     - rout_stretch
+     - at least 20 MOhm (stretch)
+     - ..
+     - 66.67 to 79.37
+     - ..
+     - configured
+     - met (stretch)
+   * - megmira
+     - mismatch
+     - at most 4 %, 50 samples
+     - 0.0008439 to 1.651
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - startup
+     - at most 5 us
+     - 0
+     - 0
+     - 0
+     - configured
+     - met
+   * - megmira
+     - power
+     - at most 0.9 mW
+     - 0.2863
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - selftest_pass
+     - at least 8
+     - 8
+     - 8
+     - 8
+     - configured
+     - met
+   * - megmira
+     - selftest_cycles
+     - at most 128 cycles
+     - 114
+     - 114
+     - 114
+     - configured
+     - met
+   * - megmira
+     - stability_wilson
+     - at least 60 deg
+     - 78.74 to 81.31
+     - 79.45 to 81.77
+     - 78.11 to 82.19
+     - configured
+     - met
+   * - megmira
+     - stability_core
+     - at most 0.9
+     - 0.6176
+     - 0.6202
+     - 0.6167
+     - configured
+     - met
+   * - megmira
+     - model
+     - at most 2 %
+     - 0.02426 to 0.02774
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - logic_bench
+     - at most 0
+     - 0
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - logic_checks
+     - at least 8
+     - 21
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - logic_reset
+     - at most 0
+     - 0
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - flow_routed
+     - at most 0
+     - 0
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - flow_setup_slow
+     - at least 0 ns
+     - 77.85
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - flow_hold_slow
+     - at least 0 ns
+     - 0.523
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - flow_setup_fast
+     - at least 0 ns
+     - 79.2
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - flow_hold_fast
+     - at least 0 ns
+     - 0.108
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - startup_enable
+     - at most 5 us
+     - 1.076 to 1.259
+     - 1.481 to 1.696
+     - 1.073 to 1.099
+     - configured
+     - met
+   * - megmira
+     - model_corners
+     - at most 2 % (stretch)
+     - 0.02426 to 0.02774
+     - 0.01278 to 0.01597
+     - 0.02131 to 0.08342
+     - configured
+     - met (stretch)
+   * - megmira
+     - model_core_current
+     - 19 to 21 uA
+     - 19.98
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - model_low_supply
+     - at most 2 %
+     - 0.05443 to 0.0561
+     - 0.0085 to 0.008787
+     - 0.1334 to 0.1895
+     - configured
+     - met
+   * - megmira
+     - model_dropout
+     - at most 2 %
+     - 0.05756 to 0.08679
+     - 0.004436 to 0.02339
+     - 0.1332 to 0.2193
+     - configured
+     - met
+   * - megmira
+     - model_rref_open
+     - at most 2 %
+     - 0.02476 to 0.02824
+     - 0.01278 to 0.01651
+     - 0.02172 to 0.08468
+     - configured
+     - met
+   * - megmira
+     - model_rref_short
+     - at most 2 %
+     - 0.02476 to 0.02824
+     - 0.01278 to 0.01651
+     - 0.02172 to 0.08468
+     - configured
+     - met
+   * - megmira
+     - logic_overlap
+     - at least 4 cycles
+     - 4
+     - 4
+     - 4
+     - configured
+     - met
+   * - megmira
+     - glitch
+     - at most 2 %
+     - 0.8961
+     - 0.8193
+     - 0.965
+     - configured
+     - met
+   * - megmira
+     - model_ref_ok
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - configured
+     - met
+   * - megmira
+     - model_ref_ok_rise
+     - at most 0.3 us
+     - 0 to 0.095
+     - 0 to 0.098
+     - 0 to 0.103
+     - configured
+     - met
+   * - megmira
+     - model_ref_ok_fall
+     - at most 0.3 us
+     - 0
+     - 0
+     - 0
+     - configured
+     - met
+   * - megmira
+     - model_defaults
+     - at most 0
+     - 0
+     - ..
+     - ..
+     - configured
+     - met
+   * - megmira
+     - ref_ok_fault
+     - at most 5 us
+     - 0 to 0.3907
+     - 0 to 0.5966
+     - 0 to 0.1878
+     - configured
+     - met
+   * - megmira
+     - ref_ok_good
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - configured
+     - met
+   * - megmira
+     - ref_ok_disabled
+     - at most 0.01 uA
+     - 0.0001178
+     - 9.2e-5
+     - 0.0005318
+     - configured
+     - met
+   * - bias_core
+     - gm
+     - 0.95 to 1.05
+     - 1.006
+     - 1.01
+     - 1.005
+     - layout
+     - met
+   * - comparator_n
+     - offset
+     - -15 to 15 mV, 50 samples
+     - -9.47 to 7.98
+     - ..
+     - ..
+     - layout
+     - met
+   * - comparator_p
+     - offset
+     - -15 to 15 mV, 50 samples
+     - -9.119 to 8.362
+     - ..
+     - ..
+     - layout
+     - met
+   * - control_filter
+     - resistance
+     - 0.95 to 1.05
+     - 1
+     - 1
+     - 1
+     - layout
+     - met
+   * - decap_n
+     - line_capacitance
+     - 0.95 to 1.05
+     - 1.012
+     - 1.01 to 1.011
+     - 1.013 to 1.014
+     - layout
+     - met
+   * - decap_p
+     - line_capacitance
+     - 0.95 to 1.05
+     - 1.012 to 1.013
+     - 1.01 to 1.011
+     - 1.013 to 1.014
+     - layout
+     - met
+   * - mirror_n
+     - error
+     - at most 1 %
+     - 0.00115
+     - 0.0064
+     - 0.00595
+     - layout
+     - met
+   * - mirror_p
+     - error
+     - at most 1 %
+     - 0.00545
+     - 0.0123
+     - 0.08799
+     - layout
+     - met
+   * - ref_check
+     - threshold_low
+     - 5 to 17 uA
+     - 8.825
+     - 7.225
+     - 13.03
+     - layout
+     - met
+   * - ref_check
+     - threshold_high
+     - 30 to 150 uA
+     - 50.23
+     - 40.52
+     - 73.38
+     - layout
+     - met
+   * - ref_check
+     - threshold_low_mismatch
+     - 5 to 17 uA, 50 samples
+     - 7.675 to 9.675
+     - ..
+     - 11.57 to 13.97
+     - layout
+     - met
+   * - ref_check
+     - threshold_high_mismatch
+     - 30 to 150 uA, 50 samples
+     - 43.62 to 56.73
+     - ..
+     - 65.78 to 80.83
+     - layout
+     - met
+   * - ref_ok_open
+     - ref_ok_open
+     - at most 0.5
+     - 1.85e-5
+     - 8.612e-6
+     - 1.746e-5
+     - configured
+     - met
+   * - sense_res
+     - resistance
+     - 0.95 to 1.05
+     - 1
+     - 1
+     - 1
+     - layout
+     - met
+   * - test_mux
+     - leakage
+     - at most 100 nA
+     - ..
+     - ..
+     - 7.865 to 51.08
+     - layout
+     - met
+   * - test_mux
+     - sink_node
+     - at most 25 fF
+     - 24.48
+     - 24.13
+     - 23.69
+     - layout
+     - met
+   * - walk
+     - glitch_walk
+     - at most 2 %
+     - 0.7053
+     - 0.4194
+     - 0.9173
+     - configured
+     - met
+
 .. end of results

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """python3 doc/tables.py write|check [--build DIR] [--root DIR]: the results tables of the
-README, the datasheet and the design review, from the values of the run in build/signoff"""
+README, the datasheet and the design review, from the values and table of the run in build/signoff"""
 import argparse
 import csv
 import difflib
-import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,9 +20,6 @@ DOCUMENTS = {
     "doc/design_review.rst": (".. results: written by doc/tables.py from the run's values",
                               ".. end of results", "rst"),
 }
-
-STATUS = {"pass": "met", "fail": "missed", "pending": "pending", "open": "pending"}
-
 
 def load_config(path, root):
     """A configuration with its includes, as lists of corners and rows in file order."""
@@ -78,7 +75,7 @@ def read_values(folder):
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
             raise ValueError("%s: unexpected columns %s" % (path, reader.fieldnames))
         for record in reader:
-            corner = record["where"].split()[0] if record["where"].split() else ""
+            corner = re.split(r"[\s,]+", record["where"].strip())[0]
             if not corner:
                 raise ValueError("%s: a value of %s has no corner" % (path, record["row"]))
             values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
@@ -87,17 +84,19 @@ def read_values(folder):
 
 
 def read_status(folder):
-    path = folder / "report.json"
+    """Each row's about text and status as signoff's own table prints them, in its order."""
+    path = folder / "spec" / "table.md"
     if not path.is_file():
         raise ValueError("%s is missing" % path)
-    with open(path) as handle:
-        report = json.load(handle)
-    checks = report["checks"]
-    spec = checks.get("spec") if isinstance(checks, dict) else next(
-        (check for check in checks if check.get("name") == "spec"), None)
-    if spec is None:
-        raise ValueError("%s has no spec check" % path)
-    return {item["name"]: item["status"] for item in spec["items"]}
+    status = []
+    for line in path.read_text().splitlines():
+        cells = [text.strip() for text in line.strip().strip("|").split("|")]
+        if len(cells) != 8 or cells[0] in ("Row", "---"):
+            continue
+        status.append((cells[0], cells[7]))
+    if not status:
+        raise ValueError("%s has no rows" % path)
+    return status
 
 
 def cell(numbers):
@@ -115,10 +114,12 @@ def table_rows(root, build):
         folder = build / path.stem
         values, labels = read_values(folder)
         status = read_status(folder)
-        for row in rows:
+        if len(status) != len(rows):
+            raise ValueError("%s: signoff's table has %d rows, the configuration %d" % (path.stem, len(status), len(rows)))
+        for row, (about, verdict) in zip(rows, status):
             name = row["name"]
-            if name not in status:
-                raise ValueError("%s: row %s is not in the report" % (path.stem, name))
+            if about != row.get("about", name):
+                raise ValueError("%s: row %s stands elsewhere in signoff's table" % (path.stem, name))
             found = values.get(name, {})
             entries.append({
                 "configuration": path.stem,
@@ -126,7 +127,7 @@ def table_rows(root, build):
                 "limit": limit_text(row),
                 "corners": {corner: cell(found.get(corner, [])) for corner in ("tt", "ss", "ff")},
                 "view": ", ".join(sorted(labels.get(name, []))) or "none",
-                "status": STATUS.get(status[name], status[name]),
+                "status": verdict,
             })
             unknown = set(found) - {"tt", "ss", "ff"}
             if unknown:

@@ -25,7 +25,7 @@ def tables(mode, root, build):
 with tempfile.TemporaryDirectory() as folder:
     root, build = Path(folder) / "root", Path(folder) / "build"
     shutil.copytree(CASE / "root", root)
-    shutil.copytree(CASE / "build", build)
+    shutil.copytree(CASE / "run", build)
 
     # a fresh document differs from the run, then equals it once written
     check("an empty table differs from the run", tables("check", root, build).returncode == 1)
@@ -42,7 +42,8 @@ with tempfile.TemporaryDirectory() as folder:
           "| 15 to 30 uA |" in rows[1] and "| at least 20 MOhm (stretch) |" in rows[2]
           and "| at most 4 %, 50 samples |" in rows[4])
     check("a value taken at a temperature stays in its corner", "|  | 67.57 |  |" in rows[2])
-    check("view and status from the run", rows[1].endswith("| configured | met |") and rows[4].endswith("| layout | missed |"))
+    check("view and status from the run", rows[1].endswith("| configured | met |") and rows[4].endswith("| layout | missed |")
+          and rows[2].endswith("| met (stretch) |"))
     review = (root / "doc" / "design_review.rst").read_text()
     check("rst list-table with empty cells", ".. list-table::" in review and "     - .." in review)
 
@@ -56,10 +57,10 @@ with tempfile.TemporaryDirectory() as folder:
     check("garbled values refused", tables("check", root, build).returncode == 1)
     values.unlink()
     check("missing values refused", tables("check", root, build).returncode == 1)
-    shutil.copytree(CASE / "build", build, dirs_exist_ok=True)
-    (build / "ripple_only" / "report.json").unlink()
-    check("missing report refused", tables("check", root, build).returncode == 1)
-    shutil.copytree(CASE / "build", build, dirs_exist_ok=True)
+    shutil.copytree(CASE / "run", build, dirs_exist_ok=True)
+    (build / "ripple_only" / "spec" / "table.md").unlink()
+    check("missing table of signoff refused", tables("check", root, build).returncode == 1)
+    shutil.copytree(CASE / "run", build, dirs_exist_ok=True)
     (root / "README.md").write_text(readme.replace("<!-- end of results -->\n", ""))
     check("a document without its end marker refused", tables("check", root, build).returncode == 1)
 

@@ -24,7 +24,7 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 |---|---|---|
 | Schematic | every leaf block in xschem, typed out by the scripts in xschem/; the top level in SPICE; megmira_seq cosimulated in Icarus | tests/run (each sheet equals its script's output); every bench |
 | Layout | every leaf of megmira_analog (bias_core, mirror_n, mirror_p, decap_n, decap_p, test_mux, sense_res, comparator_p, comparator_n, ref_check and control_filter), drawn in Magic by one script each in layout/, with common-centroid rows, dummies and guard rings; the macro is not placed, so the routes between blocks are still estimates in the top level | `make layout` |
-| DRC | the eleven drawn blocks: no error in Magic's full rules or in KLayout's deck; density rules not run; Magic's antenna check was run outside CI on the blocks of the earlier releases, not on this release's bias_core, test_mux, ref_check and control_filter | `signoff run` on each block's own configuration in CI |
+| DRC | the eleven drawn blocks: no error in Magic's full rules or in KLayout's deck; density rules not run; Magic's antenna check, run once outside CI on each block as drawn (bias_core, test_mux, ref_check and control_filter again on this release's GDS), finds no violation | `signoff run` on each block's own configuration in CI |
 | LVS | the eleven drawn blocks match their schematics device for device; a missing drain strap planted in mirror_n is caught | the same runs |
 | Extraction | the eleven drawn blocks, capacitance only, simulated in their own benches and in every whole-macro bench; the kit buffers of the fixture and of the cosimulation's outputs are extracted from the kit's own layout, so signoff labels every whole-macro value "configured" and none "schematic" | the same runs, and `signoff run` on signoff/megmira.toml, walk.toml and ref_ok_open.toml |
 | Model | megmira_model.sv in model/, with its parameters fitted from block simulations at each corner by model/extract.py, R_REF as an input, REF_OK as an output with its delays fitted, the supply followed down to its dropout, start-up timed from EN and the supply both good, and an error on unknown inputs only while powered and enabled; its defaults are generated from the tt fit; megmira_seq passes its self-checking bench around it | the model and logic benches in `signoff run signoff/megmira.toml`; tests/run (fit and error cases, the model's own checks in Icarus, the defaults against their generator) |
@@ -33,12 +33,73 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 
 ## Results
 
-RESULTS_INTRO
+The table below comes from `make test` on commit bd9a598 (32.2 minutes with the runs of the range decks beside it), in which every one of the fourteen configurations ended SIGNOFF PASS: signoff/megmira.toml with every row met and its four fault entries caught, walk and ref_ok_open, and the configurations of the eleven drawn blocks with their faults. The commits after it change documents, the priorities of the configurations in the Makefile and the sweep's end of ref_check's own bench (100 uA in place of 150 uA, over the same points up to there, which gave the same thresholds at tt, ss and ff). In every whole-macro row every leaf of the macro and every kit cell of the fixture is simulated as drawn and extracted, with the routes between blocks as estimates in the top level. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
 
 <!-- results: written by doc/tables.py from the run's values -->
+
+| Configuration | Row | Limit | tt | ss | ff | View | Status |
+|---|---|---|---|---|---|---|---|
+| megmira | main_typical | 19 to 21 uA | 19.99 to 20.03 |  |  | configured | met |
+| megmira | main | 15 to 30 uA | 19.99 to 20.03 | 18.65 to 18.67 | 23.92 to 24.02 | configured | met |
+| megmira | gm | 0.85 to 1.15 | 1.007 | 1.01 | 1.008 | configured | met |
+| megmira | supply | at most 1.5 % | 0.2613 to 0.3042 | 0.3033 to 0.3616 | 0.1869 to 0.2456 | configured | met |
+| megmira | supply_stretch | at most 0.5 % (stretch) | 0.2613 to 0.3042 | 0.3033 to 0.3616 | 0.1869 to 0.2456 | configured | met (stretch) |
+| megmira | ripple | at most 2 % | 0.4387 to 0.9942 | 0.3545 to 0.8969 | 0.3985 to 0.8046 | configured | met |
+| megmira | rout | at least 5 MOhm |  | 66.67 to 79.37 |  | configured | met |
+| megmira | rout_stretch | at least 20 MOhm (stretch) |  | 66.67 to 79.37 |  | configured | met (stretch) |
+| megmira | mismatch | at most 4 %, 50 samples | 0.0008439 to 1.651 |  |  | configured | met |
+| megmira | startup | at most 5 us | 0 | 0 | 0 | configured | met |
+| megmira | power | at most 0.9 mW | 0.2863 |  |  | configured | met |
+| megmira | selftest_pass | at least 8 | 8 | 8 | 8 | configured | met |
+| megmira | selftest_cycles | at most 128 cycles | 114 | 114 | 114 | configured | met |
+| megmira | stability_wilson | at least 60 deg | 78.74 to 81.31 | 79.45 to 81.77 | 78.11 to 82.19 | configured | met |
+| megmira | stability_core | at most 0.9 | 0.6176 | 0.6202 | 0.6167 | configured | met |
+| megmira | model | at most 2 % | 0.02426 to 0.02774 |  |  | configured | met |
+| megmira | logic_bench | at most 0 | 0 |  |  | configured | met |
+| megmira | logic_checks | at least 8 | 21 |  |  | configured | met |
+| megmira | logic_reset | at most 0 | 0 |  |  | configured | met |
+| megmira | flow_routed | at most 0 | 0 |  |  | configured | met |
+| megmira | flow_setup_slow | at least 0 ns | 77.85 |  |  | configured | met |
+| megmira | flow_hold_slow | at least 0 ns | 0.523 |  |  | configured | met |
+| megmira | flow_setup_fast | at least 0 ns | 79.2 |  |  | configured | met |
+| megmira | flow_hold_fast | at least 0 ns | 0.108 |  |  | configured | met |
+| megmira | startup_enable | at most 5 us | 1.076 to 1.259 | 1.481 to 1.696 | 1.073 to 1.099 | configured | met |
+| megmira | model_corners | at most 2 % (stretch) | 0.02426 to 0.02774 | 0.01278 to 0.01597 | 0.02131 to 0.08342 | configured | met (stretch) |
+| megmira | model_core_current | 19 to 21 uA | 19.98 |  |  | configured | met |
+| megmira | model_low_supply | at most 2 % | 0.05443 to 0.0561 | 0.0085 to 0.008787 | 0.1334 to 0.1895 | configured | met |
+| megmira | model_dropout | at most 2 % | 0.05756 to 0.08679 | 0.004436 to 0.02339 | 0.1332 to 0.2193 | configured | met |
+| megmira | model_rref_open | at most 2 % | 0.02476 to 0.02824 | 0.01278 to 0.01651 | 0.02172 to 0.08468 | configured | met |
+| megmira | model_rref_short | at most 2 % | 0.02476 to 0.02824 | 0.01278 to 0.01651 | 0.02172 to 0.08468 | configured | met |
+| megmira | logic_overlap | at least 4 cycles | 4 | 4 | 4 | configured | met |
+| megmira | glitch | at most 2 % | 0.8961 | 0.8193 | 0.965 | configured | met |
+| megmira | model_ref_ok | at most 0 | 0 | 0 | 0 | configured | met |
+| megmira | model_ref_ok_rise | at most 0.3 us | 0 to 0.095 | 0 to 0.098 | 0 to 0.103 | configured | met |
+| megmira | model_ref_ok_fall | at most 0.3 us | 0 | 0 | 0 | configured | met |
+| megmira | model_defaults | at most 0 | 0 |  |  | configured | met |
+| megmira | ref_ok_fault | at most 5 us | 0 to 0.3907 | 0 to 0.5966 | 0 to 0.1878 | configured | met |
+| megmira | ref_ok_good | at least 1 | 1 | 1 | 1 | configured | met |
+| megmira | ref_ok_disabled | at most 0.01 uA | 0.0001178 | 9.2e-5 | 0.0005318 | configured | met |
+| bias_core | gm | 0.95 to 1.05 | 1.006 | 1.01 | 1.005 | layout | met |
+| comparator_n | offset | -15 to 15 mV, 50 samples | -9.47 to 7.98 |  |  | layout | met |
+| comparator_p | offset | -15 to 15 mV, 50 samples | -9.119 to 8.362 |  |  | layout | met |
+| control_filter | resistance | 0.95 to 1.05 | 1 | 1 | 1 | layout | met |
+| decap_n | line_capacitance | 0.95 to 1.05 | 1.012 | 1.01 to 1.011 | 1.013 to 1.014 | layout | met |
+| decap_p | line_capacitance | 0.95 to 1.05 | 1.012 to 1.013 | 1.01 to 1.011 | 1.013 to 1.014 | layout | met |
+| mirror_n | error | at most 1 % | 0.00115 | 0.0064 | 0.00595 | layout | met |
+| mirror_p | error | at most 1 % | 0.00545 | 0.0123 | 0.08799 | layout | met |
+| ref_check | threshold_low | 5 to 17 uA | 8.825 | 7.225 | 13.03 | layout | met |
+| ref_check | threshold_high | 30 to 150 uA | 50.23 | 40.52 | 73.38 | layout | met |
+| ref_check | threshold_low_mismatch | 5 to 17 uA, 50 samples | 7.675 to 9.675 |  | 11.57 to 13.97 | layout | met |
+| ref_check | threshold_high_mismatch | 30 to 150 uA, 50 samples | 43.62 to 56.73 |  | 65.78 to 80.83 | layout | met |
+| ref_ok_open | ref_ok_open | at most 0.5 | 1.85e-5 | 8.612e-6 | 1.746e-5 | configured | met |
+| sense_res | resistance | 0.95 to 1.05 | 1 | 1 | 1 | layout | met |
+| test_mux | leakage | at most 100 nA |  |  | 7.865 to 51.08 | layout | met |
+| test_mux | sink_node | at most 25 fF | 24.48 | 24.13 | 23.69 | layout | met |
+| walk | glitch_walk | at most 2 % | 0.7053 | 0.4194 | 0.9173 | configured | met |
+
 <!-- end of results -->
 
-The table is written by doc/tables.py from the run's own values (build/signoff/NAME/spec/values.csv and report.json), and `make test` fails where the committed table differs from the run it has just made. The rows of signoff/megmira.toml that do not come from the specification (startup_enable, the model rows after model_corners, logic_overlap, glitch and the ref_ok rows), the rows of walk and ref_ok_open, and each leaf's own rows are the project's own. The View column gives signoff's own label: "configured" for the whole macro, in which every leaf and every kit cell of the fixture is simulated from its drawn layout, "layout" for a drawn leaf on its own bench, and "schematic" where a command bench reports no netlist (the logic and flow benches, which run the RTL and the routed block).
+The table is written by doc/tables.py from the run's own values (build/signoff/NAME/spec/values.csv and report.json), and `make test` fails where the committed table differs from the run it has just made. The rows of signoff/megmira.toml that do not come from the specification (startup_enable, the model rows after model_corners, logic_overlap, glitch and the ref_ok rows), the rows of walk and ref_ok_open, and each leaf's own rows are the project's own. The View column gives signoff's own label: "configured" for the configurations of the whole macro, in which every leaf and every kit cell of the fixture is simulated from its drawn layout (the logic and flow benches of signoff/megmira.toml carry that label too, although they run the RTL and the routed sequencer), and "layout" for a drawn leaf on its own bench. No value is labelled "schematic".
 
 Mismatch moves every output together as well as apart. Over the 50 samples at tt the mean of the sinks lies between 18.74 and 20.95 uA and that of the sources between 18.67 and 21.51 uA (from `make plots` on commit 57e7af5), because the core and the Wilson masters carry their own mismatch, so an untrimmed part can leave the 19 to 21 uA window that the specification sets for the nominal device.
 
