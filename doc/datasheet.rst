@@ -108,7 +108,7 @@ ff_n40C_1v95) plus the routed wire of the port net from the flow's SPEF (17.0 fF
 0.7 to 2.6 fF for the others). The sequencer is not yet placed in the macro, so the route
 from the macro's edge to the sequencer is not included either.
 
-Outputs, into the pad and tester pin of the test fixture (2 pF, then 50 Ohm to 5 pF), with
+Outputs, straight into a pad and tester pin with no pad driver (2 pF, then 50 Ohm to 5 pF), with
 each current taken with the pin forced 0.2 V from its rail:
 
 =================================================  ==========  ==========  ==========
