@@ -1072,6 +1072,14 @@ A reserved word as an argument
 CI time
 -------
 
+``.ci/run`` on a clean clone of commit 7413bf9 in a new temporary folder, with an empty HOME
+and the locked limits beside it, took 1523 s (25.4 minutes), with every configuration SIGNOFF
+PASS and the documents' results tables equal to its values. There the whole macro had every
+core and every other configuration the lowest priority: megmira 1370 s, ref_check 1493 s,
+walk 1238 s, ref_ok_open 925 s, bias_core 810 s (waiting for cores), comparator_n 96 s,
+mirror_p 63 s, comparator_p 50 s, mirror_n 19 s, test_mux 16 s, decap_n 10 s, control_filter,
+decap_p and sense_res 9 s each. The run before it is described below.
+
 ``make test`` on commit bd9a598 took 1931 s (32.2 minutes), with every configuration SIGNOFF
 PASS. Three selftest runs of the range decks ran beside it at the lowest priority for part
 of that time. The configurations that hold no locked row ran beside the whole macro at a

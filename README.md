@@ -33,7 +33,7 @@ Megmira is an analog bias-distribution hard macro on SKY130 (sky130A, 1.8 V devi
 
 ## Results
 
-The table below comes from `make test` on commit bd9a598 (32.2 minutes with the runs of the range decks beside it), in which every one of the fourteen configurations ended SIGNOFF PASS: signoff/megmira.toml with every row met and its four fault entries caught, walk and ref_ok_open, and the configurations of the eleven drawn blocks with their faults. The commits after it change documents, the priorities of the configurations in the Makefile and the sweep's end of ref_check's own bench (100 uA in place of 150 uA, over the same points up to there, which gave the same thresholds at tt, ss and ff). In every whole-macro row every leaf of the macro and every kit cell of the fixture is simulated as drawn and extracted, with the routes between blocks as estimates in the top level. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
+The table below comes from `make test` on commit bd9a598 (32.2 minutes with the runs of the range decks beside it), in which every one of the fourteen configurations ended SIGNOFF PASS: signoff/megmira.toml with every row met and its four fault entries caught, walk and ref_ok_open, and the configurations of the eleven drawn blocks with their faults. The commits after it change documents, the priorities of the configurations in the Makefile, where the whole macro's cells are listed, and the sweep's end of ref_check's own bench (100 uA in place of 150 uA, over the same points up to there). `.ci/run` on a clean clone of commit 7413bf9 with an empty HOME reproduced every value of the table (its own check of the tables passed) in 25.4 minutes, with every configuration SIGNOFF PASS. In every whole-macro row every leaf of the macro and every kit cell of the fixture is simulated as drawn and extracted, with the routes between blocks as estimates in the top level. Corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 100 C, low).
 
 <!-- results: written by doc/tables.py from the run's values -->
 
