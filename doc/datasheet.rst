@@ -1106,9 +1106,10 @@ Spread without trim
 
 Temperature
    The current follows 1/(mobility) through the constant-gm loop and rises by about 27 %
-   from 0 C to 100 C (51 to 53 nA/C) at every process corner, while the process corners move
-   it by less than 0.3 uA at one temperature (``make plots``, extracted view). R_REF is taken
-   with no temperature coefficient.
+   from 0 C to 100 C (51 to 53 nA/C) at the tt, ss and ff corners, which move it by less
+   than 0.3 uA at one temperature (``make plots``, extracted view). That sweep does not run
+   the skewed corners (sf, fs). They spread the current further at 100 C, and at fs it rises
+   more steeply. R_REF is taken with no temperature coefficient.
 
 R_REF open or shorted
    REF_OK tells both cases (see Reference check). With RREF left open (1 GOhm on the board)
