@@ -52,13 +52,15 @@ unit: all
 	bash tests/run
 
 # configurations side by side: the whole macro, whose benches and faults take longest, on
-# every core, and the others at the lowest priority, so that they take a core only while the
-# macro leaves one idle (its selftest deck sets its length). the long configurations that
-# hold no locked row (the manual walk, the open reference, ref_check with its mismatch
-# samples) start at once, and the other drawn blocks one after another. the results tables
-# of the documents must equal this run
-BESIDE := $(filter $(CONFIGS),signoff/walk.toml signoff/ref_ok_open.toml signoff/ref_check.toml)
-LEAVES := $(filter-out signoff/megmira.toml $(BESIDE),$(CONFIGS))
+# every core, with the manual walk and the open reference beside it at the same priority.
+# signoff times out each ngspice run by the clock, and the macro fills every core for its
+# first 27 minutes on a slow machine, so a run of minutes at the lowest priority gets too
+# little of a core to finish. ref_check with its mismatch samples and the other drawn
+# blocks, whose runs are short, take a tenth of a core each there. the results tables of
+# the documents must equal this run
+BESIDE := $(filter $(CONFIGS),signoff/walk.toml signoff/ref_ok_open.toml)
+LOWER := $(filter $(CONFIGS),signoff/ref_check.toml)
+LEAVES := $(filter-out signoff/megmira.toml $(BESIDE) $(LOWER),$(CONFIGS))
 
 signoff: all
 	@mkdir -p build/logs; \
@@ -68,8 +70,9 @@ signoff: all
 	lower() { renice -n $$1 -p $$(sh -c 'echo $$PPID') >/dev/null; }; \
 	pids=""; \
 	( run signoff/megmira.toml $$(nproc) ) & pids="$$pids $$!"; \
-	for config in $(BESIDE); do ( lower 19; run $$config 3 ) & pids="$$pids $$!"; done; \
-	( lower 19; status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & pids="$$pids $$!"; \
+	for config in $(BESIDE); do ( run $$config 3 ) & pids="$$pids $$!"; done; \
+	for config in $(LOWER); do ( lower 10; run $$config 3 ) & pids="$$pids $$!"; done; \
+	( lower 10; status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & pids="$$pids $$!"; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; \

@@ -1129,13 +1129,27 @@ stability                   1 to 3 s a corner
 
 The runs start in the order of the rows, so the selftest deck starts only once ripple,
 mismatch and startup have been taken up, and sets the macro's length with the faults that
-follow. The Makefile now runs every other configuration at the lowest priority, so that
-they take a core only while the macro leaves one idle, which it does once its selftest deck
-runs with little beside it. ref_check's sweep now ends at 100 uA in place of 150 uA, over
+follow. For that run the Makefile ran every other configuration at the lowest priority, so
+that they took a core only while the macro left one idle, which it did once its selftest
+deck ran with little beside it. ref_check's sweep now ends at 100 uA in place of 150 uA, over
 the same points up to there (it gave the same thresholds at tt, ss and ff), which takes a
 third off its samples. Shortening the ripple deck's settling from 12 us to 6 us was tried at
 tt and changed the source figures from 0.45 % to 0.42 % (the sources had not settled), so
 the deck keeps its 12 us.
+
+``.ci/run`` on a clean clone of commit b619bc5 failed after 2686 s on a machine on which
+the macro's long benches ran 1.3 to 1.5 times as long as in the run above (ripple 975 to
+1030 s a corner, selftest 993 to 1168 s). Every configuration but walk ended SIGNOFF PASS.
+walk gave no glitch_walk value, because signoff's 30-minute time-out stopped each of its
+three runs at 13.1 to 19.7 us of the deck's 34.5 us. The macro kept every core busy until
+about 27 minutes into the run, and a process at the lowest priority gets about 1.5 % of a
+core beside one at normal priority, so the walk's runs barely moved, although the tt run
+takes 254 s alone (``signoff sim signoff/walk.toml walk --corner tt`` after the run). In the
+same run ref_ok_open finished a minute before the time-out, and two of ref_check's
+mismatch samples took 884 s and 1280 s, where the later ones took 20 to 35 s. The walk and
+the open reference now run at the macro's own priority, and ref_check and the other drawn
+blocks at a priority 10 below it, which leaves each of their short runs about a tenth of a
+core while the macro is busy.
 
 Crossings run outside CI
 ------------------------

@@ -116,7 +116,7 @@ These commands cover the normal work:
 | Command | What it does |
 |---|---|
 | `make main` | builds the netlists and the cosimulation image, then runs the main bench at tt and prints the eight output currents |
-| `make test` | builds everything, runs the project's own checks (tests/run), then `signoff run` on each configuration in signoff/ (the whole macro on every core, the walk and open-reference configurations beside it, and the drawn blocks beside them at a lower priority), prints every log and signoff/pending, checks the documents' results tables against the run, and fails on SIGNOFF FAIL or a table that differs |
+| `make test` | builds everything, runs the project's own checks (tests/run), then `signoff run` on each configuration in signoff/ (the whole macro on every core with the walk and open-reference configurations beside it at the same priority, and ref_check and the other drawn blocks at a lower priority), prints every log and signoff/pending, checks the documents' results tables against the run, and fails on SIGNOFF FAIL or a table that differs |
 | `make layout` | draws every leaf in Magic into build/layout/ |
 | `make crossings` | runs main, gm, stability and selftest once each with the passives at the other end from the transistors, at both ends of the supply, outside CI |
 | `make plots` | simulates the datasheet curves through `signoff sim` and draws them into doc/plots/, outside CI (about 20 minutes on 2 cores) |
