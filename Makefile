@@ -52,13 +52,13 @@ unit: all
 	bash tests/run
 
 # configurations side by side: the whole macro, whose benches and faults take longest, on
-# every core, with the manual walk and the open reference beside it at the same priority.
-# signoff times out each ngspice run by the clock, and the macro fills every core for its
-# first 27 minutes on a slow machine, so a run of minutes at the lowest priority gets too
-# little of a core to finish. ref_check with its mismatch samples and the other drawn
-# blocks, whose runs are short, take a tenth of a core each there. the results tables of
-# the documents must equal this run
-BESIDE := $(filter $(CONFIGS),signoff/walk.toml signoff/ref_ok_open.toml)
+# every core, and beside it one run at a time of the open reference and then the manual walk
+# at the same priority. signoff stops an ngspice run after 30 minutes by the clock, and the
+# macro can fill every core for most of that, so a run of minutes at the lowest priority
+# would not finish. ref_check with its mismatch samples and the other drawn blocks, whose
+# runs are short, go at a priority 10 below, a tenth of a busy core each. the results
+# tables of the documents must equal this run
+BESIDE := $(filter $(CONFIGS),signoff/ref_ok_open.toml signoff/walk.toml)
 LOWER := $(filter $(CONFIGS),signoff/ref_check.toml)
 LEAVES := $(filter-out signoff/megmira.toml $(BESIDE) $(LOWER),$(CONFIGS))
 
@@ -70,7 +70,7 @@ signoff: all
 	lower() { renice -n $$1 -p $$(sh -c 'echo $$PPID') >/dev/null; }; \
 	pids=""; \
 	( run signoff/megmira.toml $$(nproc) ) & pids="$$pids $$!"; \
-	for config in $(BESIDE); do ( run $$config 3 ) & pids="$$pids $$!"; done; \
+	( status=0; for config in $(BESIDE); do run $$config 1 || status=1; done; exit $$status ) & pids="$$pids $$!"; \
 	for config in $(LOWER); do ( lower 10; run $$config 3 ) & pids="$$pids $$!"; done; \
 	( lower 10; status=0; for config in $(LEAVES); do run $$config 1 || status=1; done; exit $$status ) & pids="$$pids $$!"; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \

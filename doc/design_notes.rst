@@ -1068,6 +1068,14 @@ A reserved word as an argument
    Model runner: Icarus refused a function argument named ``edge``, which is a keyword of the
    language. The argument is named ``moment``.
 
+Cosimulation lost in a folder with capitals
+   Model bench, every corner, in a clone under /tmp/ci.XRXU: the macro's own run read
+   0.00014 uA at the sinks and 0.00057 uA at the sources, and row model gave 1.458e7 %.
+   ngspice lowercases the file name of the sequencer's d_cosim, which the bench wrote as an
+   absolute path, so Icarus found no image and the sequencer never ran, while ngspice still
+   ended without an error. The bench now reaches the project through a lower-case link in
+   each run folder and fails a run whose log says that an input file could not be opened.
+
 
 CI time
 -------
@@ -1146,10 +1154,18 @@ about 27 minutes into the run, and a process at the lowest priority gets about 1
 core beside one at normal priority, so the walk's runs barely moved, although the tt run
 takes 254 s alone (``signoff sim signoff/walk.toml walk --corner tt`` after the run). In the
 same run ref_ok_open finished a minute before the time-out, and two of ref_check's
-mismatch samples took 884 s and 1280 s, where the later ones took 20 to 35 s. The walk and
-the open reference now run at the macro's own priority, and ref_check and the other drawn
-blocks at a priority 10 below it, which leaves each of their short runs about a tenth of a
-core while the macro is busy.
+mismatch samples took 884 s and 1280 s, where the later ones took 20 to 35 s.
+
+A second run (commit 7eed69f, the walk and the open reference at normal priority with
+three runs each) failed on row model, from the cosimulation lost in a folder with capitals
+(see Real-number model). walk passed in 1168 s and ref_ok_open in 193 s, but the run took
+3904 s in all and put fourteen runs at normal priority on eight cores while the walk
+lasted, so the macro's ripple took 25 minutes a corner and one selftest run 26.5 minutes.
+A fixed Python loop took 2.5 s before the first run and 4.9 s after the second, so the
+machine itself also slowed. The Makefile now runs the open reference and then the walk one run at a
+time at the macro's priority, and ref_check and the other drawn blocks at a priority 10
+below it, which leaves each of their short runs about a tenth of a core while the macro is
+busy.
 
 Crossings run outside CI
 ------------------------

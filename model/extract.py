@@ -481,7 +481,7 @@ def errors(model_text, transistor_text):
     return result
 
 
-def flatten(path, seen=()):
+def flatten(path, root, seen=()):
     """the deck with every .include written out in place, paths taken from each file's folder"""
     path = Path(path).resolve()
     if path in seen:
@@ -490,9 +490,9 @@ def flatten(path, seen=()):
     for line in path.read_text().splitlines():
         match = INCLUDE.match(line.strip())
         if match:
-            lines.extend(flatten(path.parent / match.group(1), seen + (path,)))
+            lines.extend(flatten(path.parent / match.group(1), root, seen + (path,)))
         else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
+            lines.append(line.replace("$ROOT", root))
     return lines
 
 
@@ -525,7 +525,13 @@ class Bench:
         (run / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
             "setcs sourcepath = ( $sourcepath '%s' )\n" % ROOT)
-        body = flatten(deck)
+
+        # ngspice lowercases the cosimulation's file name, so the deck reaches the project
+        # through a lower-case link in the run folder
+        link = run / "project"
+        if not link.is_symlink():
+            link.symlink_to(ROOT)
+        body = flatten(deck, "./project")
         lines = [body[0], ".include %s" % self.header, ".include %s" % self.netlist, ".include %s" % self.kit]
         lines += [".param %s=%.10g" % item for item in (parameters or {}).items()]
         lines += body[1:]
@@ -533,7 +539,8 @@ class Bench:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
         text = result.stdout + result.stderr
         (run / "run.log").write_text(text)
-        failures = [line for line in text.splitlines() if line.strip().lower().startswith("error")]
+        failures = [line for line in text.splitlines()
+                    if line.strip().lower().startswith("error") or "unable to open input file" in line.lower()]
         if result.returncode != 0 or failures:
             raise BenchError("%s: ngspice failed (%s)" % (name, failures[0] if failures else "exit %d" % result.returncode))
         return text
