@@ -1165,7 +1165,9 @@ A fixed Python loop took 2.5 s before the first run and 4.9 s after the second, 
 machine itself also slowed. The Makefile now runs the open reference and then the walk one run at a
 time at the macro's priority, and ref_check and the other drawn blocks at a priority 10
 below it, which leaves each of their short runs about a tenth of a core while the macro is
-busy.
+busy. The selftest deck alone at tt took 1693 s on the slowed machine (``signoff sim
+signoff/megmira.toml selftest --corner tt``), near signoff's 30 minutes for a run, so the
+ripple, selftest and walk benches allow a run 60 minutes.
 
 Crossings run outside CI
 ------------------------
