@@ -1167,7 +1167,12 @@ time at the macro's priority, and ref_check and the other drawn blocks at a prio
 below it, which leaves each of their short runs about a tenth of a core while the macro is
 busy. The selftest deck alone at tt took 1693 s on the slowed machine (``signoff sim
 signoff/megmira.toml selftest --corner tt``), near signoff's 30 minutes for a run, so the
-ripple, selftest and walk benches allow a run 60 minutes.
+ripple, selftest and walk benches allow a run 60 minutes. ``.ci/run`` on a clean clone of
+commit f8760db, in a folder whose name has capitals and with an empty HOME, then passed in
+4572 s (76.2 minutes) on that machine, with every configuration SIGNOFF PASS and the
+results tables equal to the run. Its selftest runs took 1649 to 2007 s, ripple 1608 to
+1675 s and the walk 938 to 1962 s a corner, so two selftest runs and one walk run would
+have been stopped at 30 minutes.
 
 Crossings run outside CI
 ------------------------
